@@ -1,0 +1,33 @@
+# Rodlin build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CORNER ?= tt_027C_1v80
+
+LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
+
+.PHONY: all netlists startup check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem leaves to SPICE subcircuits
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+build:
+	mkdir -p build
+
+startup: netlists
+	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
+
+check: netlists
+	signoff run signoff/rodlin.toml
+
+clean:
+	rm -rf build
