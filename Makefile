@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists startup check clean
+.PHONY: all netlists startup ladder check clean
 
 all: netlists
 
@@ -26,7 +26,11 @@ build:
 startup: netlists
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
 
+ladder: netlists
+	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
+
 check: netlists
+	bash tests/rtl/run.sh
 	signoff run signoff/rodlin.toml
 
 clean:

@@ -44,7 +44,7 @@ save v(vout) i(vsupply) v(vsupply_source) v(en)
 + v(xdut.xcore.xladderb.n1) v(xdut.xcore.xladderb.n2) v(xdut.xcore.xladderb.n3) v(xdut.xcore.xladderb.n4)
 + v(xdut.xcore.xladderb.n5) v(xdut.xcore.xladderb.n6) v(xdut.xcore.xladderb.n7) v(xdut.xcore.xladderb.n8)
 + v(xdut.xcore.xladderb.n9) v(xdut.xcore.xladderb.n10)
-tran 1n 41u
+tran 5n 41u
 
 * rise from EN to within 2 % of 5.5 V
 meas tran t_enable when v(en)=0.9 rise=1
@@ -63,15 +63,15 @@ let energy_nj = energy * 1e9
 * lowest pump node of either branch
 let node_min_v = 100
 let branch = 0
-while branch < 2
+while branch lt 2
   let k = 1
-  while k <= 10
-    if branch = 0
+  while k le 10
+    if branch eq 0
       meas tran lowest min v(xdut.xcore.xladdera.n{$&k}) from=t_enable to=41u
     else
       meas tran lowest min v(xdut.xcore.xladderb.n{$&k}) from=t_enable to=41u
     end
-    if lowest < node_min_v
+    if lowest lt node_min_v
       let node_min_v = lowest
     end
     let k = k + 1

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Trimmed accuracy of Rodlin"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+TARGET_V = 5.5
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+FUSE_CODE = 16
+
+# Trim timeline, from a ladder precharged near its regulated state
+EN_AT = 0.2e-6
+TRIM_MODE_AT = 4e-6
+FORCE_AT = TRIM_MODE_AT + 0.1e-6
+START_AT = FORCE_AT + 2.05e-6
+TRIM_END = START_AT + 22.5e-6
+
+# Regulation timeline, from the same precharge
+WINDOW_FROM = 8e-6
+WINDOW_TO = 20e-6
+
+# Precharge of both ladders and the output, about where regulation leaves them
+PRECHARGE = {"vout": 5.3, "n1": 1.2, "n2": 1.7, "n3": 2.2, "n4": 2.6, "n5": 3.1, "n6": 3.5, "n7": 3.9,
+             "n8": 4.3, "n9": 4.7, "n10": 5.2}
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def read_file(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+
+
+def models_only(path):
+    """Return the model header without its temperature and supply."""
+    kept = []
+    for line in read_file(path).splitlines():
+        lower = line.strip().lower()
+        if lower.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", lower):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def include_target(line):
+    match = re.match(r"\.include\s+[\"']?([^\"'\s]+)[\"']?", line, re.IGNORECASE)
+    return match.group(1) if match else None
+
+
+def expand(path, root, seen):
+    """Inline a project netlist, resolving its relative includes from the root."""
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    seen.add(path)
+    text = []
+    for line in read_file(path).splitlines():
+        target = include_target(line.strip())
+        if target is None:
+            text.append(line)
+            continue
+        for base in (root, path.parent):
+            candidate = (base / target) if not Path(target).is_absolute() else Path(target)
+            if candidate.is_file():
+                text.append(expand(candidate, root, seen))
+                break
+        else:
+            raise BenchError(f"{path} includes {target}, which does not exist")
+    return "\n".join(text)
+
+
+def instance_parts(line):
+    """Split an instance line into name, nodes and subcircuit."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[0], words[1:-1], words[-1]
+
+
+def subcircuit_body(text, name):
+    body = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            body = [words[2:]]
+        elif body is not None and words[0].lower() == ".ends":
+            return body
+        elif body is not None:
+            body.append(line)
+    raise BenchError(f"no subcircuit {name} found")
+
+
+def instances_of(body, cell):
+    return [instance_parts(line) for line in body[1:]
+            if line[0].lower() == "x" and instance_parts(line)[2].lower() == cell]
+
+
+def output_gates(leaves, macro):
+    """Find the gate node of the last transfer device of every ladder branch."""
+    ladder = subcircuit_body(leaves + "\n" + macro, "ladder")
+    ports = [port.lower() for port in ladder[0]]
+    output_port = ports[11]
+    gate = None
+    for line in ladder[1:]:
+        if line[0].lower() not in "xm":
+            continue
+        name, nodes, model = instance_parts(line)
+        if "nfet_g5v0d10v5" in model.lower() and nodes[2].lower() == output_port:
+            gate = nodes[1].lower()
+    if gate is None:
+        raise BenchError("no output device found in subcircuit ladder")
+
+    rodlin = subcircuit_body(macro, "rodlin")
+    cores = instances_of(rodlin, "core")
+    if len(cores) != 1:
+        raise BenchError(f"subcircuit rodlin holds {len(cores)} instances of core")
+    branches = instances_of(subcircuit_body(macro, "core"), "ladder")
+    if not branches:
+        raise BenchError("subcircuit core holds no ladder")
+    return [f"xdut.{cores[0][0]}.{branch[0]}.{gate}".lower() for branch in branches]
+
+
+def code_buffers(drive):
+    """Inverter pairs from each source node to its CODE pin."""
+    lines = [
+        ".subckt code_buffer in out vdd vss",
+        "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 mult=1",
+        "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1",
+        "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 mult=1",
+        "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nf=1 mult=1",
+        ".ends",
+    ]
+    for bit in range(5):
+        lines.append(f"RB{bit} {drive}{bit} gate{bit} 500")
+        lines.append(f"XB{bit} gate{bit} code{bit} vdd 0 code_buffer")
+    return "\n".join(lines)
+
+
+def precharge_lines(gates):
+    """Initial conditions of the output and of every node of each ladder branch."""
+    branches = sorted({gate.rsplit(".", 1)[0] for gate in gates})
+    lines = [f".ic v(vout)={PRECHARGE['vout']}"]
+    for branch in branches:
+        for node in range(1, 11):
+            lines.append(f"+ v({branch}.n{node})={PRECHARGE[f'n{node}']}")
+    return "\n".join(lines)
+
+
+def macro_lines():
+    return "\n".join([
+        "VVDD vdd 0 {vdd}",
+        "VCLK clk_src 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)",
+        "RCLK clk_src clk 100",
+        f"VEN en_src 0 PWL(0 0 {number(EN_AT)} 0 {number(EN_AT + 1e-9)} {{vdd}})",
+        "REN en_src en 1k",
+        "VVREF vref_src 0 1.2",
+        "RVREF vref_src vref 1k",
+        "CL vout 0 2p",
+        "XDUT vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin",
+    ])
+
+
+def trim_deck(header, leaves, macro, vvp, gates):
+    fuse = [("fuse_high" if FUSE_CODE >> bit & 1 else "fuse_low") for bit in range(4, -1, -1)]
+    differences = "\n".join(f"let vgs{index} = v({gate}) - v(vout)" for index, gate in enumerate(gates))
+    extremes = "\n".join(
+        f"meas tran vgs{index}_low min vgs{index} from={number(TRIM_MODE_AT)} to={number(TRIM_END)}\n"
+        f"meas tran vgs{index}_high max vgs{index} from={number(TRIM_MODE_AT)} to={number(TRIM_END)}\n"
+        f"echo \"result vgs{index}_low $&vgs{index}_low\"\n"
+        f"echo \"result vgs{index}_high $&vgs{index}_high\""
+        for index in range(len(gates)))
+    saved = " ".join(f"v({gate})" for gate in gates)
+    return f"""Rodlin trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V
+{header}
+.temp {TRIM_TEMP:g}
+.param vdd={TRIM_VDD:g}
+.include "{leaves}"
+{macro}
+
+{macro_lines()}
+{precharge_lines(gates)}
+
+* Tester pins
+VRST rst_src 0 PWL(0 0 200n 0 201n {{vdd}})
+RRST rst_src rst_n 1k
+VMODE mode_src 0 PWL(0 0 {number(TRIM_MODE_AT)} 0 {number(TRIM_MODE_AT + 1e-9)} {{vdd}})
+RMODE mode_src trim_mode 1k
+VSTART start_src 0 PWL(0 0 {number(START_AT)} 0 {number(START_AT + 1e-9)} {{vdd}})
+RSTART start_src trim_start 1k
+RFUSEH vdd fuse_high 10k
+RFUSEL fuse_low 0 10k
+
+* Tester force on VOUT through its relay and lead
+VFORCE force_src 0 {TARGET_V:g}
+RFORCE force_src force_lead 1k
+SRELAY force_lead vout relay 0 tester_relay
+.model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
+VRELAY relay 0 PWL(0 0 {number(FORCE_AT)} 0 {number(FORCE_AT + 10e-9)} 1)
+
+* Trim controller in Icarus behind its bridges
+* Both thresholds sit at mid-supply, because a band between them gives X and
+* Icarus then counts 0 to X and X to 1 as two clock edges.
+CCMP cmp 0 5f
+AIN [clk rst_n trim_mode trim_start cmp {" ".join(fuse)}]
++ [d_clk d_rst_n d_mode d_start d_cmp d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0] to_digital
+.model to_digital adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
+ACTRL [d_clk d_rst_n d_mode d_start d_cmp d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_done] rodlin_ctrl_vvp
+.model rodlin_ctrl_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]
+AOUT [d_code4 d_code3 d_code2 d_code1 d_code0 d_done] [raw4 raw3 raw2 raw1 raw0 raw_done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=1n t_fall=1n
+CDONE raw_done 0 10f
+{code_buffers("raw")}
+
+.control
+set num_threads=1
+save vdd vout raw_done code0 code1 code2 code3 code4 {saved}
+tran 5n {number(TRIM_END)}
+meas tran supply avg v(vdd) from=1u to={number(TRIM_END)}
+let half = 0.5*supply
+meas tran done_at when v(raw_done)=$&half rise=1
+let read_at = done_at + 500n
+meas tran bit0 find v(code0) at=$&read_at
+meas tran bit1 find v(code1) at=$&read_at
+meas tran bit2 find v(code2) at=$&read_at
+meas tran bit3 find v(code3) at=$&read_at
+meas tran bit4 find v(code4) at=$&read_at
+meas tran forced avg v(vout) from={number(START_AT)} to={number(TRIM_END)}
+{differences}
+let stop = time[length(time) - 1]
+echo "result stop $&stop"
+echo "result supply $&supply"
+echo "result done_at $&done_at"
+echo "result bit0 $&bit0"
+echo "result bit1 $&bit1"
+echo "result bit2 $&bit2"
+echo "result bit3 $&bit3"
+echo "result bit4 $&bit4"
+echo "result forced $&forced"
+{extremes}
+.endc
+.end
+"""
+
+
+def regulation_deck(header, leaves, macro, code, vdd, temp, gates):
+    levels = "\n".join(f"VCODE{bit} level{bit} 0 {{vdd}}" if code >> bit & 1 else f"VCODE{bit} level{bit} 0 0"
+                       for bit in range(5))
+    middle = 0.5 * (WINDOW_FROM + WINDOW_TO)
+    return f"""Rodlin regulation with code {code} at {temp:g} C and {vdd:g} V
+{header}
+.temp {temp:g}
+.param vdd={vdd:g}
+.include "{leaves}"
+{macro}
+
+{macro_lines()}
+{precharge_lines(gates)}
+VMODE mode_src 0 0
+RMODE mode_src trim_mode 1k
+CCMP cmp 0 5f
+
+* Fused code through the same buffers
+{levels}
+{code_buffers("level")}
+
+.control
+set num_threads=1
+save vout
+tran 5n {number(WINDOW_TO)}
+meas tran vout_mean avg v(vout) from={number(WINDOW_FROM)} to={number(WINDOW_TO)}
+meas tran vout_early avg v(vout) from={number(WINDOW_FROM)} to={number(middle)}
+meas tran vout_late avg v(vout) from={number(middle)} to={number(WINDOW_TO)}
+let stop = time[length(time) - 1]
+echo "result stop $&stop"
+echo "result vout_mean $&vout_mean"
+echo "result vout_early $&vout_early"
+echo "result vout_late $&vout_late"
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_text, name, directory, expected, stop):
+    """Run one deck and return the results that it echoes."""
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"{name}: running ngspice, log in {log}", flush=True)
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
+                                stdout=output, stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
+                       r"|unable to open input file)", re.IGNORECASE)
+    errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
+    if status != 0 or errors:
+        first = errors[0] if errors else "no error line"
+        raise BenchError(f"{name}: ngspice exited with status {status} and reported: {first}")
+
+    results = {}
+    for match in re.finditer(r"^result (\w+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            results[match.group(1)] = float(match.group(2))
+        except ValueError:
+            pass
+    missing = [key for key in expected + ["stop"] if key not in results]
+    if missing:
+        raise BenchError(f"{name}: no value for {', '.join(missing)}")
+
+    # A window past the end of the run measures zero with no error
+    if results["stop"] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the run stopped at {results['stop']:.4g} s, short of {stop:.4g} s")
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--macro", default="cells/rodlin.spice", help="netlist of the macro and the levels below it")
+    arguments = parser.parse_args()
+
+    root = Path.cwd()
+    directory = Path(environment("SIGNOFF_DIR"))
+    header_path = environment("SIGNOFF_HEADER")
+    leaves = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    corner = environment("SIGNOFF_CORNER")
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+
+    # Read the netlists
+    leaves_text = expand(leaves, root, set())
+    macro = expand(root / arguments.macro, root, set())
+    gates = output_gates(leaves_text, macro)
+    print(f"output device gates: {' '.join(gates)}", flush=True)
+    header = models_only(header_path)
+
+    # Compile the trim controller
+    # d_cosim gets the compiled file by a name relative to the run folder,
+    # because ngspice lowercases the whole path and the folder may hold capitals.
+    vvp = directory / "rodlin_ctrl.vvp"
+    print("compiling rodlin_ctrl for d_cosim", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(root / "rtl" / "rodlin_ctrl.sv")])
+    if compiled.returncode != 0 or not vvp.is_file():
+        raise BenchError("rodlin_ctrl does not compile")
+
+    # Trim once at 27 C and 1.8 V
+    print(f"{corner}: trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", flush=True)
+    expected = ["supply", "done_at", "forced"] + [f"bit{bit}" for bit in range(5)]
+    expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
+    trim = run_ngspice(trim_deck(header, leaves, macro, vvp.name, gates), "trim", directory, expected,
+                       TRIM_END)
+    if not START_AT < trim["done_at"] < TRIM_END:
+        raise BenchError(f"trim_done rose at {trim['done_at']:.4g} s, outside the search")
+    code = 0
+    for bit in range(5):
+        level = trim[f"bit{bit}"] / trim["supply"]
+        if 0.1 < level < 0.9:
+            raise BenchError(f"CODE{bit} sits at {level:.0%} of the supply")
+        code |= (level > 0.5) << bit
+    vgs_trim = max(abs(trim[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
+    print(f"trimmed code {code}, VOUT forced to {trim['forced']:.4f} V", flush=True)
+
+    # Regulate with that code at the corner
+    print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
+    regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates), "regulation", directory,
+                             ["vout_mean", "vout_early", "vout_late"], WINDOW_TO)
+    mean_error = 100.0 * (regulation["vout_mean"] / TARGET_V - 1.0)
+    drift = 1e3 * (regulation["vout_late"] - regulation["vout_early"])
+
+    print(f"code = {code}")
+    print(f"vgs_trim_max_v = {vgs_trim:.4f}")
+    print(f"vout_mean_v = {regulation['vout_mean']:.5f}")
+    print(f"window_drift_mv = {drift:.2f}")
+    print(f"mean_error_pct = {mean_error:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

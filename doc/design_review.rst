@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the
+requirements and the plan. They worked concrete cases by hand and reported
+only faults that they could show. A second reading of the plan added the last
+three rows. Each row gives the failing case, its severity, the fix or the
+reason for none, and the run that covers it. A run marked *not yet run* has
+not been made on the current circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff_085C_1v95 a single ladder carries 240 to 320 fC a cycle into
+       2.15 pF, a step of 110 to 145 mV, and a decision at one edge could only
+       gate the cycle after next. The ripple reached 147 to 290 mV.
+     - blocks ripple
+     - Two half-width branches. In regulation an enabled cycle pumps one
+       branch, alternating. PHI1 starts at least 10 ns after CLK rises, so
+       the decision taken at a rising edge gates the transfer that ends at
+       the next one, and an unresolved decision skips.
+     - regulation bench at the three corners (step_mv beside ripple_mv),
+       compared with the step equation in the design notes
+   * - 2
+     - At ss_n20C_1v65 with low passives the plan's Voc of 8 V gave a final
+       value of 5.30 to 5.36 V, below the 5.39 V that ends the rise. Tub
+       capacitance lowered the gain of the last stages.
+     - blocks rise_time, main_function
+     - The ladder is sized from block runs at ss_n20C_1v65, with a ps2dn
+       diode on every tub. Voc must be at least 8.8 V and the loaded final
+       value at least 6.0 V.
+     - ladder bench at the three corners, then the startup bench at every
+       corner
+   * - 3
+     - The static trim cannot see the regulation offset, the SAR's floor
+       result sits 0 to -1 LSB from target, and comparator kickback scales
+       with supply.
+     - blocks trimmed_accuracy at ff
+     - Halve the step (row 1), budget the offset per corner, and place the
+       taps half an LSB from the ideal thresholds.
+     - accuracy bench at every corner and temperature; SAR bench targets
+       midway between thresholds
+   * - 4
+     - With no capacitor across the trim section, every tap has the same
+       fast ratio, so codes 0 and 31 read wrong for hundreds of ns after a
+       transfer.
+     - risks trimmed_accuracy
+     - A MIM capacitor across the trim section as well as the upper and
+       lower parts.
+     - divider step bench: codes 0, 15 and 31 within 0.5 LSB of their DC
+       ratio 45 ns after a 100 mV step
+   * - 5
+     - One diode drop cannot hold the model within 10 % at ss, because the
+       transfer charge falls during the rise.
+     - risks model_agreement
+     - Fit VD and RCP from two load points near VOUT = 5.4 V at each corner.
+     - model bench, not yet run (the model is not written yet)
+   * - 6
+     - During start-up odd nodes dip below ground and forward-bias the deep
+       n-well of the next tub into the substrate.
+     - risks start-up and latch-up
+     - A ps2dn diode per tub in the schematic. A p+ guard ring to VSS and an
+       n-well collector to VDD around the ladder in the layout. Precharge the
+       odd nodes if the dip passes -0.3 V.
+     - startup bench (node_min_v) at every corner; the guard rings wait for
+       the layout
+   * - 7
+     - With the loop open the output reaches about 11 V at ff, and a trim
+       from a discharged ladder puts 5.5 V across the output device's gate
+       oxide.
+     - costs margin
+     - No overvoltage comparator, because the specification names no such
+       block. The datasheet states the open-loop output as a fault
+       condition, and trim starts only after one EN start-up.
+     - accuracy bench prints the output device's gate voltage in trim mode
+   * - 8
+     - With CL/CTOT near 0.5 the linear distribution saves no capacitance
+       against a uniform twin of equal rise time.
+     - stretch only
+     - Recorded as expected to stay unmet.
+     - twin bench, not yet built
+   * - 9
+     - CI did not fit in 30 minutes on 8 cores.
+     - costs time
+     - Measure one 40 us run, keep trimrange short, and aim planted faults at
+       single-corner rows.
+     - CPU times in the design notes
+   * - 10
+     - trim_mode was an output of the trim logic and trim_start also began
+       the search, so the search could end before the tester had forced and
+       settled 5.5 V on the pad. Every trial then saw the untrimmed output
+       and a code near 0 was fused.
+     - blocks trim
+     - trim_mode is an input of rodlin_ctrl, driven by the tester with the
+       TRIM_MODE pin. The search begins only on a rising trim_start seen in
+       trim mode, and the result is held until trim mode ends.
+     - Icarus tests of rodlin_ctrl (late trim_start, start before trim mode,
+       trim mode leaving mid-search)
+   * - 11
+     - Between typical and fast, an above decision followed by two below
+       decisions added a two-branch step on top of a one-branch sag, about
+       118 mV of ripple.
+     - blocks ripple
+     - After an above decision the gate pumps one branch for the first three
+       consecutive below decisions and both branches from the fourth on.
+       Start-up still pumps both from the first cycle.
+     - timing bench (decision table) and the regulation bench
+   * - 12
+     - The SAR decided each bit 200 ns after a code change, while the
+       charge shared by the switch tree still sat on the trim section
+       (about 1.3 LSB), so a die whose code 16 threshold lies just above
+       5.5 V kept bit 4 wrongly.
+     - risks trimmed_accuracy
+     - Each trial code is held for 40 clock cycles before the comparator's
+       decision is used, and the 12-cycle limit is gone.
+     - Icarus tests with targets just below and above the code 16
+       threshold; the transistor trim in the accuracy bench

@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# Trim controller tests in Icarus
+
+set -u
+
+# Fail early without the simulator
+for tool in iverilog vvp; do
+  if ! command -v "$tool" >/dev/null 2>&1; then
+    echo "missing tool: $tool"
+    echo "0 passed, 1 failed"
+    exit 1
+  fi
+done
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+work=${RTL_TEST_DIR:-$root/build/tests/rtl}
+mkdir -p "$work"
+
+passed=0
+failed=0
+
+for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
+  echo "== $bench"
+  log=$work/$bench.log
+  if ! iverilog -g2012 -Wall -o "$work/$bench.vvp" -s "$bench" \
+      "$root/rtl/rodlin_ctrl.sv" "$root/tests/rtl/$bench.sv"; then
+    echo "FAIL $bench does not compile"
+    failed=$((failed + 1))
+    continue
+  fi
+
+  # Run and keep the log
+  vvp -n "$work/$bench.vvp" | tee "$log"
+  summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
+  if [ -z "$summary" ]; then
+    echo "FAIL $bench ended without a summary"
+    failed=$((failed + 1))
+    continue
+  fi
+  passed=$((passed + $(echo "$summary" | cut -d' ' -f1)))
+  failed=$((failed + $(echo "$summary" | cut -d' ' -f3)))
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
