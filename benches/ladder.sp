@@ -50,7 +50,7 @@ meas tran v_high avg v(vout) from=8u to=12u
 let i_low = $keep_i_low
 let i_low_early = $keep_i_early
 let v_low = $keep_v_low
-if abs(i_low - i_low_early) > 0.02 * abs(i_low)
+if abs(i_low - i_low_early) gt 0.02 * abs(i_low)
   echo "ladder: output current still moving, no fit"
   quit 1
 end
