@@ -13,14 +13,16 @@ Vforce force 0 PWL(0 5.5 50n 5.5 51n 5.6)
 Rforce force vout 100
 Cload vout 0 2p
 
-* Code 0, code 15 and code 31, each tap loaded by a comparator-sized input
+* Code 0, code 15 and code 31, each tap loaded by an idle comparator
 Xcode0 vout tap0 code_low code_low code_low code_low code_low vdd vss divider
 Vsense vout vout15 0
 Xcode15 vout15 tap15 code_high code_high code_high code_high code_low vdd vss divider
 Xcode31 vout tap31 code_high code_high code_high code_high code_high vdd vss divider
-Cin0 tap0 0 15f
-Cin15 tap15 0 15f
-Cin31 tap31 0 15f
+Vref ref_source 0 1.2
+Rref ref_source vref 1k
+Xcompare0 vss tap0 vref cmp0 vdd vss comparator
+Xcompare15 vss tap15 vref cmp15 vdd vss comparator
+Xcompare31 vss tap31 vref cmp31 vdd vss comparator
 
 .control
 set num_threads=1
@@ -28,7 +30,7 @@ save v(vout) v(tap0) v(tap15) v(tap31) i(vsense)
 tran 0.1n 100n
 
 * Sample before the step and 45 ns after its start
-let lsb = 1.1/31
+let lsb = 1.34/31
 let vout_before = -1
 let vout_after = -1
 meas tran vout_before find v(vout) at=49n

@@ -30,15 +30,19 @@ Xdivider31 vout31 tap31 code_high code_high code_high code_high code_high vdd vs
 Xcomparator31 strobe tap31 vref cmp31 vdd vss comparator
 Cgate31 cmp31 0 5f
 
+* Start each operating point near the string's own levels, because the
+* res_xhigh_po model also has solutions of hundreds of volts
+.nodeset v(xdivider0.t0)=1.36 v(xdivider0.t31)=1.07 v(xdivider31.t0)=1.36 v(xdivider31.t31)=1.07
+
 .control
 set num_threads=1
 save v(vdd) v(vout0) v(vout31) v(tap0) v(tap31) v(cmp0) v(cmp31)
 
 * Bracket each threshold, in percent of 5.5 V
-let low0 = -13
-let high0 = -5
-let low31 = 5
-let high31 = 13
+let low0 = -16
+let high0 = -6
+let low31 = 6
+let high31 = 16
 let below0 = 0
 let above0 = 0
 let below31 = 0

@@ -8,14 +8,14 @@ from pathlib import Path
 UNIT_W = 0.35
 STEP_L = 2.2
 LONG_L = 30.42
-UPPER_UNITS = 38
+UPPER_UNITS = 31
 TRIM_STEPS = 31
-LOWER_UNITS = 10
+LOWER_UNITS = 8
 
 # MIM plates (um), side of a square plate
-UPPER_CAP_SIDE = 8.3
+UPPER_CAP_SIDE = 9.2
 TRIM_CAP_SIDE = 24.5
-LOWER_CAP_SIDE = 9.05
+LOWER_CAP_SIDE = 10.1
 
 # Tree switches
 PASS_P_W = 1.0
@@ -109,11 +109,12 @@ def build():
                        STEP_L if trim else LONG_L)
     sheet.text("trim steps are identical 0.35 x 2.2 um units of 16.0 kohm, so the taps are evenly spaced; "
                "the upper and lower sections are identical 0.35 x 30.42 um units, a length that gives exactly "
-               "14 steps with the heads counted, 38 above tap 0 and 10 below tap 31", 1000, 1880)
+               "14 steps with the heads counted, 31 above tap 0 and 8 below tap 31", 1000, 1880)
     sheet.text("Code c selects tap c, counted down from the top of the trim section. Each threshold sits half "
-               "an LSB below its code's ideal value (4.95 V to 6.05 V in 31 equal ratio steps), because the SAR "
+               "an LSB below its code's ideal value (4.87 V to 6.20 V in 31 equal ratio steps), because the SAR "
                "keeps the highest code whose threshold is at or below the forced 5.5 V, and that code is then "
-               "the one whose ideal value is nearest. Thresholds run from 4.93 V (-10.4 %) to 6.02 V (+9.4 %)",
+               "the one whose ideal value is nearest. Thresholds run from 4.84 V (-12.0 %) to 6.18 V (+12.4 %), "
+               "wide enough for the comparator's mismatch offset in the untrimmed range",
                1000, 1800)
 
     # MIM divider
@@ -123,10 +124,10 @@ def build():
     sheet.mim("C2", -400, 150, top, bottom, TRIM_CAP_SIDE)
     sheet.mim("C3", -400, 300, bottom, "VSS", LOWER_CAP_SIDE)
     sheet.text("C2 of 1.2 pF spans the trim section, so taps 0 and 31 step with their DC ratio at once. "
-               "Equal R*C would give C1 70 fF and C3 266 fF. C1 is raised to 138 fF and C3 lowered to 164 fF "
+               "Equal R*C would give C1 86 fF and C3 213 fF. C1 is raised to 169 fF and C3 lowered to 204 fF "
                "so that the fast ratio also carries the poly-to-substrate capacitance of the string, "
                "the tap wires and level-1 junctions, and half the 40 fF tree and comparator load at each end; "
-               "both values were set on the step testbench at tt. 751 um2 of MIM in all", -360, 0)
+               "both were first set on the step testbench at tt and then scaled with their sections. 787 um2 of MIM in all", -360, 0)
     sheet.wire("Cw1", -250, 100, top, NODE_WIRE)
     sheet.wire("Cw2", -250, 250, bottom, NODE_WIRE)
     sheet.text("wire estimate", -230, 170)

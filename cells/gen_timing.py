@@ -172,9 +172,19 @@ def comparator():
                              ("CMP", "out"), ("VDD", "inout"), ("VSS", "inout")])
     s.inv("STROBE", "strobe_b", reason="small STROBE load")
     s.inv("strobe_b", "clock", wn=1, wp=2, reason="drives tail and four reset devices in under 0.3 ns")
-    s.mos("n", "tail", "clock", "VSS", 2, 0.15, "tail, sets the integration current")
-    s.mos("n", "dp", "INP", "tail", 2, 0.3, "input pair, area for offset against gate charge for kickback")
-    s.mos("n", "dn", "INN", "tail", 2, 0.3, "input pair, matched to the INP device")
+    s.mos("n", "tail", "clock", "VSS", 0.42, 1.0, "long tail, slows the integration so the decision builds over about a nanosecond")
+    s.mos("n", "dp", "INP", "tail", 3, 0.4, "input pair, area for a mismatch offset near 6 mV against its kick")
+    s.mos("n", "dn", "reference", "tail", 3, 0.4, "input pair, matched to the INP device")
+    s.text(-400, -140, "INN reaches its input device through a copy of the divider's five-level tap tree, and both "
+           "inputs carry the same MIM, so the strobe kicks both sides alike and the kick does not become offset")
+    path = ["INN"] + [f"replica{level}" for level in range(1, 5)] + ["reference"]
+    for level in range(5):
+        s.mos("n", path[level + 1], "VDD", path[level], 0.42, 0.15, "copy of a tree switch, always on")
+        s.mos("p", path[level], "VSS", path[level + 1], 1.0, 0.15, "copy of a tree switch, always on")
+    for net, femto in zip(path[1:], ("2f", "3f", "4f", "5f", "10f")):
+        s.wire(net, femto)
+    s.mim("INP", "VSS", 12.2, 12.2, "300 fF, holds the tap against the strobe kick")
+    s.mim("reference", "VSS", 12.2, 12.2, "300 fF, matches the INP side")
     s.mos("n", "xa", "xb", "dp", 1, 0.15, "regeneration")
     s.mos("n", "xb", "xa", "dn", 1, 0.15, "regeneration")
     s.mos("p", "xa", "xb", "VDD", 1, 0.15, "regeneration, pulls the winning side back up")
@@ -187,8 +197,12 @@ def comparator():
     s.text(-400, -110, "Both StrongARM outputs low or midway (unresolved) drive both NOR inputs high, so CMP reads above")
     s.inv("xa", "set_above", reason="isolates xa from the latch state")
     s.inv("xb", "set_below", reason="isolates xb from the latch state")
+    s.text(-400, -170, "The latch is preset to above while the strobe is high and neither StrongARM output has fallen, "
+           "so a decision that resolves after the gate samples reads as above and skips, never as the last cycle's value")
+    s.nand(["clock", "xa", "xb"], "preset_b", reason="minimum gate, detects an unresolved evaluation")
+    s.inv("preset_b", "preset", reason="minimum inverter")
     s.nor(["set_below", "below_q"], "above_q", reason="SR latch")
-    s.nor(["set_above", "above_q"], "below_q", reason="SR latch")
+    s.nor(["set_above", "above_q", "preset"], "below_q", wp=1.26, reason="SR latch with preset, stack of three")
     s.inv("above_q", "dummy_b", reason="dummy load, balances the latch")
     s.inv("below_q", "CMP", wn=0.84, wp=1.68, reason="drives the gate and the pin")
     for net in ("xa", "xb", "dp", "dn"):
@@ -245,10 +259,17 @@ def gate():
     s.inv("delay3", "delay4", **slow)
     s.inv("delay4", "delay5", **slow)
     s.inv("delay5", "delay6", **slow)
-    s.inv("delay6", "sample_b", reason="sharpens the slow edge")
+    s.inv("delay6", "delay7", **slow)
+    s.inv("delay7", "delay8", **slow)
+    s.inv("delay8", "delay9", **slow)
+    s.inv("delay9", "delay10", **slow)
+    s.inv("delay10", "sample_b", reason="sharpens the slow edge")
+    s.text(-400, -140, "The sample edge trails STROBE by eight slow stages, so the comparator's long-tail "
+           "decision has settled, and still lands before PHI1 can start")
     s.inv("sample_b", "sample", wn=1, wp=2, reason="clocks six flops")
     s.inv("sample", "sample_n", wn=1, wp=2, reason="clocks six flops")
-    for net in ("delay1", "delay2", "delay3", "delay4", "delay5", "delay6"):
+    for net in ("delay1", "delay2", "delay3", "delay4", "delay5", "delay6", "delay7", "delay8", "delay9",
+                "delay10"):
         s.wire(net, "2f")
     s.wire("sample", "4f")
     s.wire("sample_n", "4f")

@@ -81,6 +81,53 @@ not separated. Reading them from the plate edges gave values above 1 at some
 stages, because a neighbouring stage starts to conduct during the same edge,
 so no alpha or VD figure from that run is recorded.
 
+Comparator and tap
+------------------
+
+The first macro runs regulated at 5.28 V with code 16 (-4.0 %, startup bench
+at tt_027C_1v80) and with 208 mV of ripple (regulation bench at
+tt_027C_1v80), where the divider alone puts the code 16 threshold at 5.44 V.
+The trimrange bench at tt_027C_1v80 put the code 0 threshold at -7.7 % and
+found no code 31 threshold below +13 %. Two faults lay behind this.
+
+The strobe kicked about 3 fC out of INP. INP sits behind the five switches of
+the tap tree with only some 15 fF of its own, so it fell by tens of mV just
+as the latch decided, while INN, held by the reference source, did not move.
+The threshold rose by about 3 %. The comparator now reaches INN through a copy
+of the five tree switches, always on, and both of its inputs carry 100 fF of
+MIM, so the kick is common to both sides. The trimrange bench then put the
+thresholds at -12.1 % and +12.3 % at tt_027C_1v80, within 0.1 % of the
+divider's DC ratios.
+
+The StrongARM regenerated in about 100 ps with a 2/0.15 tail. With the
+benches' 5 ns time step, ngspice resolved that regeneration wrongly, so
+decisions on differences of 40 mV came out random. The same comparator
+decided correctly with a 2 ps step. The tail is now 0.42/1.0, which spreads
+the integration over about a nanosecond. The comparator check then gave the
+same decisions with a 5 ns step as with a 10 ps step for differences of
++-40 mV and +5 mV at the three corners. Differences of 2 mV still depend on
+the step at ss_n20C_1v65.
+
+With the long tail the comparator needs 1.3 to 1.8 ns from STROBE to CMP for
+a 40 mV input (comparator check at the three corners, 10 ps step), more for
+smaller inputs. The gate sampled CMP four slow stages after STROBE, so small
+decisions were often still unresolved, read as above, and skipped. The
+regulation run at tt_027C_1v80 then pumped two cycles late after a skip and
+gave 152 mV of ripple around a mean of 5.426 V. The sample edge now trails
+STROBE by eight slow stages.
+
+The input pair was enlarged from 2/0.3 to 4/0.6, because the trimrange bench
+with 6 mismatch samples at tt_027C_1v80 gave a code 31 spread of 1.38 %
+(sigma). With 4/0.6 the same run gave code 0 from -12.53 % to -10.66 %
+(sigma 0.70 %) and code 31 from +11.03 % to +12.98 % (sigma 0.65 %). The
+kick of the larger pair is common to both inputs.
+
+The divider's range was widened from -10.4 % / +9.4 % to -12.0 % / +12.4 %
+(31 upper and 8 lower units in place of 38 and 10, C1 and C3 scaled with
+their sections), because the comparator's mismatch offset (sigma about 9 mV
+at the tap, 10 samples at tt_027C_1v80) left too little margin to the
++-8 % rows. The LSB is now about 0.79 %.
+
 Design failures
 ---------------
 
@@ -96,3 +143,19 @@ Design failures
        ff), so each enabled cycle carried too much charge.
      - Unit cut to 20 fF, which raises RCP by half and still leaves 6.08 V
        of loaded final value at ss_n20C_1v65.
+   * - The macro regulated 4 % low with 208 mV of ripple.
+     - Comparator decisions were random in the simulation: the regeneration
+       was faster than the time step, and the strobe kick reached only INP.
+     - Long tail (0.42/1.0), a copy of the tap tree on INN and 100 fF on
+       both inputs.
+   * - The trimrange bench found a false operating point in one trial.
+     - The res_xhigh_po model also has solutions of hundreds of volts.
+     - .nodeset on both ends of the trim section in the bench.
+   * - The untrimmed range left little room for the comparator's offset.
+     - Range of -10.4 % to +9.4 %, with a code 31 end only 1.4 % past the
+       row.
+     - Range widened to -12.0 % / +12.4 %.
+   * - Regulation pumped late after a skip, with 152 mV of ripple.
+     - The gate sampled CMP before the slower comparator had resolved.
+     - Sample edge moved to eight slow stages after STROBE.
+
