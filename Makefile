@@ -30,6 +30,7 @@ ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
 check: netlists
+	python3 tests/bench/test_accuracy.py
 	bash tests/rtl/run.sh
 	signoff run signoff/rodlin.toml
 

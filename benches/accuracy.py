@@ -320,7 +320,11 @@ def run_ngspice(deck_text, name, directory, expected, stop):
     with open(log, "w") as output:
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
                                 stdout=output, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
+    return parse_log(log.read_text(errors="replace"), name, status, expected, stop)
+
+
+def parse_log(text, name, status, expected, stop):
+    """Results that a deck echoed as 'result NAME VALUE', after checking the run."""
     fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
                        r"|unable to open input file)", re.IGNORECASE)
     errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
@@ -333,7 +337,7 @@ def run_ngspice(deck_text, name, directory, expected, stop):
         try:
             results[match.group(1)] = float(match.group(2))
         except ValueError:
-            pass
+            raise BenchError(f"{name}: unreadable value for {match.group(1)}: {match.group(2)}")
     missing = [key for key in expected + ["stop"] if key not in results]
     if missing:
         raise BenchError(f"{name}: no value for {', '.join(missing)}")
@@ -342,6 +346,24 @@ def run_ngspice(deck_text, name, directory, expected, stop):
     if results["stop"] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run stopped at {results['stop']:.4g} s, short of {stop:.4g} s")
     return results
+
+
+def decode_code(levels, supply):
+    """Code from the CODE pin voltages, bit 0 first; a pin between the rails is an error."""
+    if len(levels) != 5 or supply <= 0:
+        raise BenchError("five CODE levels and a positive supply are needed")
+    code = 0
+    for bit, level in enumerate(levels):
+        share = level / supply
+        if 0.1 < share < 0.9:
+            raise BenchError(f"CODE{bit} sits at {share:.0%} of the supply")
+        code |= (share > 0.5) << bit
+    return code
+
+
+def error_pct(vout_mean):
+    """Mean output against the 5.5 V target, in percent."""
+    return 100.0 * (vout_mean / TARGET_V - 1.0)
 
 
 def main():
@@ -384,12 +406,7 @@ def main():
                        TRIM_END)
     if not START_AT < trim["done_at"] < TRIM_END:
         raise BenchError(f"trim_done rose at {trim['done_at']:.4g} s, outside the search")
-    code = 0
-    for bit in range(5):
-        level = trim[f"bit{bit}"] / trim["supply"]
-        if 0.1 < level < 0.9:
-            raise BenchError(f"CODE{bit} sits at {level:.0%} of the supply")
-        code |= (level > 0.5) << bit
+    code = decode_code([trim[f"bit{bit}"] for bit in range(5)], trim["supply"])
     vgs_trim = max(abs(trim[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
     print(f"trimmed code {code}, VOUT forced to {trim['forced']:.4f} V", flush=True)
 
@@ -397,7 +414,7 @@ def main():
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
     regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates), "regulation", directory,
                              ["vout_mean", "vout_early", "vout_late"], WINDOW_TO)
-    mean_error = 100.0 * (regulation["vout_mean"] / TARGET_V - 1.0)
+    mean_error = error_pct(regulation["vout_mean"])
     drift = 1e3 * (regulation["vout_late"] - regulation["vout_early"])
 
     print(f"code = {code}")
