@@ -16,14 +16,14 @@ FUSE_CODE = 16
 
 # Trim timeline, from a ladder precharged near its regulated state
 EN_AT = 0.2e-6
-TRIM_MODE_AT = 4e-6
+TRIM_MODE_AT = 2e-6
 FORCE_AT = TRIM_MODE_AT + 0.1e-6
-START_AT = FORCE_AT + 2.05e-6
-TRIM_END = START_AT + 22.5e-6
+START_AT = FORCE_AT + 1.05e-6
+TRIM_END = START_AT + 21.6e-6
 
 # Regulation timeline, from the same precharge
-WINDOW_FROM = 8e-6
-WINDOW_TO = 20e-6
+WINDOW_FROM = 5e-6
+WINDOW_TO = 15e-6
 
 # Precharge of both ladders and the output, about where regulation leaves them
 PRECHARGE = {"vout": 5.3, "n1": 1.2, "n2": 1.7, "n3": 2.2, "n4": 2.6, "n5": 3.1, "n6": 3.5, "n7": 3.9,

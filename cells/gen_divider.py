@@ -6,8 +6,8 @@ from pathlib import Path
 
 # Resistor string from VOUT down
 UNIT_W = 0.35
-STEP_L = 2.2
-LONG_L = 30.42
+STEP_L = 2.64
+LONG_L = 36.57
 UPPER_UNITS = 31
 TRIM_STEPS = 31
 LOWER_UNITS = 8
@@ -107,8 +107,9 @@ def build():
         trim = UPPER_UNITS <= index < UPPER_UNITS + TRIM_STEPS
         sheet.resistor(f"R{index + 1}", x, y, nodes[index], nodes[index + 1], "VSS",
                        STEP_L if trim else LONG_L)
-    sheet.text("trim steps are identical 0.35 x 2.2 um units of 16.0 kohm, so the taps are evenly spaced; "
-               "the upper and lower sections are identical 0.35 x 30.42 um units, a length that gives exactly "
+    sheet.text("trim steps are identical 0.35 x 2.64 um units of about 19 kohm, so the taps are evenly spaced "
+               "and the string draws about 0.5 uA at 5.5 V; "
+               "the upper and lower sections are identical 0.35 x 36.57 um units, a length that gives exactly "
                "14 steps with the heads counted, 31 above tap 0 and 8 below tap 31", 1000, 1880)
     sheet.text("Code c selects tap c, counted down from the top of the trim section. Each threshold sits half "
                "an LSB below its code's ideal value (4.87 V to 6.20 V in 31 equal ratio steps), because the SAR "
@@ -124,7 +125,7 @@ def build():
     sheet.mim("C2", -400, 150, top, bottom, TRIM_CAP_SIDE)
     sheet.mim("C3", -400, 300, bottom, "VSS", LOWER_CAP_SIDE)
     sheet.text("C2 of 1.2 pF spans the trim section, so taps 0 and 31 step with their DC ratio at once. "
-               "Equal R*C would give C1 86 fF and C3 213 fF. C1 is raised to 169 fF and C3 lowered to 204 fF "
+               "Equal R*C with C2 would give C1 86 fF and C3 213 fF. C1 is raised to 169 fF and C3 lowered to 204 fF "
                "so that the fast ratio also carries the poly-to-substrate capacitance of the string, "
                "the tap wires and level-1 junctions, and half the 40 fF tree and comparator load at each end; "
                "both were first set on the step testbench at tt and then scaled with their sections. 787 um2 of MIM in all", -360, 0)
