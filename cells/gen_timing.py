@@ -173,8 +173,8 @@ def comparator():
     s.inv("STROBE", "strobe_b", reason="small STROBE load")
     s.inv("strobe_b", "clock", wn=1, wp=2, reason="drives tail and four reset devices in under 0.3 ns")
     s.mos("n", "tail", "clock", "VSS", 0.42, 1.0, "long tail, slows the integration so the decision builds over about a nanosecond")
-    s.mos("n", "dp", "INP", "tail", 2, 0.3, "input pair, small gate charge so the kick stays near 20 mV")
-    s.mos("n", "dn", "reference", "tail", 2, 0.3, "input pair, matched to the INP device")
+    s.mos("n", "dp", "INP", "tail", 3, 0.4, "input pair, area for a mismatch offset near 6 mV against its kick")
+    s.mos("n", "dn", "reference", "tail", 3, 0.4, "input pair, matched to the INP device")
     s.text(-400, -140, "INN reaches its input device through a copy of the divider's five-level tap tree, and both "
            "inputs carry the same MIM, so the strobe kicks both sides alike and the kick does not become offset")
     path = ["INN"] + [f"replica{level}" for level in range(1, 5)] + ["reference"]
@@ -183,8 +183,8 @@ def comparator():
         s.mos("p", path[level], "VSS", path[level + 1], 1.0, 0.15, "copy of a tree switch, always on")
     for net, femto in zip(path[1:], ("2f", "3f", "4f", "5f", "10f")):
         s.wire(net, femto)
-    s.mim("INP", "VSS", 7.1, 7.1, "100 fF, holds the tap against the strobe kick and still lets it follow a step")
-    s.mim("reference", "VSS", 7.1, 7.1, "100 fF, matches the INP side")
+    s.mim("INP", "VSS", 8.7, 8.7, "150 fF, holds the tap against the strobe kick and still lets it follow a step")
+    s.mim("reference", "VSS", 8.7, 8.7, "150 fF, matches the INP side")
     s.mos("n", "xa", "xb", "dp", 1, 0.15, "regeneration")
     s.mos("n", "xb", "xa", "dn", 1, 0.15, "regeneration")
     s.mos("p", "xa", "xb", "VDD", 1, 0.15, "regeneration, pulls the winning side back up")
