@@ -122,11 +122,104 @@ with 6 mismatch samples at tt_027C_1v80 gave a code 31 spread of 1.38 %
 (sigma 0.70 %) and code 31 from +11.03 % to +12.98 % (sigma 0.65 %). The
 kick of the larger pair is common to both inputs.
 
+The comparator finally carries a 3/0.4 input pair with 150 fF on each input.
+With 2/0.3 and 100 fF, which let the tap follow a step best, ngspice stopped
+the start-up run at ss_n20C_1v65 with "Timestep too small" 1.4 ns after a
+strobe, 0.1 us after EN. The 3/0.4 pair with 300 fF and with 150 fF ran
+through, and 2/0.3 with 300 fF did not, so the pair and not the input
+capacitance set the failure. With 150 fF the divider step bench reads code 15
+at -0.67 to -0.76 LSB 45 ns after a 100 mV step (codes 0 and 31 within
+-0.47 LSB), which misses the 0.5 LSB that the design review asks for.
+
 The divider's range was widened from -10.4 % / +9.4 % to -12.0 % / +12.4 %
 (31 upper and 8 lower units in place of 38 and 10, C1 and C3 scaled with
 their sections), because the comparator's mismatch offset (sigma about 9 mV
 at the tap, 10 samples at tt_027C_1v80) left too little margin to the
 +-8 % rows. The LSB is now about 0.79 %.
+
+Regulation step and the plan's equation
+---------------------------------------
+
+The regulation bench measures the step of a one-branch cycle as the mean rise
+of VOUT over such cycles less the mean fall over skipped cycles. The plan's
+equation, (Voc - 5.5 V)/(f 2 RCP Cout), with the ladder bench's Voc and RCP
+and Cout = 2.2 pF (load, divider and wiring), gives 39 mV at tt_027C_1v80 and
+71 mV at ff_085C_1v95. The regulation bench gave 38.4 mV at tt_027C_1v80
+(-2 %) and 86.0 mV at ff_085C_1v95 (+22 %), so the equation holds within
+20 % at typical but not at the fast corner. At ss_n20C_1v65 the bench gave
+21.6 mV against 22 mV from the equation (Voc 8.81 V, RCP 4.19 Mohm), and the
+one-branch step there is smaller than the 31 mV that the divider drains in a
+cycle. These regulation runs used the comparator with the 3/0.4 input pair
+and 300 fF inputs.
+
+Ripple attempts
+---------------
+
+The ripple row (100 mV peak to peak at every corner) is missed. Each attempt
+below names the regulation run that measured it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ripple
+   * - 1
+     - First macro: 20 fF unit, two branches, comparator and gate as first
+       built
+     - 208 mV at tt_027C_1v80 (mean 5.273 V)
+   * - 2
+     - Comparator: copy of the tap tree on INN, 100 fF on both inputs, long
+       tail, 4/0.6 pair
+     - 152 mV at tt_027C_1v80 (mean 5.426 V)
+   * - 3
+     - Gate samples CMP eight slow stages after STROBE, latch preset to
+       above, 3/0.4 pair with 300 fF inputs
+     - 119 mV at tt_027C_1v80, 196 mV at ss_n20C_1v65, 167 mV at
+       ff_085C_1v95
+   * - 4
+     - 2/0.3 pair with 100 fF inputs, so the tap follows a step (8 us run
+       from precharge)
+     - 144 mV at ff_085C_1v95
+   * - 5
+     - 3/0.4 pair with 150 fF inputs, because with the 2/0.3 pair the
+       start-up run at ss_n20C_1v65 stopped with "Timestep too small" 0.1 us
+       after EN
+     - see the sign-off run
+
+Two causes remain. At ff_085C_1v95 a single branch carries 86 mV, so a step
+and one cycle of droop already reach 109 mV. At ss_n20C_1v65 a single branch
+carries less than the divider drains, so the gate falls through to two
+branches and overshoots. A third cause shows at every corner: a decision
+that resolves after the gate samples it is taken as above and skips, which
+lets the output sag further before the next pump. Closing the row needs a
+step that scales with the corner, for example four quarter-width branches
+with the gate choosing how many pump, which changes the architecture and
+goes through review first.
+
+Divider current
+---------------
+
+Widening the range first shortened the string to 577 units of the old
+length, so the divider drew 0.60 uA at tt_027C_1v80 and 0.70 uA at
+ss_n20C_1v65, and each cycle's droop grew to 31 mV at ss_n20C_1v65. The
+units are now 2.64 um (trim) and 36.57 um (upper and lower, still exactly 14
+trim units with the heads counted), so the string draws 0.50 uA at
+tt_027C_1v80, 0.58 uA at ss_n20C_1v65 and 0.43 uA at ff_085C_1v95 (divider
+step bench).
+
+Simulation time
+---------------
+
+One 41 us start-up run of the whole macro at ss_n20C_1v65 took 21 minutes of
+one thread in the sign-off run, with eight simulations sharing the machine;
+the same run at tt_027C_1v80 took 18 minutes. The plan's budget was 5
+minutes. The cost lies in about 600 MOS devices and 70 res_xhigh_po segments,
+whose voltage coefficient is a behavioural expression, evaluated at about one
+time point per nanosecond. A trim in the accuracy bench (23.7 us) took 24
+minutes and its regulation run (15 us) 7 minutes. The whole CI is therefore
+about 100 minutes on 8 cores, against the 30 minutes it aims at; the
+accuracy bench's nine points are most of it.
 
 Design failures
 ---------------
@@ -158,4 +251,9 @@ Design failures
    * - Regulation pumped late after a skip, with 152 mV of ripple.
      - The gate sampled CMP before the slower comparator had resolved.
      - Sample edge moved to eight slow stages after STROBE.
+   * - The start-up run at ss_n20C_1v65 stopped with "Timestep too small"
+       0.1 us after EN.
+     - The comparator with the 2/0.3 input pair; the regeneration after the
+       strobe did not converge.
+     - 3/0.4 input pair with 150 fF inputs.
 

@@ -27,7 +27,9 @@ not been made on the current circuit.
        the decision taken at a rising edge gates the transfer that ends at
        the next one, and an unresolved decision skips.
      - regulation bench at the three corners (step_mv beside ripple_mv),
-       compared with the step equation in the design notes
+       compared with the step equation in the design notes: within 20 % at
+       tt_027C_1v80 and ss_n20C_1v65, +22 % at ff_085C_1v95; the ripple row
+       is still missed and listed
    * - 2
      - At ss_n20C_1v65 with low passives the plan's Voc of 8 V gave a final
        value of 5.30 to 5.36 V, below the 5.39 V that ends the rise. Tub
@@ -36,7 +38,8 @@ not been made on the current circuit.
      - The ladder is sized from block runs at ss_n20C_1v65, with a ps2dn
        diode on every tub. Voc must be at least 8.8 V and the loaded final
        value at least 6.0 V.
-     - ladder bench at the three corners, then the startup bench at every
+     - ladder bench at the three corners (Voc 8.81 V and a loaded final
+       value of 6.1 V at ss_n20C_1v65), then the startup bench at every
        corner
    * - 3
      - The static trim cannot see the regulation offset, the SAR's floor
@@ -54,8 +57,9 @@ not been made on the current circuit.
      - risks trimmed_accuracy
      - A MIM capacitor across the trim section as well as the upper and
        lower parts.
-     - divider step bench: codes 0, 15 and 31 within 0.5 LSB of their DC
-       ratio 45 ns after a 100 mV step
+     - divider step bench: codes 0 and 31 read within 0.5 LSB of their DC
+       ratio 45 ns after a 100 mV step, code 15 reads -0.67 to -0.76 LSB
+       with the comparator's 150 fF inputs, listed as open
    * - 5
      - One diode drop cannot hold the model within 10 % at ss, because the
        transfer charge falls during the rise.
@@ -69,8 +73,10 @@ not been made on the current circuit.
      - A ps2dn diode per tub in the schematic. A p+ guard ring to VSS and an
        n-well collector to VDD around the ladder in the layout. Precharge the
        odd nodes if the dip passes -0.3 V.
-     - startup bench (node_min_v) at every corner; the guard rings wait for
-       the layout
+     - startup bench (node_min_v: -0.06 V at tt_027C_1v80, -0.23 V at
+       ss_n20C_1v65, -0.06 V at ff_085C_1v95, above the -0.3 V that would
+       call for precharge); the tub current figure and the guard rings are
+       still open
    * - 7
      - With the loop open the output reaches about 11 V at ff, and a trim
        from a discharged ladder puts 5.5 V across the output device's gate
@@ -79,7 +85,8 @@ not been made on the current circuit.
      - No overvoltage comparator, because the specification names no such
        block. The datasheet states the open-loop output as a fault
        condition, and trim starts only after one EN start-up.
-     - accuracy bench prints the output device's gate voltage in trim mode
+     - accuracy bench prints the output device's gate-to-source voltage in
+       trim mode (1.26 V at ss_n20C_1v65 after the start-up)
    * - 8
      - With CL/CTOT near 0.5 the linear distribution saves no capacitance
        against a uniform twin of equal rise time.

@@ -18,6 +18,11 @@ mkdir -p "$work"
 
 passed=0
 failed=0
+broken=0
+
+# With --report the figures are the result, so only a run that could not finish fails
+report=0
+[ "${1:-}" = "--report" ] && report=1
 
 for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
   echo "== $bench"
@@ -26,6 +31,7 @@ for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
       "$root/rtl/rodlin_ctrl.sv" "$root/tests/rtl/$bench.sv"; then
     echo "FAIL $bench does not compile"
     failed=$((failed + 1))
+    broken=1
     continue
   fi
 
@@ -35,6 +41,7 @@ for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
   if [ -z "$summary" ]; then
     echo "FAIL $bench ended without a summary"
     failed=$((failed + 1))
+    broken=1
     continue
   fi
   passed=$((passed + $(echo "$summary" | cut -d' ' -f1)))
@@ -42,4 +49,8 @@ for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
 done
 
 echo "$passed passed, $failed failed"
-[ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+if [ "$report" -eq 1 ]; then
+  [ "$broken" -eq 0 ] && [ $((passed + failed)) -gt 0 ]
+else
+  [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]
+fi
