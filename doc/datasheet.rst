@@ -134,7 +134,30 @@ output device and the pumping capacitors. Treat an open loop as a fault.
 Figures
 -------
 
-FIGURES_TABLE
+The table below was written by `signoff run signoff/rodlin.toml` (build/signoff/rodlin/spec/table.md) on schematics; rows that are missed are listed in signoff/pending.
+
+::
+
+    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+    |---|---|---|---|---|---|---|---|
+    | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 16.055 | us | ss_n20C_1v65 | 3.455 | 16.055 | met on the schematic |
+    | settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.5532 | % | tt_027C_1v80 | -1.5532 | -1.5532 | met on the schematic |
+    | settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.8926 | % | ss_n20C_1v65 | -1.8926 | -1.1513 | met on the schematic |
+    | mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | 3.9924 | % | ss_n20C_1v65 temp=27 | -0.7962 | 3.9924 | missed on the schematic |
+    | VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 171.33 | mV | ss_n20C_1v65 | 119.13 | 171.33 | missed on the schematic |
+    | VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.60022 | nJ | tt_027C_1v80 | 0.60022 | 0.60022 | met on the schematic |
+    | mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 16.743 | uA | tt_027C_1v80 | 16.743 | 16.743 | met on the schematic |
+    | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 |  | % |  |  |  | not measured |
+    | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 |  | % |  |  |  | not measured |
+    | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+    | worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met |
+    | logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+    | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.5334 | ns | tt_027C_1v80 | 0.5334 | 0.5334 | met |
+    | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1573 | ns | tt_027C_1v80 | 0.1573 | 0.1573 | met |
+    | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+    | rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 |  | % |  |  |  | not measured |
+    | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 |  |  |  |  |  | not measured (stretch) |
+    | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 6.7539 | us | tt_027C_1v80 | 6.7539 | 6.7539 | met on the schematic (stretch) |
 
 Area
 ----
