@@ -29,10 +29,13 @@ startup: netlists
 ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
+# every configuration in signoff/, each judged on its own
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: netlists
 	python3 tests/bench/test_accuracy.py
 	bash tests/rtl/run.sh
-	signoff run signoff/rodlin.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

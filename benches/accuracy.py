@@ -14,19 +14,21 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 FUSE_CODE = 16
 
-# Trim timeline, from a ladder precharged near its regulated state
-EN_AT = 0.2e-6
-TRIM_MODE_AT = 2e-6
-FORCE_AT = TRIM_MODE_AT + 0.1e-6
-START_AT = FORCE_AT + 1.05e-6
-TRIM_END = START_AT + 21.6e-6
+# Trim timeline: only the blocks that act in trim mode, with VOUT ramped up
+# by the tester so that the string never starts from a false operating point
+FORCE_RAMP = 0.5e-6
+START_AT = 1.0e-6
 
-# Regulation timeline, from the same precharge
-WINDOW_FROM = 5e-6
-WINDOW_TO = 15e-6
+# Regulation timeline, from a ladder precharged near its regulated state,
+# then a short trim-mode tail for the output device's gate voltage
+WINDOW_FROM = 2e-6
+WINDOW_TO = 8e-6
+TAIL_MODE_AT = WINDOW_TO
+TAIL_FORCE_AT = WINDOW_TO + 0.1e-6
+REGULATION_END = WINDOW_TO + 0.6e-6
 
 # Precharge of both ladders and the output, about where regulation leaves them
-PRECHARGE = {"vout": 5.3, "n1": 1.2, "n2": 1.7, "n3": 2.2, "n4": 2.6, "n5": 3.1, "n6": 3.5, "n7": 3.9,
+PRECHARGE = {"vout": 5.42, "n1": 1.2, "n2": 1.7, "n3": 2.2, "n4": 2.6, "n5": 3.1, "n6": 3.5, "n7": 3.9,
              "n8": 4.3, "n9": 4.7, "n10": 5.2}
 
 
@@ -125,29 +127,38 @@ def instances_of(body, cell):
             if line[0].lower() == "x" and instance_parts(line)[2].lower() == cell]
 
 
-def output_gates(leaves, macro):
-    """Find the gate node of the last transfer device of every ladder branch."""
-    ladder = subcircuit_body(leaves + "\n" + macro, "ladder")
+def output_device_gate(text, cell):
+    """Gate node of the transfer device that drives the ladder cell's VOUT port."""
+    ladder = subcircuit_body(text, cell)
     ports = [port.lower() for port in ladder[0]]
-    output_port = ports[11]
+    if "vout" not in ports:
+        raise BenchError(f"subcircuit {cell} has no VOUT port")
     gate = None
     for line in ladder[1:]:
         if line[0].lower() not in "xm":
             continue
         name, nodes, model = instance_parts(line)
-        if "nfet_g5v0d10v5" in model.lower() and nodes[2].lower() == output_port:
+        if "nfet_g5v0d10v5" in model.lower() and nodes[2].lower() == "vout":
             gate = nodes[1].lower()
     if gate is None:
-        raise BenchError("no output device found in subcircuit ladder")
+        raise BenchError(f"no output device found in subcircuit {cell}")
+    return gate
 
+
+def output_gates(leaves, macro):
+    """Find the gate node of the last transfer device of every ladder branch."""
+    text = leaves + "\n" + macro
     rodlin = subcircuit_body(macro, "rodlin")
     cores = instances_of(rodlin, "core")
     if len(cores) != 1:
         raise BenchError(f"subcircuit rodlin holds {len(cores)} instances of core")
-    branches = instances_of(subcircuit_body(macro, "core"), "ladder")
+    core = subcircuit_body(macro, "core")
+    branches = [parts for parts in (instance_parts(line) for line in core[1:] if line[0].lower() == "x")
+                if parts[2].lower().startswith("ladder")]
     if not branches:
         raise BenchError("subcircuit core holds no ladder")
-    return [f"xdut.{cores[0][0]}.{branch[0]}.{gate}".lower() for branch in branches]
+    return [f"xdut.{cores[0][0]}.{name}.{output_device_gate(text, cell.lower())}".lower()
+            for name, nodes, cell in branches]
 
 
 def code_buffers(drive):
@@ -176,56 +187,63 @@ def precharge_lines(gates):
     return "\n".join(lines)
 
 
-def macro_lines():
+def hold_cycles(path):
+    """Cycles that rodlin_ctrl holds each trial code, from its parameter."""
+    match = re.search(r"parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)", read_file(path))
+    if match is None:
+        raise BenchError(f"no HOLD_CYCLES parameter in {path}")
+    return int(match.group(1))
+
+
+def trim_end(hold):
+    """End of the trim run: five trials of hold + 1 cycles after the start, and some margin."""
+    return START_AT + (5 * (hold + 1) + 10) * 100e-9
+
+
+def clock_lines():
     return "\n".join([
         "VVDD vdd 0 {vdd}",
         "VCLK clk_src 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)",
         "RCLK clk_src clk 100",
-        f"VEN en_src 0 PWL(0 0 {number(EN_AT)} 0 {number(EN_AT + 1e-9)} {{vdd}})",
-        "REN en_src en 1k",
         "VVREF vref_src 0 1.2",
         "RVREF vref_src vref 1k",
-        "CL vout 0 2p",
-        "XDUT vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin",
     ])
 
 
-def trim_deck(header, leaves, macro, vvp, gates):
+def trim_deck(header, leaves, vvp, hold):
     fuse = [("fuse_high" if FUSE_CODE >> bit & 1 else "fuse_low") for bit in range(4, -1, -1)]
-    differences = "\n".join(f"let vgs{index} = v({gate}) - v(vout)" for index, gate in enumerate(gates))
-    extremes = "\n".join(
-        f"meas tran vgs{index}_low min vgs{index} from={number(TRIM_MODE_AT)} to={number(TRIM_END)}\n"
-        f"meas tran vgs{index}_high max vgs{index} from={number(TRIM_MODE_AT)} to={number(TRIM_END)}\n"
-        f"echo \"result vgs{index}_low $&vgs{index}_low\"\n"
-        f"echo \"result vgs{index}_high $&vgs{index}_high\""
-        for index in range(len(gates)))
-    saved = " ".join(f"v({gate})" for gate in gates)
+    end = trim_end(hold)
     return f"""Rodlin trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V
 {header}
 .temp {TRIM_TEMP:g}
 .param vdd={TRIM_VDD:g}
 .include "{leaves}"
-{macro}
 
-{macro_lines()}
-{precharge_lines(gates)}
+{clock_lines()}
+
+* Blocks that act in trim mode; the idle pump only loads the gate's enables
+VEN en_src 0 PWL(0 0 20n 0 21n {{vdd}})
+REN en_src en 1k
+VMODE mode_src 0 PWL(0 0 20n 0 21n {{vdd}})
+RMODE mode_src trim_mode 1k
+XGATE clk en trim_mode cmp enable_a enable_b strobe vdd 0 gate
+CENABLEA enable_a 0 10f
+CENABLEB enable_b 0 10f
+XDIVIDER vout tap code0 code1 code2 code3 code4 vdd 0 divider
+XCOMPARATOR strobe tap vref cmp vdd 0 comparator
 
 * Tester pins
 VRST rst_src 0 PWL(0 0 200n 0 201n {{vdd}})
 RRST rst_src rst_n 1k
-VMODE mode_src 0 PWL(0 0 {number(TRIM_MODE_AT)} 0 {number(TRIM_MODE_AT + 1e-9)} {{vdd}})
-RMODE mode_src trim_mode 1k
 VSTART start_src 0 PWL(0 0 {number(START_AT)} 0 {number(START_AT + 1e-9)} {{vdd}})
 RSTART start_src trim_start 1k
 RFUSEH vdd fuse_high 10k
 RFUSEL fuse_low 0 10k
 
-* Tester force on VOUT through its relay and lead
-VFORCE force_src 0 {TARGET_V:g}
-RFORCE force_src force_lead 1k
-SRELAY force_lead vout relay 0 tester_relay
-.model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
-VRELAY relay 0 PWL(0 0 {number(FORCE_AT)} 0 {number(FORCE_AT + 10e-9)} 1)
+* Tester force on VOUT through its lead, ramped from zero
+VFORCE force_src 0 PWL(0 0 {number(FORCE_RAMP)} {TARGET_V:g})
+RFORCE force_src vout 1k
+CL vout 0 2p
 
 * Trim controller in Icarus behind its bridges
 * Both thresholds sit at mid-supply, because a band between them gives X and
@@ -244,19 +262,20 @@ CDONE raw_done 0 10f
 
 .control
 set num_threads=1
-save vdd vout raw_done code0 code1 code2 code3 code4 {saved}
-tran 5n {number(TRIM_END)}
-meas tran supply avg v(vdd) from=1u to={number(TRIM_END)}
+save vdd vout raw_done code0 code1 code2 code3 code4 enable_a enable_b
+tran 5n {number(end)}
+meas tran supply avg v(vdd) from=100n to={number(end)}
 let half = 0.5*supply
 meas tran done_at when v(raw_done)=$&half rise=1
-let read_at = done_at + 500n
+let read_at = done_at + 300n
 meas tran bit0 find v(code0) at=$&read_at
 meas tran bit1 find v(code1) at=$&read_at
 meas tran bit2 find v(code2) at=$&read_at
 meas tran bit3 find v(code3) at=$&read_at
 meas tran bit4 find v(code4) at=$&read_at
-meas tran forced avg v(vout) from={number(START_AT)} to={number(TRIM_END)}
-{differences}
+meas tran forced avg v(vout) from={number(START_AT)} to={number(end)}
+meas tran enable_peak_a max v(enable_a) from=100n to={number(end)}
+meas tran enable_peak_b max v(enable_b) from=100n to={number(end)}
 let stop = time[length(time) - 1]
 echo "result stop $&stop"
 echo "result supply $&supply"
@@ -267,7 +286,8 @@ echo "result bit2 $&bit2"
 echo "result bit3 $&bit3"
 echo "result bit4 $&bit4"
 echo "result forced $&forced"
-{extremes}
+echo "result enable_peak_a $&enable_peak_a"
+echo "result enable_peak_b $&enable_peak_b"
 .endc
 .end
 """
@@ -277,6 +297,14 @@ def regulation_deck(header, leaves, macro, code, vdd, temp, gates):
     levels = "\n".join(f"VCODE{bit} level{bit} 0 {{vdd}}" if code >> bit & 1 else f"VCODE{bit} level{bit} 0 0"
                        for bit in range(5))
     middle = 0.5 * (WINDOW_FROM + WINDOW_TO)
+    differences = "\n".join(f"let vgs{index} = v({gate}) - v(vout)" for index, gate in enumerate(gates))
+    extremes = "\n".join(
+        f"meas tran vgs{index}_low min vgs{index} from={number(TAIL_MODE_AT)} to={number(REGULATION_END)}\n"
+        f"meas tran vgs{index}_high max vgs{index} from={number(TAIL_MODE_AT)} to={number(REGULATION_END)}\n"
+        f"echo \"result vgs{index}_low $&vgs{index}_low\"\n"
+        f"echo \"result vgs{index}_high $&vgs{index}_high\""
+        for index in range(len(gates)))
+    saved = " ".join(f"v({gate})" for gate in gates)
     return f"""Rodlin regulation with code {code} at {temp:g} C and {vdd:g} V
 {header}
 .temp {temp:g}
@@ -284,28 +312,41 @@ def regulation_deck(header, leaves, macro, code, vdd, temp, gates):
 .include "{leaves}"
 {macro}
 
-{macro_lines()}
+{clock_lines()}
+VEN en_src 0 PWL(0 0 20n 0 21n {{vdd}})
+REN en_src en 1k
+CL vout 0 2p
+XDUT vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin
 {precharge_lines(gates)}
-VMODE mode_src 0 0
-RMODE mode_src trim_mode 1k
 CCMP cmp 0 5f
 
 * Fused code through the same buffers
 {levels}
 {code_buffers("level")}
 
+* Trim mode after the window, with the tester forcing the target through its relay
+VMODE mode_src 0 PWL(0 0 {number(TAIL_MODE_AT)} 0 {number(TAIL_MODE_AT + 1e-9)} {{vdd}})
+RMODE mode_src trim_mode 1k
+VFORCE force_src 0 {TARGET_V:g}
+RFORCE force_src force_lead 1k
+SRELAY force_lead vout relay 0 tester_relay
+.model tester_relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
+VRELAY relay 0 PWL(0 0 {number(TAIL_FORCE_AT)} 0 {number(TAIL_FORCE_AT + 10e-9)} 1)
+
 .control
 set num_threads=1
-save vout
-tran 5n {number(WINDOW_TO)}
+save vout {saved}
+tran 5n {number(REGULATION_END)}
 meas tran vout_mean avg v(vout) from={number(WINDOW_FROM)} to={number(WINDOW_TO)}
 meas tran vout_early avg v(vout) from={number(WINDOW_FROM)} to={number(middle)}
 meas tran vout_late avg v(vout) from={number(middle)} to={number(WINDOW_TO)}
+{differences}
 let stop = time[length(time) - 1]
 echo "result stop $&stop"
 echo "result vout_mean $&vout_mean"
 echo "result vout_early $&vout_early"
 echo "result vout_late $&vout_late"
+{extremes}
 .endc
 .end
 """
@@ -399,23 +440,27 @@ def main():
         raise BenchError("rodlin_ctrl does not compile")
 
     # Trim once at 27 C and 1.8 V
-    print(f"{corner}: trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V", flush=True)
-    expected = ["supply", "done_at", "forced"] + [f"bit{bit}" for bit in range(5)]
-    expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
-    trim = run_ngspice(trim_deck(header, leaves, macro, vvp.name, gates), "trim", directory, expected,
-                       TRIM_END)
-    if not START_AT < trim["done_at"] < TRIM_END:
+    hold = hold_cycles(root / "rtl" / "rodlin_ctrl.sv")
+    end = trim_end(hold)
+    print(f"{corner}: trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, {hold} cycles a trial", flush=True)
+    expected = ["supply", "done_at", "forced", "enable_peak_a", "enable_peak_b"] + [f"bit{bit}" for bit in range(5)]
+    trim = run_ngspice(trim_deck(header, leaves, vvp.name, hold), "trim", directory, expected, end)
+    if not START_AT < trim["done_at"] < end:
         raise BenchError(f"trim_done rose at {trim['done_at']:.4g} s, outside the search")
+    if max(trim["enable_peak_a"], trim["enable_peak_b"]) > 0.5 * trim["supply"]:
+        raise BenchError("the gate enabled a pump branch in trim mode")
     code = decode_code([trim[f"bit{bit}"] for bit in range(5)], trim["supply"])
-    vgs_trim = max(abs(trim[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
     print(f"trimmed code {code}, VOUT forced to {trim['forced']:.4f} V", flush=True)
 
-    # Regulate with that code at the corner
+    # Regulate with that code at the corner, then enter trim mode
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
+    expected = ["vout_mean", "vout_early", "vout_late"]
+    expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
     regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates), "regulation", directory,
-                             ["vout_mean", "vout_early", "vout_late"], WINDOW_TO)
+                             expected, REGULATION_END)
     mean_error = error_pct(regulation["vout_mean"])
     drift = 1e3 * (regulation["vout_late"] - regulation["vout_early"])
+    vgs_trim = max(abs(regulation[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
 
     print(f"code = {code}")
     print(f"vgs_trim_max_v = {vgs_trim:.4f}")

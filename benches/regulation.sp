@@ -10,8 +10,8 @@ rsupply vsupply_source vdd 0.5
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock_source clk 50
 
-* enable early, trim mode off
-venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+* enable at once, trim mode off
+venable enable_source 0 pwl(0 0 20n 0 21n {vdd})
 renable enable_source en 1k
 vtrim trim_source 0 0
 rtrim trim_source trim_mode 1k
@@ -35,8 +35,9 @@ xdut vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin
 cload vout 0 2p
 ccmp cmp 0 20f
 
-* start near the regulated state to save simulated time
-.ic v(vout)=5.3
+* Start near the regulated state, because a start-up to regulation would
+* cost three times the simulated time of the window
+.ic v(vout)=5.42
 + v(xdut.xcore.xladdera.n1)=1.2 v(xdut.xcore.xladdera.n2)=1.7 v(xdut.xcore.xladdera.n3)=2.2
 + v(xdut.xcore.xladdera.n4)=2.6 v(xdut.xcore.xladdera.n5)=3.1 v(xdut.xcore.xladdera.n6)=3.5
 + v(xdut.xcore.xladdera.n7)=3.9 v(xdut.xcore.xladdera.n8)=4.3 v(xdut.xcore.xladdera.n9)=4.7
@@ -48,57 +49,71 @@ ccmp cmp 0 20f
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(vsupply_source) v(xdut.ga) v(xdut.gb)
-tran 5n 25u
+save v(vout) i(vsupply) v(xdut.ea) v(xdut.eb)
+tran 5n 8u
+let t_stop = time[length(time) - 1]
+if t_stop < 8u - 1n
+  echo "regulation: the run ended at $&t_stop s"
+  quit 1
+end
 
-* settled window
-let window_start = 12u
-let window_end = 25u
+* settled window, cycles 20 to 79
+let window_start = 2u
+let window_end = 8u
 meas tran vout_max max v(vout) from=window_start to=window_end
 meas tran vout_min min v(vout) from=window_start to=window_end
 meas tran vout_mean avg v(vout) from=window_start to=window_end
 meas tran isupply avg i(vsupply) from=window_start to=window_end
 let ripple_mv = (vout_max - vout_min) * 1e3
 let idd_ua = -isupply * 1e6
-
-* per-cycle change of VOUT, split by the branches that pumped
-let pumped_one = 0
-let pumped_none = 0
-let sum_one = 0
-let sum_none = 0
-let cycle = 120
-while cycle lt 249
-  let t_start = cycle * 100n + 5n
-  let t_end = t_start + 100n
-  let t_phase = cycle * 100n + 75n
-  meas tran v_start find v(vout) at=$&t_start
-  meas tran v_end find v(vout) at=$&t_end
-  meas tran ga_level find v(xdut.ga) at=$&t_phase
-  meas tran gb_level find v(xdut.gb) at=$&t_phase
-  let enabled = (ga_level gt 0.9) + (gb_level gt 0.9)
-  if enabled eq 1
-    let pumped_one = pumped_one + 1
-    let sum_one = sum_one + v_end - v_start
-  end
-  if enabled eq 0
-    let pumped_none = pumped_none + 1
-    let sum_none = sum_none + v_end - v_start
-  end
-  let cycle = cycle + 1
-end
-if pumped_one eq 0 | pumped_none eq 0
-  echo "regulation: no one-branch or no skipped cycle in the window, no step figure"
-  quit 1
-end
-let step_mv = (sum_one / pumped_one - sum_none / pumped_none) * 1e3
-let droop_mv = -sum_none / pumped_none * 1e3
-
 echo "ripple_mv = $&ripple_mv"
 echo "idd_ua = $&idd_ua"
-echo "step_mv = $&step_mv"
-echo "droop_mv = $&droop_mv"
 echo "vout_mean_v = $&vout_mean"
-echo "one_branch_cycles = $&pumped_one"
-echo "skipped_cycles = $&pumped_none"
+
+* Sort every cycle by the branches that it pumped. Samples come from a
+* 5 ns grid: VOUT just after each rising CLK edge, the enables in PHI1.
+linearize v(vout) v(xdut.ea) v(xdut.eb)
+let half = 0.8
+let count = vector(4) * 0
+let total = vector(4) * 0
+let cycle = 20
+while cycle lt 80
+  let first = 20 * cycle + 1
+  let change = v(vout)[first + 20] - v(vout)[first]
+  let strength = (v(xdut.ea)[first + 7] gt half) + 2 * (v(xdut.eb)[first + 7] gt half)
+  let count[strength] = count[strength] + 1
+  let total[strength] = total[strength] + change
+  let cycle = cycle + 1
+end
+if count[0] eq 0
+  echo "regulation: no skipped cycle in the window, so no droop or step figure"
+  quit 1
+end
+let droop = total[0] / count[0]
+let droop_mv = -droop * 1e3
+
+echo "droop_mv = $&droop_mv"
+let cycles_skipped = count[0]
+let cycles_a = count[1]
+let cycles_b = count[2]
+let cycles_ab = count[3]
+echo "cycles_skipped = $&cycles_skipped"
+echo "cycles_a = $&cycles_a"
+echo "cycles_b = $&cycles_b"
+echo "cycles_ab = $&cycles_ab"
+
+* gross step of each strength that pumped in the window
+if count[1] gt 0
+  let step_a_mv = (total[1] / count[1] - droop) * 1e3
+  echo "step_a_mv = $&step_a_mv"
+end
+if count[2] gt 0
+  let step_b_mv = (total[2] / count[2] - droop) * 1e3
+  echo "step_b_mv = $&step_b_mv"
+end
+if count[3] gt 0
+  let step_ab_mv = (total[3] / count[3] - droop) * 1e3
+  echo "step_ab_mv = $&step_ab_mv"
+end
 .endc
 .end

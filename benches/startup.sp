@@ -10,8 +10,8 @@ rsupply vsupply_source vdd 0.5
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock_source clk 50
 
-* enable at 1 us, trim mode off
-venable enable_source 0 pwl(0 0 1u 0 1.001u {vdd})
+* enable at 0.2 us, trim mode off
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 renable enable_source en 1k
 vtrim trim_source 0 0
 rtrim trim_source trim_mode 1k
@@ -44,15 +44,32 @@ save v(vout) i(vsupply) v(vsupply_source) v(en)
 + v(xdut.xcore.xladderb.n1) v(xdut.xcore.xladderb.n2) v(xdut.xcore.xladderb.n3) v(xdut.xcore.xladderb.n4)
 + v(xdut.xcore.xladderb.n5) v(xdut.xcore.xladderb.n6) v(xdut.xcore.xladderb.n7) v(xdut.xcore.xladderb.n8)
 + v(xdut.xcore.xladderb.n9) v(xdut.xcore.xladderb.n10)
-tran 5n 41u
+
+* Stop at the first crossing of 5.39 V, then run 8 us more for the settled
+* figure, because a fixed length long enough for ss_n20C_1v65 would spend
+* most of the typical and fast runs in regulation. A run that never crosses
+* ends at 30 us and fails its rise measure.
+stop when v(vout) > 5.39
+tran 5n 30u
+let t_cross = time[length(time) - 1]
+let t_end = t_cross + 8u
+delete all
+stop when time > $&t_end
+resume
+let t_stop = time[length(time) - 1]
+if t_stop < t_end - 10n
+  echo "startup: the run ended at $&t_stop s, short of the settled window"
+  quit 1
+end
 
 * rise from EN to within 2 % of 5.5 V
 meas tran t_enable when v(en)=0.9 rise=1
 meas tran t_settled when v(vout)=5.39 rise=1
 let rise_us = (t_settled - t_enable) * 1e6
 
-* settled output
-meas tran vout_mean avg v(vout) from=31u to=41u
+* settled output over the last 4 us
+let window_start = t_end - 4u
+meas tran vout_mean avg v(vout) from=$&window_start to=$&t_end
 let final_error_pct = (vout_mean / 5.5 - 1) * 100
 
 * supply energy up to the end of the rise
@@ -60,23 +77,19 @@ let supply_power = -v(vsupply_source) * i(vsupply)
 meas tran energy integ supply_power from=t_enable to=t_settled
 let energy_nj = energy * 1e9
 
-* lowest pump node of either branch
-let node_min_v = 100
-let branch = 0
-while branch lt 2
-  let k = 1
-  while k le 10
-    if branch eq 0
-      meas tran lowest min v(xdut.xcore.xladdera.n{$&k}) from=t_enable to=41u
-    else
-      meas tran lowest min v(xdut.xcore.xladderb.n{$&k}) from=t_enable to=41u
-    end
-    if lowest lt node_min_v
-      let node_min_v = lowest
-    end
-    let k = k + 1
+* lowest pump node of either branch over the whole run
+let node_min_v = vecmin(v(xdut.xcore.xladdera.n1))
+foreach node n2 n3 n4 n5 n6 n7 n8 n9 n10
+  let lowest = vecmin(v(xdut.xcore.xladdera.$node))
+  if lowest < node_min_v
+    let node_min_v = lowest
   end
-  let branch = branch + 1
+end
+foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
+  let lowest = vecmin(v(xdut.xcore.xladderb.$node))
+  if lowest < node_min_v
+    let node_min_v = lowest
+  end
 end
 
 echo "rise_us = $&rise_us"

@@ -211,15 +211,34 @@ step bench).
 Simulation time
 ---------------
 
-One 41 us start-up run of the whole macro at ss_n20C_1v65 took 21 minutes of
+One 41 us start-up run of the first macro at ss_n20C_1v65 took 21 minutes of
 one thread in the sign-off run, with eight simulations sharing the machine;
-the same run at tt_027C_1v80 took 18 minutes. The plan's budget was 5
-minutes. The cost lies in about 600 MOS devices and 70 res_xhigh_po segments,
-whose voltage coefficient is a behavioural expression, evaluated at about one
-time point per nanosecond. A trim in the accuracy bench (23.7 us) took 24
-minutes and its regulation run (15 us) 7 minutes. The whole CI is therefore
-about 100 minutes on 8 cores, against the 30 minutes it aims at; the
-accuracy bench's nine points are most of it.
+the same run at tt_027C_1v80 took 18 minutes. A trim in the accuracy bench
+(23.7 us) took 24 minutes and its regulation run (15 us) 7 minutes. A clean
+clone ran .ci/run in 73 minutes on 8 cores, 458 CPU-minutes in all, most of
+it in the nine accuracy points.
+
+Where the time goes was measured on the first macro with a 10 us start-up at
+tt_027C_1v80 on one thread of an idle machine: 140 s as built, and 85 s with
+every res_xhigh_po segment replaced by a linear resistor of the same value.
+The 70 segments of the divider therefore cost about 40 % of a whole-macro
+run, because the kit's model evaluates a square root and a hyperbolic
+tangent at every time point. The rest scales with the MOS count (613 in the
+first macro, 224 of them in the gate). The clock edges hold the time step near
+1 ns, so the cost per simulated microsecond hardly depends on what the
+circuit is doing.
+
+The benches now spend simulated time only where a figure comes from:
+
+* The start-up bench stops at the first crossing of 5.39 V and runs 8 us
+  more for the settled figure (ngspice's stop and resume), rather than a
+  fixed 41 us.
+* The regulation bench starts from a precharge near the regulated state and
+  measures a 6 us window after 2 us of settling.
+* The accuracy bench trims on the blocks that act in trim mode (gate,
+  comparator, divider and rodlin_ctrl, with VOUT ramped by the tester), and
+  its regulation run uses the same 2 us plus 6 us window followed by 0.6 us
+  of trim mode for the output device's gate voltage.
 
 Design failures
 ---------------

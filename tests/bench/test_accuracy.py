@@ -2,6 +2,7 @@
 """Accuracy bench arithmetic"""
 
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -70,6 +71,57 @@ class ParseLog(unittest.TestCase):
             accuracy.parse_log(LOG + "doAnalyses: TRAN:  Timestep too small\n", "trim", 0, ["vout_mean"], 2.76e-5)
         with self.assertRaises(accuracy.BenchError):
             accuracy.parse_log(LOG, "trim", 1, ["vout_mean"], 2.76e-5)
+
+
+class TrialLength(unittest.TestCase):
+    def test_hold_from_the_logic(self):
+        print("hold_cycles: read from the parameter, a missing one fails", flush=True)
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "ctrl.sv"
+            source.write_text("module m #(\n    parameter int HOLD_CYCLES = 12\n) ();\nendmodule\n")
+            self.assertEqual(accuracy.hold_cycles(source), 12)
+            source.write_text("module m #(parameter int HOLD = 12) ();\nendmodule\n")
+            with self.assertRaises(accuracy.BenchError):
+                accuracy.hold_cycles(source)
+            with self.assertRaises(accuracy.BenchError):
+                accuracy.hold_cycles(Path(folder) / "absent.sv")
+
+    def test_end_grows_with_the_hold(self):
+        print("trim_end: five trials of hold + 1 cycles", flush=True)
+        self.assertAlmostEqual(accuracy.trim_end(9) - accuracy.trim_end(4), 5 * 5 * 100e-9, places=15)
+        self.assertGreater(accuracy.trim_end(4), accuracy.START_AT + 25 * 100e-9)
+
+
+class OutputGates(unittest.TestCase):
+    MACRO = """.subckt rodlin VDD VSS
+xcore VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT core
+.ends
+.subckt core VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT
+xdriversa PHI1A PHI2A BA1 VDD VSS drivers_a
+xladdera VDD BA1 VOUT VSS ladder_a
+xladderb VDD BB1 VOUT VSS ladder_b
+.ends
+"""
+    LEAVES = """.subckt ladder_a VIN B1 VOUT VSS
+XM0 N1 VIN VIN VIN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+XM1 N1 N1 VOUT N1 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
+.ends
+.subckt ladder_b VIN B1 VOUT VSS
+XM0 N1 VIN VIN VIN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+XM1 N9 N9 VOUT N9 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+.ends
+"""
+
+    def test_each_branch_its_own_gate(self):
+        print("output_gates: one gate per branch, each from its own cell", flush=True)
+        gates = accuracy.output_gates(self.LEAVES, self.MACRO)
+        self.assertEqual(gates, ["xdut.xcore.xladdera.n1", "xdut.xcore.xladderb.n9"])
+
+    def test_missing_output_device_fails(self):
+        print("output_gates: a ladder with no output device fails", flush=True)
+        leaves = self.LEAVES.replace("XM1 N9 N9 VOUT", "XM1 N9 N9 N10")
+        with self.assertRaises(accuracy.BenchError):
+            accuracy.output_gates(leaves, self.MACRO)
 
 
 if __name__ == "__main__":
