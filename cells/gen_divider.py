@@ -1,24 +1,44 @@
 #!/usr/bin/env python3
 """Divider schematic generator."""
 
+import math
 import sys
 from pathlib import Path
 
-# Resistor string from VOUT down
-UNIT_W = 0.35
-STEP_L = 2.64
-LONG_L = 36.57
-UPPER_UNITS = 31
-TRIM_STEPS = 31
-LOWER_UNITS = 8
+# Output and string current
+TARGET = 5.5
+CURRENT = 0.5e-6
+REFERENCE = 1.2
 
-# MIM plates (um), side of a square plate
-UPPER_CAP_SIDE = 9.2
-TRIM_CAP_SIDE = 24.5
-LOWER_CAP_SIDE = 10.1
+# Ideal code values, equal steps in ratio from code 0 to code 31
+IDEAL_LOW = 4.87
+IDEAL_HIGH = 6.20
+CODES = 32
+
+# res_xhigh_po of the kit, 0.35 um wide
+UNIT_W = 0.35
+HEAD_OHM = 111.95
+BODY_OHM_PER_UM = 7375.9
+LENGTH_OFFSET = 0.0592
+POLY_AREA_FF = 0.106
+POLY_EDGE_FF = 0.0504
+POLY_EXTENSION = 4.16
+
+# Segments of the upper and lower parts
+UPPER_SEGMENTS = 4
+LOWER_SEGMENTS = 1
+
+# Share of the upper part's own charge drawn through t0 within the step window
+UPPER_DRAW = 0.3
+
+# MIM of cap_mim_m3_1 (fF per um2 and per um of edge)
+MIM_AREA_FF = 2.0
+MIM_EDGE_FF = 0.19
+TRIM_PIECES = 2
+TRIM_CAP_FF = 600.0
 
 # Tree switches
-PASS_P_W = 1.0
+PASS_P_W = 0.7
 PASS_N_W = 0.42
 INV_N_W = 0.42
 INV_P_W = 0.84
@@ -26,14 +46,95 @@ LENGTH = 0.15
 
 # Wire estimates (fF)
 TAP_WIRE = 1
-LEVEL_WIRE = [2, 3, 4, 5]
-OUT_WIRE = 10
+LEVEL_WIRE = [0.5, 1, 2, 3]
+OUT_WIRE = 4
 SELECT_WIRE = [6, 4, 3, 2, 2]
 NODE_WIRE = 2
+JUNCTION_FF = 0.6
 
 PORTS = [("VOUT", "iopin"), ("TAP", "opin"), ("CODE0", "ipin"), ("CODE1", "ipin"),
          ("CODE2", "ipin"), ("CODE3", "ipin"), ("CODE4", "ipin"), ("VDD", "iopin"),
          ("VSS", "iopin")]
+
+
+def length_for(ohms):
+    return round(LENGTH_OFFSET + (ohms - 2 * HEAD_OHM) / BODY_OHM_PER_UM, 3)
+
+
+def ohms_for(length):
+    return 2 * HEAD_OHM + BODY_OHM_PER_UM * (length - LENGTH_OFFSET)
+
+
+def poly_ff(length):
+    span = length + POLY_EXTENSION
+    return span * UNIT_W * POLY_AREA_FF + 2 * (span + UNIT_W) * POLY_EDGE_FF
+
+
+def mim_side(femto):
+    # solve 2 s^2 + 4 * 0.19 s = C
+    a, b = MIM_AREA_FF, 4 * MIM_EDGE_FF
+    return round((-b + math.sqrt(b * b + 4 * a * femto)) / (2 * a), 2)
+
+
+def mim_ff(side):
+    return MIM_AREA_FF * side * side + 4 * MIM_EDGE_FF * side
+
+
+def design():
+    total = TARGET / CURRENT
+    step = (REFERENCE / IDEAL_LOW - REFERENCE / IDEAL_HIGH) / (CODES - 1)
+    ratio_top = REFERENCE / IDEAL_LOW + step / 2
+    ratio_bottom = REFERENCE / IDEAL_HIGH + step / 2
+
+    # Resistor lengths
+    trim_l = length_for((ratio_top - ratio_bottom) * total / (CODES - 1))
+    upper_l = length_for((1 - ratio_top) * total / UPPER_SEGMENTS)
+    lower_l = length_for(ratio_bottom * total / LOWER_SEGMENTS)
+    r_upper = UPPER_SEGMENTS * ohms_for(upper_l)
+    r_trim = (CODES - 1) * ohms_for(trim_l)
+    r_lower = LOWER_SEGMENTS * ohms_for(lower_l)
+    r_total = r_upper + r_trim + r_lower
+    a0 = (r_trim + r_lower) / r_total
+    a31 = r_lower / r_total
+
+    # Grounded charge per volt of step, split by position between the MIM nodes
+    bounds = [round(k * (CODES - 1) / TRIM_PIECES) for k in range(TRIM_PIECES + 1)]
+    ratio = [a0 - j / (CODES - 1) * (a0 - a31) for j in range(CODES)]
+    charge = {b: 0.0 for b in bounds}
+    for j in range(CODES):
+        node = poly_ff(trim_l) + TAP_WIRE + 2 * JUNCTION_FF
+        if j in (0, CODES - 1):
+            node -= poly_ff(trim_l) / 2
+        for low, high in zip(bounds, bounds[1:]):
+            if low <= j <= high:
+                x = (j - low) / (high - low)
+                share = 0.5 if j in (low, high) and 0 < j < CODES - 1 else 1.0
+                charge[low] += share * node * ratio[j] * (1 - x)
+                charge[high] += share * node * ratio[j] * x
+    charge[0] += (poly_ff(upper_l) / 2 + NODE_WIRE) * a0
+    for k in range(1, UPPER_SEGMENTS):
+        x = k / UPPER_SEGMENTS
+        charge[0] += UPPER_DRAW * poly_ff(upper_l) * (1 - x * (1 - a0)) * x
+    charge[CODES - 1] += (poly_ff(lower_l) / 2 + NODE_WIRE) * a31
+
+    # MIM across each part, equal R*C with the grounded charge counted, from the bottom up
+    pieces = []
+    below = None
+    equal = mim_ff(mim_side(TRIM_CAP_FF * TRIM_PIECES))
+    for low, high in reversed(list(zip(bounds, bounds[1:]))):
+        drop = ratio[low] - ratio[high]
+        needed = equal * drop if below is None else below + charge[high]
+        side = mim_side(needed / drop)
+        pieces.insert(0, (f"t{low}", f"t{high}", side, mim_ff(side)))
+        below = mim_ff(side) * drop
+    c3 = (equal * (ratio[bounds[-2]] - a31) - charge[CODES - 1]) / a31
+    c1 = (below + charge[0]) / (1 - a0)
+    return {
+        "trim_l": trim_l, "upper_l": upper_l, "lower_l": lower_l,
+        "r_total": r_total, "a0": a0, "a31": a31,
+        "upper_side": mim_side(c1), "lower_side": mim_side(c3),
+        "c1": c1, "c3": c3, "pieces": pieces,
+    }
 
 
 class Sheet:
@@ -84,56 +185,59 @@ class Sheet:
 
 
 def string_nodes():
-    nodes = ["VOUT"] + [f"u{i}" for i in range(1, UPPER_UNITS)]
-    nodes += [f"t{i}" for i in range(TRIM_STEPS + 1)]
-    nodes += [f"d{i}" for i in range(1, LOWER_UNITS)] + ["VSS"]
+    nodes = ["VOUT"] + [f"u{i}" for i in range(1, UPPER_SEGMENTS)]
+    nodes += [f"t{i}" for i in range(CODES)]
+    nodes += [f"d{i}" for i in range(1, LOWER_SEGMENTS)] + ["VSS"]
     return nodes
 
 
-def build():
+def build(d):
     sheet = Sheet()
     sheet.text("Generated by cells/gen_divider.py, edit the script rather than this file", -400, -700, 0.4)
 
-    # Ports in the fixed order
+    # Place the ports in the fixed order
     for index, (port, kind) in enumerate(PORTS):
         sheet.lines.append(f"C {{{kind}.sym}} -400 {-600 + 30 * index} 0 0 {{name=p{index + 1} lab={port}}}")
 
-    # Resistor string
+    # Draw the resistor string
     nodes = string_nodes()
     per_column = 20
     for index in range(len(nodes) - 1):
         x = 1000 + 120 * (index // per_column)
         y = 2000 + 100 * (index % per_column)
-        trim = UPPER_UNITS <= index < UPPER_UNITS + TRIM_STEPS
-        sheet.resistor(f"R{index + 1}", x, y, nodes[index], nodes[index + 1], "VSS",
-                       STEP_L if trim else LONG_L)
-    sheet.text("trim steps are identical 0.35 x 2.64 um units of about 19 kohm, so the taps are evenly spaced "
-               "and the string draws about 0.5 uA at 5.5 V; "
-               "the upper and lower sections are identical 0.35 x 36.57 um units, a length that gives exactly "
-               "14 steps with the heads counted, 31 above tap 0 and 8 below tap 31", 1000, 1880)
-    sheet.text("Code c selects tap c, counted down from the top of the trim section. Each threshold sits half "
-               "an LSB below its code's ideal value (4.87 V to 6.20 V in 31 equal ratio steps), because the SAR "
-               "keeps the highest code whose threshold is at or below the forced 5.5 V, and that code is then "
-               "the one whose ideal value is nearest. Thresholds run from 4.84 V (-12.0 %) to 6.18 V (+12.4 %), "
-               "wide enough for the comparator's mismatch offset in the untrimmed range",
-               1000, 1800)
+        if index < UPPER_SEGMENTS:
+            length = d["upper_l"]
+        elif index < UPPER_SEGMENTS + CODES - 1:
+            length = d["trim_l"]
+        else:
+            length = d["lower_l"]
+        sheet.resistor(f"R{index + 1}", x, y, nodes[index], nodes[index + 1], "VSS", length)
+    sheet.text(f"{d['r_total'] / 1e6:.2f} Mohm, 0.5 uA at 5.5 V. The 31 trim steps of {d['trim_l']} um are "
+               f"identical, so the taps are evenly spaced. The upper part is {UPPER_SEGMENTS} segments of "
+               f"{d['upper_l']} um, the fewest that keep its own poly capacitance spread along it rather than "
+               f"lumped at t0; the lower part is one device of {d['lower_l']} um, whose lumps sit at t31 and VSS "
+               f"and are counted in C3", 1000, 1880)
+    sheet.text("Code c selects tap c, counted down from the top of the trim section. The ideal code values run "
+               f"from {IDEAL_LOW} V to {IDEAL_HIGH} V in 31 equal ratio steps, and each tap sits half an LSB above "
+               "its ideal value, so the SAR, which keeps the highest code whose threshold is at or below the "
+               "forced 5.5 V, lands on the nearest code", 1000, 1800)
 
-    # MIM divider
-    top = "t0"
-    bottom = f"t{TRIM_STEPS}"
-    sheet.mim("C1", -400, 0, "VOUT", top, UPPER_CAP_SIDE)
-    sheet.mim("C2", -400, 150, top, bottom, TRIM_CAP_SIDE)
-    sheet.mim("C3", -400, 300, bottom, "VSS", LOWER_CAP_SIDE)
-    sheet.text("C2 of 1.2 pF spans the trim section, so taps 0 and 31 step with their DC ratio at once. "
-               "Equal R*C with C2 would give C1 86 fF and C3 213 fF. C1 is raised to 169 fF and C3 lowered to 204 fF "
-               "so that the fast ratio also carries the poly-to-substrate capacitance of the string, "
-               "the tap wires and level-1 junctions, and half the 40 fF tree and comparator load at each end; "
-               "both were first set on the step testbench at tt and then scaled with their sections. 787 um2 of MIM in all", -360, 0)
+    # Place the MIM across each part
+    top, bottom = "t0", f"t{CODES - 1}"
+    sheet.mim("C1", -400, 0, "VOUT", top, d["upper_side"])
+    for index, (upper, lower, side, _) in enumerate(d["pieces"]):
+        sheet.mim(f"C2{'abcd'[index]}", -400 + 150 * index, 150, upper, lower, side)
+    sheet.mim("C3", -400, 300, bottom, "VSS", d["lower_side"])
+    sheet.text(f"The MIM across the trim section is split at t16, so that no tap lies more than 16 steps from a "
+               "held node and the middle taps follow a step within the window. Each piece and C1 and C3 keep "
+               "equal R*C with the grounded charge counted: the poly lumps, tap wires and tree junctions, split "
+               "by position between the held nodes, and part of the upper part's own poly, which it draws "
+               f"through t0 within the window. C1 {d['c1']:.0f} fF, C3 {d['c3']:.0f} fF", -360, 0)
     sheet.wire("Cw1", -250, 100, top, NODE_WIRE)
     sheet.wire("Cw2", -250, 250, bottom, NODE_WIRE)
     sheet.text("wire estimate", -230, 170)
 
-    # Code buffers
+    # Draw the code buffers
     for bit in range(5):
         x = -400 + 250 * bit
         sheet.mos("nfet", f"Mbn{bit}a", x, 500, INV_N_W, f"sel{bit}_n", f"CODE{bit}", "VSS", "VSS")
@@ -145,8 +249,8 @@ def build():
     sheet.text("minimum inverters, the select lines only move between decisions", -400, 560)
     sheet.text("wire estimates, the bit 0 lines span all 32 taps", -400, 700)
 
-    # Selection tree
-    inputs = [f"t{i}" for i in range(TRIM_STEPS + 1)]
+    # Draw the selection tree
+    inputs = [f"t{i}" for i in range(CODES)]
     column = 0
     for level in range(5):
         outputs = ["TAP"] if level == 4 else [f"s{level + 1}_{j}" for j in range(len(inputs) // 2)]
@@ -161,18 +265,23 @@ def build():
             femto = OUT_WIRE if level == 4 else LEVEL_WIRE[level]
             sheet.wire(f"Cw{out}", 1000 + 260 * column - 120, 1150, out, femto)
         inputs = outputs
-    for i in range(TRIM_STEPS + 1):
+    for i in range(CODES):
         sheet.wire(f"Cwt{i}", 1000 + 60 * i, 1300, f"t{i}", TAP_WIRE)
-    sheet.text("transmission gates; the 1.2 V taps pass mostly through the PMOS, whose 1 um width sets the "
-               "settling at ss, and the NMOS is minimum width to keep the tap load low", 1000, 880)
-    sheet.text("wire estimates on the tree and tap lines", 1000, 1360)
+    sheet.text(f"transmission gates; the taps near 1.2 V pass through the PMOS, {PASS_P_W} um wide so that five "
+               "in series stay near 100 kohm at ss, 1.65 V and -20 C, and the NMOS is minimum, "
+               "for the low taps during the rise only", 1000, 880)
+    sheet.text("wire estimates on the tree and tap lines; TAP assumes the comparator placed beside the tree",
+               1000, 1360)
 
     return "\n".join(sheet.lines) + "\n"
 
 
 def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("divider.sch")
-    target.write_text(build())
+    d = design()
+    for key, value in d.items():
+        print(f"{key} = {value}")
+    target.write_text(build(d))
     print(f"wrote {target}")
 
 
