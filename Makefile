@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists startup ladder check clean
+.PHONY: all netlists core startup ladder check clean
 
 all: netlists
 
@@ -22,6 +22,17 @@ build/%.spice: cells/%.sch | build
 
 build:
 	mkdir -p build
+
+# core netlists for signoff/core.toml, with and without the wire estimates
+CORE_PARTS := build/ladder_a.spice build/ladder_b.spice build/drivers_a.spice build/drivers_b.spice cells/core.spice
+
+core: build/core.spice build/core_wired.spice
+
+build/core_wired.spice: $(CORE_PARTS)
+	cat $^ > $@
+
+build/core.spice: $(CORE_PARTS)
+	cat $^ | grep -v '^[Cc]' > $@
 
 startup: netlists
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)

@@ -1,69 +1,104 @@
-Rodlin pump core at two load points
+Rodlin pump core at two load points for each strength
 
 .include cells/core.spice
 
-* clock phases from the bench, 10 MHz, 4 ns non-overlap, 1 ns edges
-vphi1 p1src 0 pulse(0 {vdd} 6n 1n 1n 40n 100n)
-vphi2 p2src 0 pulse(0 {vdd} 52n 1n 1n 42n 100n)
-rphi1a p1src phi1a 100
-rphi2a p2src phi2a 100
-rphi1b p1src phi1b 100
-rphi2b p2src phi2b 100
-vdd vdd 0 {vdd}
+* branch enables and the forced output
+.param on_a=1 on_b=1 vforce=5.3
+
+* bench phases in the macro's timing, one pair for each branch
+vphi1a phi1a_source 0 pulse(0 {vdd * on_a} 11.5n 1n 1n 38n 100n)
+vphi2a phi2a_source 0 pulse(0 {vdd * on_a} 54.5n 1n 1n 45n 100n)
+vphi1b phi1b_source 0 pulse(0 {vdd * on_b} 11.5n 1n 1n 38n 100n)
+vphi2b phi2b_source 0 pulse(0 {vdd * on_b} 54.5n 1n 1n 45n 100n)
+rphi1a phi1a_source phi1a 300
+rphi2a phi2a_source phi2a 300
+rphi1b phi1b_source phi1b 300
+rphi2b phi2b_source phi2b 300
+vsupply vdd 0 {vdd}
 
 xcore vdd 0 phi1a phi2a phi1b phi2b vout core
 
-* load point: VOUT forced through a tester-like source impedance
-vload vforce 0 5.3
-rload vforce vout 1k
+* VOUT forced through a tester-like source impedance
+vload vload_source 0 {vforce}
+rload vload_source vout 1k
 cload vout 0 2p
 
-* start the pump nodes near their loaded levels to shorten settling
-.ic v(xcore.xladdera.n1)=1.2 v(xcore.xladdera.n2)=1.7 v(xcore.xladdera.n3)=2.2 v(xcore.xladdera.n4)=2.6
-+ v(xcore.xladdera.n9)=4.7 v(xcore.xladdera.n10)=5.2
-+ v(xcore.xladderb.n1)=1.2 v(xcore.xladderb.n2)=1.7 v(xcore.xladderb.n3)=2.2 v(xcore.xladderb.n4)=2.6
-+ v(xcore.xladderb.n5)=3.1 v(xcore.xladderb.n6)=3.5 v(xcore.xladderb.n7)=3.9 v(xcore.xladderb.n8)=4.3
-+ v(xcore.xladderb.n9)=4.7 v(xcore.xladderb.n10)=5.2
+* pump nodes started on a straight line from VDD to VOUT to shorten settling
+.ic v(vout)={vforce}
++ v(xcore.xladdera.n1)={vdd + 1 * (vforce - vdd) / 11} v(xcore.xladderb.n1)={vdd + 1 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n2)={vdd + 2 * (vforce - vdd) / 11} v(xcore.xladderb.n2)={vdd + 2 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n3)={vdd + 3 * (vforce - vdd) / 11} v(xcore.xladderb.n3)={vdd + 3 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n4)={vdd + 4 * (vforce - vdd) / 11} v(xcore.xladderb.n4)={vdd + 4 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n5)={vdd + 5 * (vforce - vdd) / 11} v(xcore.xladderb.n5)={vdd + 5 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n6)={vdd + 6 * (vforce - vdd) / 11} v(xcore.xladderb.n6)={vdd + 6 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n7)={vdd + 7 * (vforce - vdd) / 11} v(xcore.xladderb.n7)={vdd + 7 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n8)={vdd + 8 * (vforce - vdd) / 11} v(xcore.xladderb.n8)={vdd + 8 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n9)={vdd + 9 * (vforce - vdd) / 11} v(xcore.xladderb.n9)={vdd + 9 * (vforce - vdd) / 11}
++ v(xcore.xladdera.n10)={vdd + 10 * (vforce - vdd) / 11} v(xcore.xladderb.n10)={vdd + 10 * (vforce - vdd) / 11}
 
 .control
 set num_threads=1
 save i(vload) v(vout)
 
-* first load point
-tran 0.5n 12u
-meas tran i_low avg i(vload) from=8u to=12u
-meas tran i_low_early avg i(vload) from=6u to=8u
-meas tran v_low avg v(vout) from=8u to=12u
+* strengths A alone, B alone, and A with B at load points 5.3 V and 5.5 V
+let strength = 0
+while strength lt 3
+  let point = 0
+  while point lt 2
+    let force = 5.3 + 0.2 * point
+    let enable_a = 1 - (strength eq 1)
+    let enable_b = 1 - (strength eq 0)
+    alterparam vforce = $&force
+    alterparam on_a = $&enable_a
+    alterparam on_b = $&enable_b
+    reset
+    tran 0.5n 10u
 
-* carry the first point's figures into the second plot
-set keep_i_low = $&i_low
-set keep_i_early = $&i_low_early
-set keep_v_low = $&v_low
+    * mean output current of the last 3 us, refused while it still moves
+    let i_late = -1
+    let i_early = -1
+    let v_late = -1
+    meas tran i_late avg i(vload) from=7u to=10u
+    meas tran i_early avg i(vload) from=5u to=7u
+    meas tran v_late avg v(vout) from=7u to=10u
+    if i_late le 0 or i_early le 0 or v_late le 0
+      echo "ladder: no output current at strength $&strength, load point $&point"
+      quit 1
+    end
+    if abs(i_late - i_early) gt 0.03 * i_late
+      echo "ladder: output current still moving at strength $&strength, load point $&point"
+      quit 1
+    end
+    if point eq 0
+      set i_low = "$&i_late"
+      set v_low = "$&v_late"
+    else
+      set i_high = "$&i_late"
+      set v_high = "$&v_late"
+    end
+    destroy all
+    setplot const
+    let point = point + 1
+  end
 
-* second load point
-alter vload dc=5.5
-tran 0.5n 12u
-meas tran i_high avg i(vload) from=8u to=12u
-meas tran v_high avg v(vout) from=8u to=12u
-
-* refuse a fit from a core that had not settled
-let i_low = $keep_i_low
-let i_low_early = $keep_i_early
-let v_low = $keep_v_low
-if abs(i_low - i_low_early) gt 0.02 * abs(i_low)
-  echo "ladder: output current still moving, no fit"
-  quit 1
+  * equivalent circuit, and the gross step per cycle at 5.5 V into Cout = 2.2 pF
+  let rcp = ($v_low - $v_high) / ($i_high - $i_low)
+  let voc = $v_low + $i_low * rcp
+  let rcp_mohm = rcp / 1e6
+  let step_mv = $i_high / 10e6 / 2.2e-12 * 1e3
+  if strength eq 0
+    set name = a
+  end
+  if strength eq 1
+    set name = b
+  end
+  if strength eq 2
+    set name = ab
+  end
+  echo "voc_{$name}_v = $&voc"
+  echo "rcp_{$name}_mohm = $&rcp_mohm"
+  echo "step_{$name}_mv = $&step_mv"
+  let strength = strength + 1
 end
-
-* equivalent circuit
-let rcp = (v_low - v_high) / (i_high - i_low)
-let voc = v_low + i_low * rcp
-let rcp_mohm = rcp / 1e6
-let iout_low_ua = i_low * 1e6
-let iout_early_ua = i_low_early * 1e6
-echo "voc_v = $&voc"
-echo "rcp_mohm = $&rcp_mohm"
-echo "iout_low_ua = $&iout_low_ua"
-echo "iout_early_ua = $&iout_early_ua"
 .endc
 .end

@@ -1,17 +1,17 @@
 * Rodlin pump core
 
-* Two identical branches, each with half of every pumping capacitor, joined
-* at VOUT. Branch B is a repeated instance of branch A, never a multiplier.
+* Branch A carries one part and branch B two parts of every pumping capacitor.
+* Both join at VOUT, and each is its own instance, never a multiplier.
 .subckt core VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT
 
 * branch A
-xdriversa PHI1A PHI2A BA1 BA2 BA3 BA4 BA5 BA6 BA7 BA8 BA9 BA10 VDD VSS drivers
-xladdera VDD BA1 BA2 BA3 BA4 BA5 BA6 BA7 BA8 BA9 BA10 VOUT VSS ladder
+xdriversa PHI1A PHI2A BA1 BA2 BA3 BA4 BA5 BA6 BA7 BA8 BA9 BA10 VDD VSS drivers_a
+xladdera VDD BA1 BA2 BA3 BA4 BA5 BA6 BA7 BA8 BA9 BA10 VOUT VSS ladder_a
 
 * branch B
-xdriversb PHI1B PHI2B BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 VDD VSS drivers
-xladderb VDD BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 VOUT VSS ladder
+xdriversb PHI1B PHI2B BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 VDD VSS drivers_b
+xladderb VDD BB1 BB2 BB3 BB4 BB5 BB6 BB7 BB8 BB9 BB10 VOUT VSS ladder_b
 
-* output wire estimate, both branches to the pin
+* wire estimate of the output, both branches to the pin
 cwire VOUT VSS 10f
 .ends core

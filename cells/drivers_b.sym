@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 B 4 -80 -10 80 250 {}
-T {drivers} -30 -30 0 0 0.3 0.3 {}
+T {drivers_b} -30 -30 0 0 0.3 0.3 {}
 T {@name} -30 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -100 10 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=PHI1 dir=in}
