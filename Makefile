@@ -23,7 +23,9 @@ build/%.spice: cells/%.sch | build
 build:
 	mkdir -p build
 
-# core netlists for signoff/core.toml, with and without the wire estimates
+# core netlists for signoff/core.toml: core_wired as simulated, and core for
+# LVS without the wire estimates and tub diodes, which the extraction replaces
+# by the drawn wiring and deep n-well
 CORE_PARTS := build/ladder_a.spice build/ladder_b.spice build/drivers_a.spice build/drivers_b.spice cells/core.spice
 
 core: build/core.spice build/core_wired.spice
@@ -32,7 +34,7 @@ build/core_wired.spice: $(CORE_PARTS)
 	cat $^ > $@
 
 build/core.spice: $(CORE_PARTS)
-	cat $^ | grep -v '^[Cc]' > $@
+	cat $^ | grep -v '^[Cc]\|^XD[0-9]* .*diode_ps2dn' > $@
 
 startup: netlists
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)

@@ -18,7 +18,7 @@ TRANSFER_L = 0.5
 HV_DIFF = 0.61
 
 # deep n-well outline of one tub, the smallest that the rules allow around each device
-TUB = {"a": (6.5, 6.5), "b": (6.5, 6.5)}
+TUB = {"a": (4.68, 4.67), "b": (4.68, 5.17)}
 
 # wire estimates
 PUMP_WIRE = "2f"
@@ -127,9 +127,10 @@ def ladder(branch):
             sheet.label(x + 200, 120, "VOUT", right=True)
             sheet.wire_load("CWOUT", x + 160, 120, "VOUT", PUMP_WIRE)
 
-    sheet.text(-60, 180, f"W={width} L={TRANSFER_L}: {BRANCHES[branch]} x the 0.35 um per part that gives VD near "
-               "0.6 V at the branch's transfer current, the smallest device that does it")
-    sheet.text(-60, 210, f"D: ps2dn of the tub, {tub_w} x {tub_h} um of deep n-well, the smallest that the rules "
+    sheet.text(-60, 180, f"W={width} L={TRANSFER_L}: 0.5 um for each part of the capacitors; the rise at ss_n20C_1v65 "
+               "hardly moves from 0.42 to 1 um per part, because a wider device adds as much junction and overlap "
+               "capacitance to the pump nodes as it takes off its drop")
+    sheet.text(-60, 210, f"D: ps2dn of the tub, {tub_w} x {tub_h} um of deep n-well as drawn, the smallest that the rules "
                "allow; p-well and deep n-well tied to the upstream node, so only the pumping direction conducts")
 
     # pumping capacitors in rows of six, top plate on the pump node, bottom plate driven
