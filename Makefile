@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core startup ladder check clean
+.PHONY: all netlists core startup ladder crossings check clean
 
 all: netlists
 
@@ -41,6 +41,16 @@ startup: netlists
 
 ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the design notes keep the results
+CROSSINGS := ss_n20C_1v95,ff_085C_1v65,ss_n20C_1v65_rc_high,ff_085C_1v95_rc_low
+CROSSING_BENCHES := timing comparator divider_step code_step trimrange ladder regulation startup
+
+crossings: netlists
+	status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim tests/cases/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
+	done; exit $$status
 
 # every configuration in signoff/, each judged on its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 requirements and the plan. They worked concrete cases by hand and reported
-only faults that they could show. A second reading of the plan added the last
-three rows. Each row gives the failing case, its severity, the fix or the
-reason for none, and the run that covers it. A run marked *not yet run* has
+only faults that they could show. A second reading of the plan added rows 10
+to 12, and a cycle-by-cycle reading of the first cut's regulation waveforms
+added the rows from 13 on. Each row gives the failing case, its severity, the
+fix or the reason for none, and the run that covers it. A run marked *not yet run* has
 not been made on the current circuit.
 
 .. list-table::
@@ -129,3 +130,81 @@ not been made on the current circuit.
        decision is used, and the 12-cycle limit is gone.
      - Icarus tests with targets just below and above the code 16
        threshold; the transistor trim in the accuracy bench
+   * - 13
+     - At ff_085C_1v95 one half branch pumped a gross 86 mV, so a step and one
+       cycle of droop (19.6 mV) already passed 100 mV (129 mV of ripple).
+     - blocks ripple
+     - Two unequal branches, one third and two thirds of every capacitor,
+       and a strength count in the gate, so the smallest step is about
+       42 mV at ff_085C_1v95.
+     - ladder bench (step of each strength) and regulation bench at the
+       three corners
+   * - 14
+     - At ss_n20C_1v65 the tap reached the 150 fF comparator inputs through
+       five series switches several cycles late, so the loop pumped 8 to 14
+       cycles and then skipped five (171 mV).
+     - blocks ripple
+     - The tap settles within 20 ns to a quarter LSB. The comparator keeps
+       the strobe's kick off the tap with a static preamplifier, so no
+       capacitor sits behind the tree.
+     - divider step bench and comparator bench at the three corners
+   * - 15
+     - At tt_027C_1v80 a rare two-branch cycle lifted VOUT by 65 mV, and
+       decisions of above with the tap 0.7 to 2.3 mV below VREF gave double
+       skips (119 mV).
+     - blocks ripple
+     - The strength count replaces the fixed escalation. The comparator
+       must decide rightly 1 mV from VREF.
+     - comparator bench (1 mV either side) and regulation bench
+   * - 16
+     - The trim at 27 C and 1.8 V on ss devices picked code 23 where 17 or
+       18 regulates at 5.5 V (3.1 to 4.0 % high), from the same slow tap.
+     - blocks trimmed_accuracy
+     - The fast tap, and trials as long as the code-step bench shows that
+       the tap needs.
+     - code-step bench, accuracy bench at nine points
+   * - 17
+     - CI took 73 minutes and 458 CPU-minutes on 8 cores, more than 120
+       minutes on a 2-core machine.
+     - blocks landing
+     - Compact gate and one clockgen, 36 res_xhigh_po segments in place of
+       70, start-up to the rise plus 8 us, regulation from a precharge with
+       a 6 us window, trim on the blocks that act in trim mode, trimrange
+       as one transient per sample.
+     - CPU time of every bench in the design notes, and the CPU-minutes of
+       a clean-clone CI run
+   * - 18
+     - Mismatch sample 21 of the trimrange bench started every trial from a
+       false operating point of the res_xhigh_po string.
+     - blocks trim_range_low and trim_range_high
+     - The trimrange bench runs the whole search as one transient from zero
+       (uic) and sets the pad levels between trials, so no trial solves an
+       operating point of the string. A sample without a value fails.
+     - trimrange bench, 30 samples at each corner
+   * - 19
+     - The gate, comparator and clockgen were typed as grids of devices
+       joined only by labels, so a signal could not be followed.
+     - costs review time
+     - The three cells are drawn by hand in xschem with wires, grouped by
+       function, and their generator is gone.
+     - reading the schematics in xschem
+   * - 20
+     - Quarter branches would carry a whole minimum tub on every node, so
+       the rise at ss_n20C_1v65 would pass 20 us.
+     - blocks rise_time
+     - Two branches of one third and two thirds, three strengths.
+     - core bench and start-up bench at ss_n20C_1v65
+   * - 21
+     - Eight-cycle SAR trials would leave 0.38 LSB of the MSB step's
+       recovery, one-sided.
+     - risks trimmed_accuracy
+     - The trial length comes from the code-step bench (0.15 LSB or less),
+       and rodlin_ctrl's HOLD_CYCLES follows it.
+     - code-step bench at the three corners
+   * - 22
+     - One long upper resistor lumps about 78 fF of poly capacitance at the
+       top of the trim section, so a 43 mV step read 10 mV low at ff.
+     - risks trimmed_accuracy
+     - The upper part stays in four segments and the poly capacitance is
+       counted in the R·C balance, with the trim capacitor split at t16.
+     - divider step bench at the three corners

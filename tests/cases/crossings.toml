@@ -1,0 +1,85 @@
+# Rodlin at the crossings of the specification's ranges
+#
+# Outside CI: `make crossings` runs each block's shortest bench once at these
+# corners with `signoff sim`, and the design notes keep the results.
+
+kind = "models"
+kit = "sky130"
+
+[models]
+no_liberty = "Rodlin is a charge-pump macro with no timing arcs; these runs only print figures"
+
+# slow and cold at the highest supply
+[[corner]]
+name = "ss_n20C_1v95"
+process = "ss"
+vdd = 1.95
+temp = -20
+res = "low"
+cap = "low"
+
+# fast and hot at the lowest supply
+[[corner]]
+name = "ff_085C_1v65"
+process = "ff"
+vdd = 1.65
+temp = 85
+res = "high"
+cap = "high"
+
+# passives against the transistors
+[[corner]]
+name = "ss_n20C_1v65_rc_high"
+process = "ss"
+vdd = 1.65
+temp = -20
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "ff_085C_1v95_rc_low"
+process = "ff"
+vdd = 1.95
+temp = 85
+res = "low"
+cap = "low"
+
+[library]
+cells = ["ladder_a", "ladder_b", "drivers_a", "drivers_b", "clockgen", "gate", "comparator", "divider"]
+schematic = "build/{cell}.spice"
+bench = "startup"
+reason = "analog blocks of the pump macro with no logic function of their own"
+
+[[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+minutes = 60
+
+[[bench]]
+name = "regulation"
+deck = "benches/regulation.sp"
+minutes = 45
+
+[[bench]]
+name = "timing"
+deck = "benches/timing.sp"
+
+[[bench]]
+name = "comparator"
+deck = "benches/comparator.sp"
+
+[[bench]]
+name = "divider_step"
+deck = "benches/divider_step.sp"
+
+[[bench]]
+name = "code_step"
+deck = "benches/code_step.sp"
+
+[[bench]]
+name = "trimrange"
+deck = "benches/trimrange.sp"
+
+[[bench]]
+name = "ladder"
+deck = "benches/ladder.sp"
