@@ -20,6 +20,9 @@ build/%.spice: cells/%.sch | build
 	  -o $(CURDIR)/build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
+# the timing cells are drawn from the gates in cells/logic
+build/gate.spice build/clockgen.spice: $(wildcard cells/logic/*.sch cells/logic/*.sym)
+
 build:
 	mkdir -p build
 

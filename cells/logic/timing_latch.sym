@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -30 -30 30 30 {}
+L 4 -40 -20 -30 -20 {}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=D dir=in}
+T {D} -27 -25 0 0 0.1 0.1 {}
+L 4 -40 0 -30 0 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=G dir=in}
+T {G} -27 -5 0 0 0.1 0.1 {}
+L 4 -40 20 -30 20 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=GB dir=in}
+T {GB} -27 15 0 0 0.1 0.1 {}
+L 4 30 0 40 0 {}
+B 5 37.5 -2.5 42.5 2.5 {name=QN dir=out}
+T {QN} 27 -5 0 1 0.1 0.1 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=VDD dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=VSS dir=inout}
+T {latch} -25 -25 0 0 0.12 0.12 {}
+T {@name} -25 32 0 0 0.12 0.12 {}
