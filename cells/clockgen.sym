@@ -7,24 +7,29 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 90 {}
-T {clockgen} -30 -30 0 0 0.3 0.3 {}
-T {@name} -30 -50 0 0 0.2 0.2 {}
-L 4 -100 10 -80 10 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=CLK dir=in}
-T {CLK} -75 4 0 0 0.15 0.15 {}
-L 4 -100 30 -80 30 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=G dir=in}
-T {G} -75 24 0 0 0.15 0.15 {}
-L 4 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=PHI1 dir=out}
-T {PHI1} 75 4 0 1 0.15 0.15 {}
-L 4 80 30 100 30 {}
-B 5 97.5 27.5 102.5 32.5 {name=PHI2 dir=out}
-T {PHI2} 75 24 0 1 0.15 0.15 {}
-L 4 80 50 100 50 {}
-B 5 97.5 47.5 102.5 52.5 {name=VDD dir=inout}
-T {VDD} 75 44 0 1 0.15 0.15 {}
-L 4 80 70 100 70 {}
-B 5 97.5 67.5 102.5 72.5 {name=VSS dir=inout}
-T {VSS} 75 64 0 1 0.15 0.15 {}
+B 4 -30 -30 30 30 {}
+L 4 -40 -20 -30 -20 {}
+B 5 -42.5 -22.5 -37.5 -17.5 {name=CLK dir=in}
+T {CLK} -27 -25 0 0 0.1 0.1 {}
+L 4 -40 0 -30 0 {}
+B 5 -42.5 -2.5 -37.5 2.5 {name=EA dir=in}
+T {EA} -27 -5 0 0 0.1 0.1 {}
+L 4 -40 20 -30 20 {}
+B 5 -42.5 17.5 -37.5 22.5 {name=EB dir=in}
+T {EB} -27 15 0 0 0.1 0.1 {}
+L 4 30 -20 40 -20 {}
+B 5 37.5 -22.5 42.5 -17.5 {name=PHI1A dir=out}
+T {PHI1A} 27 -25 0 1 0.1 0.1 {}
+L 4 30 -10 40 -10 {}
+B 5 37.5 -12.5 42.5 -7.5 {name=PHI2A dir=out}
+T {PHI2A} 27 -15 0 1 0.1 0.1 {}
+L 4 30 10 40 10 {}
+B 5 37.5 7.5 42.5 12.5 {name=PHI1B dir=out}
+T {PHI1B} 27 5 0 1 0.1 0.1 {}
+L 4 30 20 40 20 {}
+B 5 37.5 17.5 42.5 22.5 {name=PHI2B dir=out}
+T {PHI2B} 27 15 0 1 0.1 0.1 {}
+B 5 -2.5 -32.5 2.5 -27.5 {name=VDD dir=inout}
+B 5 -2.5 27.5 2.5 32.5 {name=VSS dir=inout}
+T {clockgen} -25 -25 0 0 0.12 0.12 {}
+T {@name} -25 32 0 0 0.12 0.12 {}
