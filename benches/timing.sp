@@ -1,62 +1,72 @@
-regulation timing: gate, comparator and two clockgens
+regulation timing: gate and clockgen from a bench-driven decision sequence
 
-.param vref=1.2 step=40m
-
-* supply of each block
+* supplies
 vsupply_gate vdd_gate 0 {vdd}
-vsupply_comparator vdd_comparator 0 {vdd}
 vsupply_clockgen vdd_clockgen 0 {vdd}
 
-* bench clock, enable, trim mode and reference through source impedance
+* clock through 50 ohm with 1 ns edges
 vclk clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
-rclk clk_src clk 200
-ven en_src 0 pwl(0 0 250n 0 251n {vdd} 3170n {vdd} 3171n 0 3350n 0 3351n {vdd})
-ren en_src en 1k
-vtrim trim_src 0 pwl(0 0 2530n 0 2531n {vdd} 2830n {vdd} 2831n 0)
-rtrim trim_src trim 1k
-vvref vref_src 0 {vref}
-rvref vref_src vref 1k
-cvref vref 0 1p
+rclk clk_src clk 50
 
-* divider tap: high impedance with MIM load, stepped after each decision
-vtap tap_src 0 pwl(
-+ 0 {vref-step} 115n {vref-step} 116n {vref+step} 215n {vref+step}
-+ 216n {vref-step} 415n {vref-step} 416n {vref+step} 515n {vref+step}
-+ 516n {vref-step} 615n {vref-step} 616n {vref+step} 715n {vref+step}
-+ 716n {vref-step} 915n {vref-step} 916n {vref+step} 1015n {vref+step}
-+ 1016n {vref-step} 1315n {vref-step} 1316n {vref+step} 1415n {vref+step}
-+ 1416n {vref-step} 1815n {vref-step} 1816n {vref+step} 1915n {vref+step}
-+ 1916n {vref-step} 2415n {vref-step} 2416n {vref+step} 2515n {vref+step}
-+ 2516n {vref-step} 2615n {vref-step} 2616n {vref+step} 2715n {vref+step}
-+ 2716n {vref-step} 3315n {vref-step} 3316n {vref+step} 3415n {vref+step}
-+ 3416n {vref-step})
-rtap tap_src inp 100k
-ctap inp 0 300f
-vkick inp inp_pin 0
+* EN and TRIM_MODE change in mid-cycle, during phase 1
+ven en_src 0 pwl(0 0 140n 0 141n {vdd} 3340n {vdd} 3341n 0 3640n 0 3641n {vdd})
+ren en_src en 1k
+vtrim trim_src 0 pwl(0 0 3940n 0 3941n {vdd} 4240n {vdd} 4241n 0)
+rtrim trim_src trim 1k
+
+* comparator output: preset to above 2 ns after CLK, a below decision 5 ns later
+vcmp cmp_src 0 pwl(
++ 0n {vdd} 105n {vdd} 106n 0 202n 0 203n {vdd} 205n {vdd}
++ 206n 0 302n 0 303n {vdd} 305n {vdd} 306n 0 402n 0
++ 403n {vdd} 405n {vdd} 406n 0 502n 0 503n {vdd} 505n {vdd}
++ 506n 0 602n 0 603n {vdd} 605n {vdd} 606n 0 702n 0
++ 703n {vdd} 805n {vdd} 806n 0 902n 0 903n {vdd} 1005n {vdd}
++ 1006n 0 1102n 0 1103n {vdd} 1105n {vdd} 1106n 0 1202n 0
++ 1203n {vdd} 1405n {vdd} 1406n 0 1502n 0 1503n {vdd} 1505n {vdd}
++ 1506n 0 1602n 0 1603n {vdd} 1605n {vdd} 1606n 0 1702n 0
++ 1703n {vdd} 1805n {vdd} 1806n 0 1902n 0 1903n {vdd} 1905n {vdd}
++ 1906n 0 2002n 0 2003n {vdd} 2005n {vdd} 2006n 0 2102n 0
++ 2103n {vdd} 2105n {vdd} 2106n 0 2202n 0 2203n {vdd} 2305n {vdd}
++ 2306n 0 2402n 0 2403n {vdd} 2405n {vdd} 2406n 0 2502n 0
++ 2503n {vdd} 2505n {vdd} 2506n 0 2602n 0 2603n {vdd} 2605n {vdd}
++ 2606n 0 2702n 0 2703n {vdd} 2705n {vdd} 2706n 0 2802n 0
++ 2803n {vdd} 2805n {vdd} 2806n 0 2902n 0 2903n {vdd} 2905n {vdd}
++ 2906n 0 3002n 0 3003n {vdd} 3205n {vdd} 3206n 0 3302n 0
++ 3303n {vdd} 3305n {vdd} 3306n 0 3402n 0 3403n {vdd} 3405n {vdd}
++ 3406n 0 3502n 0 3503n {vdd} 3605n {vdd} 3606n 0 3702n 0
++ 3703n {vdd} 3705n {vdd} 3706n 0 3802n 0 3803n {vdd} 3905n {vdd}
++ 3906n 0 4002n 0 4003n {vdd} 4005n {vdd} 4006n 0 4102n 0
++ 4103n {vdd} 4205n {vdd} 4206n 0 4302n 0 4303n {vdd} 4305n {vdd}
++ 4306n 0 4402n 0 4403n {vdd} 4405n {vdd} 4406n 0 4502n 0
++ 4503n {vdd} 4605n {vdd} 4606n 0 4702n 0 4703n {vdd} 4705n {vdd}
++ 4706n 0 4802n 0 4803n {vdd} 4805n {vdd} 4806n 0 4902n 0
++ 4903n {vdd} 4905n {vdd} 4906n 0 5002n 0 5003n {vdd} 5105n {vdd}
++ 5106n 0
++ )
+rcmp cmp_src cmp 1k
 
 * blocks under test
-xgate clk en trim cmp ga gb strobe vdd_gate 0 gate
-xcomparator strobe inp_pin vref cmp vdd_comparator 0 comparator
-xclockgen_a clk ga phi1a phi2a vdd_clockgen 0 clockgen
-xclockgen_b clk gb phi1b phi2b vdd_clockgen 0 clockgen
+xgate clk en trim cmp ea eb strobe vdd_gate 0 gate
+xclockgen clk ea eb phi1a phi2a phi1b phi2b vdd_clockgen 0 clockgen
 
-* first driver inverters and the CMP pin
-cphi1a phi1a 0 50f
-cphi2a phi2a 0 50f
-cphi1b phi1b 0 50f
-cphi2b phi2b 0 50f
-ccmp cmp 0 20f
+* loads: five driver inputs and their wire on each phase, comparator and wire on STROBE
+cphi1a phi1a 0 15f
+cphi2a phi2a 0 15f
+cphi1b phi1b 0 15f
+cphi2b phi2b 0 15f
+cstrobe strobe 0 15f
+cea ea 0 5f
+ceb eb 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(strobe) v(cmp) v(ga) v(gb) v(phi1a) v(phi2a) v(phi1b) v(phi2b) v(inp)
-save i(vsupply_gate) i(vsupply_comparator) i(vsupply_clockgen) i(vkick)
-tran 0.02n 3720n
+save v(clk) v(strobe) v(ea) v(eb) v(phi1a) v(phi2a) v(phi1b) v(phi2b)
+save v(xgate.sample) v(xclockgen.phase1_b) v(xclockgen.phase2_b) v(xgate.t1) v(xgate.t2)
+tran 0.1n 5230n
 
-* decision and mode of each CLK rising edge
-compose below values 1 0 1 1 0 1 0 1 1 0 1 1 1 0 1 1 1 1 0 1 1 1 1 1 0 1 0 1 1 1 1 1 1 0 1 1
-compose enabled values 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1
-compose trimming values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0
+* strength expected at each CLK rising edge: 0 skip, 1 A, 2 B, 3 A and B
+compose expected values 0 3 3 3 3 3 0 2 0 1 1 0 0 1 1 1 0 1 1 1 2 0 1 1 1 2 2 2 3 0 0 1 1 0 0 0 3 0 2 0 0 0 3 3 0 2 2 2 3 0 2
+let cycles = length(expected)
 
 let supply = vecmax(v(clk))
 let half = supply / 2
@@ -64,210 +74,237 @@ let low = supply * 0.1
 let high = supply * 0.9
 
 let table_errors = 0
-let decision_errors = 0
-let glitches = 0
-let count = 3
-let toggle = 0
+let missing = 0
 let nonoverlap_min = 1
-let nonoverlap_rise_min = 1
-let nonoverlap_fall_min = 1
-let nonoverlap_fall_max = 0
+let nonoverlap_max = 0
 let phi1_delay_min = 1
-let decision_max = 0
-let enable_change_max = 0
-let width_min = 1
-let previous_a = 0
-let previous_b = 0
+let phi1_delay_max = 0
+let strobe_delay_min = 1
+let strobe_delay_max = 0
+let sample_delay_min = 1
+let enable_margin = 1
+let width_error = 0
+let hold_error = 0
 let pumped_a = 0
 let pumped_b = 0
+let previous_a = 0
+let previous_b = 0
 
 let n = 1
-while n le 36
+while n le cycles
   let index = n - 1
-  let ta = n * 100n - 10n
+  let ta = n * 100n - 5n
   let tb = n * 100n + 20n
+  let tmid = n * 100n + 50n
+  let tend = n * 100n + 99n
+
+  * edges common to every cycle
+  let tclk = -1
+  let tstrobe = -1
+  let tsample = -1
+  let tphase1 = -1
+  let tphase1_end = -1
+  let tphase2 = -1
   meas tran tclk when v(clk)=$&half rise=1 from=$&ta to=$&tb
+  meas tran tstrobe when v(strobe)=$&half rise=1 from=$&ta to=$&tb
+  meas tran tsample when v(xgate.sample)=$&half rise=1 from=$&ta to=$&tmid
+  meas tran tphase1 when v(xclockgen.phase1_b)=$&half fall=1 from=$&ta to=$&tmid
+  meas tran tphase1_end when v(xclockgen.phase1_b)=$&half rise=1 from=$&tphase1 to=$&tend
+  meas tran tphase2 when v(xclockgen.phase2_b)=$&half fall=1 from=$&tmid to=$&tend
+  if tclk lt 0 or tstrobe lt 0 or tsample lt 0 or tphase1 lt 0 or tphase1_end lt 0 or tphase2 lt 0
+    let missing = missing + 1
+    echo cycle $&n: an edge of CLK, STROBE, the sample clock or a phase was not found
+  end
+  let strobe_delay = tstrobe - tclk
+  let sample_delay = tsample - tstrobe
+  let phi1_delay = tphase1 - tclk
+  let gap = tphase2 - tphase1_end
+  let candidate = strobe_delay
+  if candidate lt strobe_delay_min
+    let strobe_delay_min = candidate
+  end
+  let candidate = strobe_delay
+  if candidate gt strobe_delay_max
+    let strobe_delay_max = candidate
+  end
+  let candidate = sample_delay
+  if candidate lt sample_delay_min
+    let sample_delay_min = candidate
+  end
+  let candidate = phi1_delay
+  if candidate lt phi1_delay_min
+    let phi1_delay_min = candidate
+  end
+  let candidate = phi1_delay
+  if candidate gt phi1_delay_max
+    let phi1_delay_max = candidate
+  end
+  let candidate = gap
+  if candidate lt nonoverlap_min
+    let nonoverlap_min = candidate
+  end
+  let candidate = gap
+  if candidate gt nonoverlap_max
+    let nonoverlap_max = candidate
+  end
+  let width1 = tphase1_end - tphase1
+  let width2 = n * 100n + 100n - tphase2
 
-  * expected branches from the decision table
-  let expect_a = 0
-  let expect_b = 0
-  if enabled[index] eq 0
-    let count = 3
-    let toggle = 0
-  else
-    if below[index] eq 1
-      if trimming[index] eq 0
-        if count ge 3
-          let expect_a = 1
-          let expect_b = 1
-        else
-          if toggle eq 0
-            let expect_a = 1
-          else
-            let expect_b = 1
-          end
-          let toggle = 1 - toggle
-        end
-      end
-      if count lt 3
-        let count = count + 1
-      end
-    else
-      let count = 0
+  * last change of each enable before phase 1
+  let tlast = tphase1 - 0.01n
+  meas tran ea_start find v(ea) at=$&tclk
+  meas tran ea_end find v(ea) at=$&tlast
+  meas tran eb_start find v(eb) at=$&tclk
+  meas tran eb_end find v(eb) at=$&tlast
+  if (ea_start gt half) ne (ea_end gt half)
+    let tea = -1
+    meas tran tea when v(ea)=$&half cross=LAST from=$&tclk to=$&tlast
+    if tea lt 0
+      let missing = missing + 1
+    end
+    let candidate = tphase1 - tea
+    if candidate lt enable_margin
+      let enable_margin = candidate
+    end
+  end
+  if (eb_start gt half) ne (eb_end gt half)
+    let teb = -1
+    meas tran teb when v(eb)=$&half cross=LAST from=$&tclk to=$&tlast
+    if teb lt 0
+      let missing = missing + 1
+    end
+    let candidate = tphase1 - teb
+    if candidate lt enable_margin
+      let enable_margin = candidate
     end
   end
 
-  * decision held by CMP
-  let tcheck = tclk + 30n
-  meas tran cmp_level find v(cmp) at=$&tcheck
-  let above_read = cmp_level gt half
-  if above_read eq below[index]
-    let decision_errors = decision_errors + 1
-  end
-  if n gt 1
-    if below[index] ne below[index - 1]
-      let tc = tclk + 40n
-      meas tran tcmp when v(cmp)=$&half cross=1 from=$&tclk to=$&tc
-      let decision = tcmp - tclk
-      if decision gt decision_max
-        let decision_max = decision
-      end
-    end
-  end
-
-  * phases seen in each half of the cycle
-  let t1 = tclk + 50n
-  let t2 = tclk + 45n
-  let t3 = tclk + 99n
-  meas tran a1 max v(phi1a) from=$&tclk to=$&t1
-  meas tran a2 max v(phi2a) from=$&t2 to=$&t3
-  meas tran b1 max v(phi1b) from=$&tclk to=$&t1
-  meas tran b2 max v(phi2b) from=$&t2 to=$&t3
+  * phases seen in this cycle against the expected strength
+  meas tran a1 max v(phi1a) from=$&tclk to=$&tmid
+  meas tran a2 max v(phi2a) from=$&tmid to=$&tend
+  meas tran b1 max v(phi1b) from=$&tclk to=$&tmid
+  meas tran b2 max v(phi2b) from=$&tmid to=$&tend
   let seen_a = a1 gt half
   let seen_b = b1 gt half
-  if seen_a ne expect_a
-    let table_errors = table_errors + 1
-  else
-    if seen_b ne expect_b
-      let table_errors = table_errors + 1
-    end
+  let seen = seen_a + 2 * seen_b
+  let wrong = 0
+  if seen ne expected[index]
+    let wrong = 1
   end
   if (a2 gt half) ne seen_a
-    let table_errors = table_errors + 1
+    let wrong = 1
   end
   if (b2 gt half) ne seen_b
-    let table_errors = table_errors + 1
+    let wrong = 1
   end
+  if wrong eq 1
+    let wanted = expected[index]
+    echo cycle $&n: expected strength $&wanted, phases show $&seen
+  end
+  let table_errors = table_errors + wrong
 
-  * edges of each pumped branch
+  * width of each branch phase against the common phase
   let branch = 0
   while branch lt 2
-    if branch eq 0
-      let seen = seen_a
-      let previous = previous_a
-    else
-      let seen = seen_b
-      let previous = previous_b
+    let pumped = seen_a
+    if branch eq 1
+      let pumped = seen_b
     end
-    if seen eq 1
-      let t4 = tclk + 60n
-      let t5 = tclk + 110n
-      let t6 = tclk - 5n
-      let t7 = tclk + 10n
+    if pumped eq 1
+      let p1r = -1
+      let p1f = -1
+      let p2r = -1
+      let p2f = -1
+      let tnext = n * 100n + 110n
       if branch eq 0
-        meas tran p1r when v(phi1a)=$&half rise=1 from=$&tclk to=$&t1
-        meas tran p1f when v(phi1a)=$&half fall=1 from=$&tclk to=$&t4
-        meas tran p2r when v(phi2a)=$&half rise=1 from=$&t2 to=$&t3
-        meas tran p2f when v(phi2a)=$&half fall=1 from=$&t3 to=$&t5
-        if previous eq 1
-          meas tran p2f_last when v(phi2a)=$&half fall=1 from=$&t6 to=$&t7
-        end
+        meas tran p1r when v(phi1a)=$&half rise=1 from=$&tclk to=$&tmid
+        meas tran p1f when v(phi1a)=$&half fall=1 from=$&tclk to=$&tend
+        meas tran p2r when v(phi2a)=$&half rise=1 from=$&tmid to=$&tend
+        meas tran p2f when v(phi2a)=$&half fall=1 from=$&tmid to=$&tnext
       else
-        meas tran p1r when v(phi1b)=$&half rise=1 from=$&tclk to=$&t1
-        meas tran p1f when v(phi1b)=$&half fall=1 from=$&tclk to=$&t4
-        meas tran p2r when v(phi2b)=$&half rise=1 from=$&t2 to=$&t3
-        meas tran p2f when v(phi2b)=$&half fall=1 from=$&t3 to=$&t5
-        if previous eq 1
-          meas tran p2f_last when v(phi2b)=$&half fall=1 from=$&t6 to=$&t7
-        end
+        meas tran p1r when v(phi1b)=$&half rise=1 from=$&tclk to=$&tmid
+        meas tran p1f when v(phi1b)=$&half fall=1 from=$&tclk to=$&tend
+        meas tran p2r when v(phi2b)=$&half rise=1 from=$&tmid to=$&tend
+        meas tran p2f when v(phi2b)=$&half fall=1 from=$&tmid to=$&tnext
       end
-      let delay = p1r - tclk
-      if delay lt phi1_delay_min
-        let phi1_delay_min = delay
+      if p1r lt 0 or p1f lt 0 or p2r lt 0 or p2f lt 0
+        let missing = missing + 1
+        echo cycle $&n: an edge of a pumped branch was not found
       end
       let gap = p2r - p1f
-      if gap lt nonoverlap_fall_min
-        let nonoverlap_fall_min = gap
+      let candidate = gap
+      if candidate lt nonoverlap_min
+        let nonoverlap_min = candidate
       end
-      if gap gt nonoverlap_fall_max
-        let nonoverlap_fall_max = gap
+      let candidate = gap
+      if candidate gt nonoverlap_max
+        let nonoverlap_max = candidate
       end
-      if previous eq 1
-        let gap = p1r - p2f_last
-        if gap lt nonoverlap_rise_min
-          let nonoverlap_rise_min = gap
-        end
-      end
-      let width = p1f - p1r
-      if width lt width_min
-        let width_min = width
-      end
-      let width = p2f - p2r
-      if width lt width_min
-        let width_min = width
+      if abs(p1f - p1r - width1) gt 1n or abs(p2f - p2r - width2) gt 1n
+        let width_error = width_error + 1
+        echo cycle $&n: a branch phase is shorter than the common phase
       end
     end
     let branch = branch + 1
   end
 
-  * moment the branch enables change
-  if seen_a ne previous_a
-    let tc = tclk + 40n
-    meas tran tga when v(ga)=$&half cross=1 from=$&tclk to=$&tc
-    if tga - tclk gt enable_change_max
-      let enable_change_max = tga - tclk
+  * dynamic enables hold through the second half of the cycle
+  let th1 = n * 100n + 55n
+  let th2 = n * 100n + 100n
+  meas tran hold_start find v(ea) at=$&th1
+  meas tran hold_low min v(ea) from=$&th1 to=$&th2
+  meas tran hold_high max v(ea) from=$&th1 to=$&th2
+  if hold_start gt half
+    let candidate = supply - hold_low
+    if candidate gt hold_error
+      let hold_error = candidate
+    end
+  else
+    let candidate = hold_high
+    if candidate gt hold_error
+      let hold_error = candidate
     end
   end
-  if seen_b ne previous_b
-    let tc = tclk + 40n
-    meas tran tgb when v(gb)=$&half cross=1 from=$&tclk to=$&tc
-    if tgb - tclk gt enable_change_max
-      let enable_change_max = tgb - tclk
+  meas tran hold_start find v(eb) at=$&th1
+  meas tran hold_low min v(eb) from=$&th1 to=$&th2
+  meas tran hold_high max v(eb) from=$&th1 to=$&th2
+  if hold_start gt half
+    let candidate = supply - hold_low
+    if candidate gt hold_error
+      let hold_error = candidate
+    end
+  else
+    let candidate = hold_high
+    if candidate gt hold_error
+      let hold_error = candidate
     end
   end
 
   let pumped_a = pumped_a + seen_a
   let pumped_b = pumped_b + seen_b
-  let previous_a = seen_a
-  let previous_b = seen_b
   let n = n + 1
 end
 
-* runt pulses: every pulse must cross both 10 % and 90 %, once per pumped cycle
-* Count from the first CLK edge, because the enables are registered and
-* take their first defined value there, up to the end of the last cycle.
+* runt pulses: every rise over 10 % must also pass 90 %
 let early = time lt 100n
 let first = mean(early) * length(early)
-let judged = time lt 3700n
+let judged = time lt 5195n
 let last = mean(judged) * length(judged)
-let glitches = 0
+let runts = 0
+let rises = 0
 let phase = 0
 while phase lt 4
   if phase eq 0
     let wave = v(phi1a)
-    let pulses = pumped_a
   end
   if phase eq 1
     let wave = v(phi2a)
-    let pulses = pumped_a
   end
   if phase eq 2
     let wave = v(phi1b)
-    let pulses = pumped_b
   end
   if phase eq 3
     let wave = v(phi2b)
-    let pulses = pumped_b
   end
   let over = wave[first,last-1] gt low
   let edges = over[1,last-first-1] - over[0,last-first-2]
@@ -277,85 +314,45 @@ while phase lt 4
   let edges = over[1,last-first-1] - over[0,last-first-2]
   let rising = edges gt 0
   let rises_high = mean(rising) * length(rising)
-  let glitches = glitches + abs(rises_low - rises_high) + abs(rises_low - pulses)
-  echo phase $&phase: $&rises_low pulses over 10 %, $&rises_high over 90 %, $&pulses expected
+  let runts = runts + abs(rises_low - rises_high)
+  let rises = rises + rises_low
   let phase = phase + 1
 end
-if width_min lt 20n
-  let glitches = glitches + 1
+let expected_rises = 2 * (pumped_a + pumped_b)
+if rises ne expected_rises
+  echo error: $&rises phase pulses for $&expected_rises pumped phases
+  let runts = runts + abs(rises - expected_rises)
 end
+let short_phases = runts + width_error
 
-* kickback on the tap in two steady cycles
-meas tran tk1 when v(clk)=$&half rise=1 from=1590n to=1620n
-let tk2 = tk1 + 40n
-let tk3 = tk1 - 2n
-meas tran kick_charge integ i(vkick) from=$&tk1 to=$&tk2
-meas tran tap_high max v(inp) from=$&tk3 to=$&tk2
-meas tran tap_low min v(inp) from=$&tk3 to=$&tk2
-let tk4 = tk1 + 48n
-let tk5 = tk1 + 90n
-meas tran reset_charge integ i(vkick) from=$&tk4 to=$&tk5
-
-* tap moved by the kick before the latch resolves
-meas tran tk6 when v(strobe)=$&half rise=1 from=$&tk1 to=$&tk2
-let tk7 = tk6 - 0.2n
-let tk8 = tk6 + 0.4n
-meas tran tap_before find v(inp) at=$&tk7
-meas tran tap_deciding find v(inp) at=$&tk8
-
-* mean supply current of each block over the regulation window
-meas tran gate_current avg i(vsupply_gate) from=300n to=3100n
-meas tran comparator_current avg i(vsupply_comparator) from=300n to=3100n
-meas tran clockgen_current avg i(vsupply_clockgen) from=300n to=3100n
-
-let nonoverlap_min = nonoverlap_fall_min
-if nonoverlap_rise_min lt nonoverlap_min
-  let nonoverlap_min = nonoverlap_rise_min
-end
-let pumped = pumped_a + pumped_b
-if pumped lt 20
-  echo error: too few pumped cycles to judge the timing
+if missing gt 0
+  echo error: $&missing measurements did not happen
   quit 1
 end
-if decision_max le 0
-  echo error: no decision edge was measured
+if pumped_a + pumped_b lt 20
+  echo error: too few pumped cycles to judge the timing
   quit 1
 end
 
 let nonoverlap_min_ns = nonoverlap_min * 1e9
-let nonoverlap_rise_min_ns = nonoverlap_rise_min * 1e9
-let nonoverlap_fall_min_ns = nonoverlap_fall_min * 1e9
-let nonoverlap_fall_max_ns = nonoverlap_fall_max * 1e9
-let phi1_delay_min_ns = phi1_delay_min * 1e9
-let decision_ns = decision_max * 1e9
-let enable_change_ns = enable_change_max * 1e9
-let phase_width_min_ns = width_min * 1e9
-let kick_fc = kick_charge * 1e15
-let reset_kick_fc = reset_charge * 1e15
-let tap_disturbance_mv = (tap_high - tap_low) * 1e3
-let kick_at_decision_mv = (tap_deciding - tap_before) * 1e3
-let idd_gate_ua = -gate_current * 1e6
-let idd_comparator_ua = -comparator_current * 1e6
-let idd_clockgen_ua = -clockgen_current * 1e6
-let idd_ua = idd_gate_ua + idd_comparator_ua + idd_clockgen_ua
+let nonoverlap_max_ns = nonoverlap_max * 1e9
+let phi1_delay_ns = phi1_delay_min * 1e9
+let phi1_delay_max_ns = phi1_delay_max * 1e9
+let enable_margin_ns = enable_margin * 1e9
+let sample_delay_ns = sample_delay_min * 1e9
+let strobe_delay_ns = strobe_delay_max * 1e9
+let strobe_delay_min_ns = strobe_delay_min * 1e9
+let hold_droop_v = hold_error
 echo nonoverlap_min_ns = $&nonoverlap_min_ns
-echo nonoverlap_rise_min_ns = $&nonoverlap_rise_min_ns
-echo nonoverlap_fall_min_ns = $&nonoverlap_fall_min_ns
-echo nonoverlap_fall_max_ns = $&nonoverlap_fall_max_ns
-echo phi1_delay_min_ns = $&phi1_delay_min_ns
-echo phase_width_min_ns = $&phase_width_min_ns
-echo decision_ns = $&decision_ns
-echo enable_change_ns = $&enable_change_ns
+echo nonoverlap_max_ns = $&nonoverlap_max_ns
+echo phi1_delay_ns = $&phi1_delay_ns
+echo phi1_delay_max_ns = $&phi1_delay_max_ns
+echo enable_margin_ns = $&enable_margin_ns
+echo sample_delay_ns = $&sample_delay_ns
+echo strobe_delay_ns = $&strobe_delay_ns
+echo strobe_delay_min_ns = $&strobe_delay_min_ns
+echo short_phases = $&short_phases
 echo table_errors = $&table_errors
-echo decision_errors = $&decision_errors
-echo glitches = $&glitches
-echo kick_fc = $&kick_fc
-echo reset_kick_fc = $&reset_kick_fc
-echo tap_disturbance_mv = $&tap_disturbance_mv
-echo kick_at_decision_mv = $&kick_at_decision_mv
-echo idd_gate_ua = $&idd_gate_ua
-echo idd_comparator_ua = $&idd_comparator_ua
-echo idd_clockgen_ua = $&idd_clockgen_ua
-echo idd_ua = $&idd_ua
+echo hold_droop_v = $&hold_droop_v
 .endc
 .end

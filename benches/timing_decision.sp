@@ -14,7 +14,7 @@ rtap tap_src inp 1k
 vvref vref_src 0 {vref}
 rvref vref_src vref 1k
 
-xgate clk en trim cmp ga gb strobe vdd 0 gate
+xgate clk en trim cmp ea eb strobe vdd 0 gate
 xcomparator strobe inp vref cmp vdd 0 comparator
 ccmp cmp 0 20f
 
