@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core startup ladder check clean
+.PHONY: all netlists core layout startup ladder check clean
 
 all: netlists
 
@@ -36,13 +36,22 @@ build/core_wired.spice: $(CORE_PARTS)
 build/core.spice: $(CORE_PARTS)
 	cat $^ | grep -v '^[Cc]\|^XD[0-9]* .*diode_ps2dn' > $@
 
+# core layout, drawn by a Magic script; the script starts from an empty cell
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/core.gds
+
+build/core.gds: layout/core.tcl | build
+	cd build && rm -f core.mag core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/core.tcl > core_layout.log
+	@grep 'core:' build/core_layout.log
+
 startup: netlists
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
 
 ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
-check: netlists
+check: netlists core layout
 	python3 tests/bench/test_accuracy.py
 	bash tests/rtl/run.sh
 	signoff run signoff/rodlin.toml
