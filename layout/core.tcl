@@ -344,7 +344,7 @@ set low_n [expr {-$well_top(b)}]
 set high_n [expr {$top_edge + $well_top(a)}]
 foreach x [list $ring_n $ring_n_right] {
     rect nwell $x $low_n [expr {$x + 1.6}] $high_n
-    tap_strip nsd nsc $low_n [expr {$x + 0.6}] $high_n 1
+    tap_strip nsd nsc [expr {$low_n - 0.71}] [expr {$x + 0.6}] [expr {$high_n + 0.71}] 1
 }
 
 save core
