@@ -57,7 +57,7 @@ if t_stop < 8u - 1n
   quit 1
 end
 
-* settled window, cycles 20 to 79
+* settled window of 2 to 8 us, 60 clock cycles
 let window_start = 2u
 let window_end = 8u
 meas tran vout_max max v(vout) from=window_start to=window_end
@@ -70,14 +70,15 @@ echo "ripple_mv = $&ripple_mv"
 echo "idd_ua = $&idd_ua"
 echo "vout_mean_v = $&vout_mean"
 
-* Sort every cycle by the branches that it pumped. Samples come from a
-* 5 ns grid: VOUT just after each rising CLK edge, the enables in PHI1.
+* Sort cycles 20 to 78 by the branches that each pumped (the last cycle of the
+* window has no next edge on the grid). Samples come from a 5 ns grid: VOUT
+* just after each rising CLK edge, the enables in PHI1.
 linearize v(vout) v(xdut.ea) v(xdut.eb)
 let half = 0.8
 let count = vector(4) * 0
 let total = vector(4) * 0
 let cycle = 20
-while cycle lt 80
+while cycle lt 79
   let first = 20 * cycle + 1
   let change = v(vout)[first + 20] - v(vout)[first]
   let strength = (v(xdut.ea)[first + 7] gt half) + 2 * (v(xdut.eb)[first + 7] gt half)

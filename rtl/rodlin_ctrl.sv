@@ -3,7 +3,11 @@
 `timescale 1ns / 1ps
 
 module rodlin_ctrl #(
-    parameter int HOLD_CYCLES = 40
+    // Clock cycles each SAR trial holds before its decision counts. The code
+    // step bench needs 14 to 17 cycles at the three corners for the tap to
+    // settle within 0.15 LSB after the MSB step (code 0 to 16); 20 leaves
+    // three cycles of margin.
+    parameter int HOLD_CYCLES = 20
 ) (
     input  logic       clk,
     input  logic       rst_n,
