@@ -27,9 +27,21 @@ TAIL_MODE_AT = WINDOW_TO
 TAIL_FORCE_AT = WINDOW_TO + 0.1e-6
 REGULATION_END = WINDOW_TO + 0.6e-6
 
-# Precharge of both ladders and the output, about where regulation leaves them
-PRECHARGE = {"vout": 5.42, "n1": 1.2, "n2": 1.7, "n3": 2.2, "n4": 2.6, "n5": 3.1, "n6": 3.5, "n7": 3.9,
-             "n8": 4.3, "n9": 4.7, "n10": 5.2}
+# Precharge of both ladders and the output, as in the regulation bench: each
+# ladder node at the mean of its value at the start of a pumping cycle in
+# regulation at tt_027C_1v80 and ss_n20C_1v65
+PRECHARGE = {"vout": 5.42, "n1": 1.17, "n2": 3.19, "n3": 2.66, "n4": 4.49, "n5": 3.97, "n6": 5.55, "n7": 5.04,
+             "n8": 6.22, "n9": 5.73, "n10": 5.94}
+
+# Power-up state of the enable latches of clockgen and of the gate's enable
+# flops, which have no DC state of their own: both branches off
+POWER_UP = [".nodeset v(xdut.xclockgen.enable_a_b)={vdd} v(xdut.xclockgen.enable_b_b)={vdd}",
+            "+ v(xdut.xgate.ea_b)={vdd} v(xdut.xgate.eb_b)={vdd}"]
+
+# Truncation-error tolerance of the decks with the gate's flops: with
+# ngspice's 7 the solver stepped across the sample edge in one step and the
+# count flops took each other's new outputs (regulation bench)
+ACCURACY_OPTIONS = ".option trtol=2"
 
 
 class BenchError(Exception):
@@ -184,7 +196,7 @@ def precharge_lines(gates):
     for branch in branches:
         for node in range(1, 11):
             lines.append(f"+ v({branch}.n{node})={PRECHARGE[f'n{node}']}")
-    return "\n".join(lines)
+    return "\n".join(lines + POWER_UP)
 
 
 def hold_cycles(path):
@@ -319,6 +331,7 @@ CL vout 0 2p
 XDUT vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin
 {precharge_lines(gates)}
 CCMP cmp 0 5f
+{ACCURACY_OPTIONS}
 
 * Fused code through the same buffers
 {levels}
