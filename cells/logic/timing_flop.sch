@@ -27,10 +27,9 @@ C {lab_pin.sym} 420 -60 0 1 {name=l7 lab=VDD}
 T {holds QN low while CK is low, wide for the rise} 460 -70 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=MN4 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 80 0 1 {name=l8 lab=VSS}
-T {MN4 and MN5 L 0.5: QN falls about a nanosecond after CK,
-after every other flop on the same edge has taken its input.
-With 0.15 um the count flop t2 fell first at ss_n20C_1v65, so
-t1 took the new t2 and an above stepped the count down twice} 460 110 0 0 0.15 0.15 {}
+T {MN4 and MN5 L 0.5: QN falls later after CK than with 0.15 um,
+which leaves the other flops on the same edge more time to take
+their inputs before a count output moves (hold margin)} 460 110 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 180 0 0 {name=MN5 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 180 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 20 -190 0 1 {name=l10 lab=VDD}
