@@ -19,10 +19,12 @@ FUSE_CODE = 16
 FORCE_RAMP = 0.5e-6
 START_AT = 1.0e-6
 
-# Regulation timeline, from a ladder precharged near its regulated state,
-# then a short trim-mode tail for the output device's gate voltage
+# Regulation timeline, from a ladder precharged near its regulated state:
+# 2 us to settle, a 4 us window (40 cycles, four or more loop periods at every
+# corner in the regulation bench) for the mean, then a short trim-mode tail
+# for the output device's gate voltage
 WINDOW_FROM = 2e-6
-WINDOW_TO = 8e-6
+WINDOW_TO = 6e-6
 TAIL_MODE_AT = WINDOW_TO
 TAIL_FORCE_AT = WINDOW_TO + 0.1e-6
 REGULATION_END = WINDOW_TO + 0.6e-6

@@ -59,14 +59,19 @@ save v(vout) i(vsupply) v(vsupply_source) v(en)
 + v(xdut.xcore.xladderb.n5) v(xdut.xcore.xladderb.n6) v(xdut.xcore.xladderb.n7) v(xdut.xcore.xladderb.n8)
 + v(xdut.xcore.xladderb.n9) v(xdut.xcore.xladderb.n10)
 
-* Stop at the first crossing of 5.39 V, then run 8 us more for the settled
-* figure, because a fixed length long enough for ss_n20C_1v65 would spend
-* most of the typical and fast runs in regulation. A run that never crosses
-* ends at 30 us and fails its rise measure.
+* Stop at the first crossing of 5.39 V, then run 6 us more for the settled
+* figure (the mean of its last 4 us), because a fixed length long enough for
+* ss_n20C_1v65 would spend most of the typical and fast runs in regulation.
+* A run that has not crossed 21 us after EN has missed the 20 us rise time
+* already; it ends there and fails without the settled window.
 stop when v(vout) > 5.39
-tran 5n 30u
+tran 5n 21.2u
 let t_cross = time[length(time) - 1]
-let t_end = t_cross + 8u
+if v(vout)[length(time) - 1] < 5.39
+  echo "startup: VOUT did not reach 5.39 V by $&t_cross s"
+  quit 1
+end
+let t_end = t_cross + 6u
 delete all
 stop when time > $&t_end
 resume

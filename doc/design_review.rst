@@ -138,7 +138,8 @@ not been made on the current circuit.
        and a strength count in the gate, so the smallest step is about
        42 mV at ff_085C_1v95.
      - ladder bench (step of each strength) and regulation bench at the
-       three corners
+       three corners: at ff_085C_1v95 the loop settles on A with a gross
+       step of 44.7 mV and 51.5 mV of ripple
    * - 14
      - At ss_n20C_1v65 the tap reached the 150 fF comparator inputs through
        five series switches several cycles late, so the loop pumped 8 to 14
@@ -147,7 +148,11 @@ not been made on the current circuit.
      - The tap settles within 20 ns to a quarter LSB. The comparator keeps
        the strobe's kick off the tap with a static preamplifier, so no
        capacitor sits behind the tree.
-     - divider step bench and comparator bench at the three corners
+     - divider step bench, comparator bench and regulation bench at the
+       three corners: the tap reads -0.49 to -0.54 LSB from its DC ratio
+       20 ns after a 100 mV step at ss_n20C_1v65 (a quarter LSB is asked,
+       pending), and the regulation run there gave 87.2 mV with 8 skipped
+       cycles in 59 and no run of skips
    * - 15
      - At tt_027C_1v80 a rare two-branch cycle lifted VOUT by 65 mV, and
        decisions of above with the tap 0.7 to 2.3 mV below VREF gave double
@@ -155,14 +160,17 @@ not been made on the current circuit.
      - blocks ripple
      - The strength count replaces the fixed escalation. The comparator
        must decide rightly 1 mV from VREF.
-     - comparator bench (1 mV either side) and regulation bench
+     - comparator bench (1 mV either side, no wrong decision at the three
+       corners) and regulation bench at tt_027C_1v80 (69.2 mV, no cycle
+       with both branches)
    * - 16
      - The trim at 27 C and 1.8 V on ss devices picked code 23 where 17 or
        18 regulates at 5.5 V (3.1 to 4.0 % high), from the same slow tap.
      - blocks trimmed_accuracy
      - The fast tap, and trials as long as the code-step bench shows that
        the tap needs.
-     - code-step bench, accuracy bench at nine points
+     - code-step bench (14 to 17 cycles, HOLD_CYCLES 20) and accuracy
+       bench at nine points (design notes, Trim)
    * - 17
      - CI took 73 minutes and 458 CPU-minutes on 8 cores, more than 120
        minutes on a 2-core machine.
@@ -180,14 +188,18 @@ not been made on the current circuit.
      - The trimrange bench runs the whole search as one transient from zero
        (uic) and sets the pad levels between trials, so no trial solves an
        operating point of the string. A sample without a value fails.
-     - trimrange bench, 30 samples at each corner
+     - trimrange bench, 30 samples at each corner: all 90 samples gave
+       values, code 0 from -12.76 % to -11.04 % and code 31 from +10.88 %
+       to +13.54 %
    * - 19
      - The gate, comparator and clockgen were typed as grids of devices
        joined only by labels, so a signal could not be followed.
      - costs review time
      - The three cells are drawn by hand in xschem with wires, grouped by
        function, and their generator is gone.
-     - reading the schematics in xschem
+     - cells/gate.sch, cells/comparator.sch and cells/clockgen.sch with
+       cells/logic/ (the generator is deleted), netlisted by xschem in make
+       netlists; no reading of them in the xschem window is recorded
    * - 20
      - Quarter branches would carry a whole minimum tub on every node, so
        the rise at ss_n20C_1v65 would pass 20 us.
@@ -200,11 +212,13 @@ not been made on the current circuit.
      - risks trimmed_accuracy
      - The trial length comes from the code-step bench (0.15 LSB or less),
        and rodlin_ctrl's HOLD_CYCLES follows it.
-     - code-step bench at the three corners
+     - code-step bench at the three corners: 16, 17 and 14 cycles for the
+       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95
    * - 22
      - One long upper resistor lumps about 78 fF of poly capacitance at the
        top of the trim section, so a 43 mV step read 10 mV low at ff.
      - risks trimmed_accuracy
      - The upper part stays in four segments and the poly capacitance is
        counted in the R·C balance, with the trim capacitor split at t16.
-     - divider step bench at the three corners
+     - divider step bench at the three corners (design notes, Comparator
+       and tap)
