@@ -169,8 +169,9 @@ not been made on the current circuit.
      - blocks trimmed_accuracy
      - The fast tap, and trials as long as the code-step bench shows that
        the tap needs.
-     - code-step bench (14 to 17 cycles, HOLD_CYCLES 20) and accuracy
-       bench at nine points (design notes, Trim)
+     - code-step bench (14 to 17 cycles at the three corners, 23 at the
+       slowest crossing, HOLD_CYCLES 24) and accuracy bench at nine points
+       (design notes, Trim)
    * - 17
      - CI took 73 minutes and 458 CPU-minutes on 8 cores, more than 120
        minutes on a 2-core machine.
@@ -213,7 +214,8 @@ not been made on the current circuit.
      - The trial length comes from the code-step bench (0.15 LSB or less),
        and rodlin_ctrl's HOLD_CYCLES follows it.
      - code-step bench at the three corners: 16, 17 and 14 cycles for the
-       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95
+       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95, and up to 23
+       at the crossings; HOLD_CYCLES is 24
    * - 22
      - One long upper resistor lumps about 78 fF of poly capacitance at the
        top of the trim section, so a 43 mV step read 10 mV low at ff.

@@ -4,10 +4,10 @@
 
 module rodlin_ctrl #(
     // Clock cycles each SAR trial holds before its decision counts. The code
-    // step bench needs 14 to 17 cycles at the three corners for the tap to
-    // settle within 0.15 LSB after the MSB step (code 0 to 16); 20 leaves
-    // three cycles of margin.
-    parameter int HOLD_CYCLES = 20
+    // step bench needs 14 to 17 cycles at the three corners, and up to 23 at
+    // the crossings (ss_n20C_1v65 with high resistance and capacitance), for
+    // the tap to settle within 0.15 LSB after the MSB step (code 0 to 16).
+    parameter int HOLD_CYCLES = 24
 ) (
     input  logic       clk,
     input  logic       rst_n,

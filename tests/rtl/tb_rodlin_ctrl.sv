@@ -4,7 +4,7 @@
 
 module tb_rodlin_ctrl;
 
-  localparam int RECOVERY_CYCLES = 20;
+  localparam int RECOVERY_CYCLES = 24;
   localparam real PERIOD_NS = 100.0;
   localparam real THRESHOLD_0 = 4.95;
   localparam real LSB = 1.1 / 31.0;
