@@ -1,14 +1,631 @@
 Design notes
 ============
 
-These notes hold the measured first-cut figures, each design failure with its
-cause and fix, and every recorded attempt at a limit that is still missed.
-Every figure names the run that made it. All of them come from schematics
-(leaf cells on transistors with junction areas and estimated wire loads)
-unless they say otherwise.
+These notes hold the measured figures of the macro, each design failure with
+its cause and fix, and every recorded attempt at a limit that was missed.
+Every figure names the run that made it. Figures come from schematics (leaf
+cells on transistors with junction areas and estimated wire loads) unless
+they say *extracted*, which means the drawn core as signoff extracts it.
+
+The pump after the first cut
+----------------------------
+
+The first cut (two identical half branches and a fixed selection table)
+missed the ripple row at every corner. The macro now holds:
+
+* two unequal ladder branches from one MIM unit of 2.4 um x 2.4 um (13.1 fF
+  at tt): stage k of branch A holds 12 - k units and branch B twice as many,
+  65 and 130 units, 195 in all (about 2.56 pF);
+* one non-overlap clock generator with a latch per branch that loads the
+  branch enable only while both phases are low;
+* a gate with a strength count k (A, B, A and B) held from cycle to cycle: a
+  below decision pumps at strength k, an above decision skips and steps k
+  down, a run of three below decisions steps k up, and EN low or TRIM_MODE
+  high sets full strength;
+* a comparator with a static preamplifier in front of the StrongARM latch, so
+  the strobe's kick stays off the tap and no capacitor sits behind the tap
+  tree;
+* a divider of 36 res_xhigh_po segments (four upper, 31 trim units, one
+  lower) with the trim capacitor split at tap 16.
+
+The gate, comparator and clock generator are drawn by hand in xschem; the
+ladder, drivers and divider are regular arrays written by cells/gen_ladder.py
+and cells/gen_divider.py.
+
+Ladder and core
+---------------
+
+The transfer devices are nfet_g5v0d10v5 at L = 0.5 um, W = 0.5 um in branch
+A and 1.0 um in branch B, each in the smallest tub that the rules allow
+(4.68 um x 4.67 um and 4.68 um x 5.17 um of deep n-well on the schematic),
+with a ps2dn diode of that area and perimeter. The drivers give each stage
+0.1 um of NMOS width per unit of its capacitor.
+
+The ladder bench (``make ladder``) runs each branch alone and both together
+from bench phases, forces VOUT at two load points and fits the open-circuit
+output Voc and the output resistance RCP. The step column is the plan's
+equation, (Voc - 5.5 V)/(f 2 RCP Cout) with f = 10 MHz and Cout = 2.2 pF.
+
+.. list-table:: Ladder bench, schematic
+   :header-rows: 1
+
+   * - Corner
+     - A: Voc, RCP, step
+     - B: Voc, RCP, step
+     - A and B: Voc, RCP, step
+   * - tt_027C_1v80
+     - 10.95 V, 11.10 Mohm, 22.3 mV
+     - 11.35 V, 5.55 Mohm, 47.9 mV
+     - 11.22 V, 3.70 Mohm, 70.2 mV
+   * - ss_n20C_1v65
+     - 8.39 V, 14.03 Mohm, 9.4 mV
+     - 9.55 V, 7.82 Mohm, 23.5 mV
+     - 9.14 V, 5.04 Mohm, 32.9 mV
+   * - ff_085C_1v95
+     - 12.79 V, 7.91 Mohm, 41.9 mV
+     - 13.16 V, 4.06 Mohm, 85.8 mV
+     - 13.04 V, 2.68 Mohm, 127.7 mV
+
+The core bench (benches/core.sp, signoff/core.toml) drives both branches
+from bench phases into 2 pF beside 11 Mohm and times the rise from the first
+clock edge to 5.39 V:
+
+.. list-table:: Core bench, rise_us
+   :header-rows: 1
+
+   * - View
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - schematic with tub diodes and wire estimates (``-D netlist=core_wired``)
+     - 7.26
+     - 16.16
+     - 4.26
+   * - schematic without them (the LVS view)
+     - not run
+     - 11.36
+     - not run
+   * - extracted (``signoff run signoff/core.toml``)
+     - 6.26
+     - 11.56
+     - 3.96
+
+The extracted figure agrees with the schematic that has no tub diodes, not
+with the one that has them. The kit's Magic rules extract the
+sky130_fd_pr__model__parasitic__diode_ps2dn device only under the photo
+marker layer, and the deep n-well's own capacitance only as an area term: a
+tub node carries 4.4 fF to VSS in the extraction, against a ps2dn diode of
+21.9 um2 and 18.7 um whose perimeter term alone is about 15 fF at zero bias.
+The extracted rise is therefore optimistic by about 4.6 us at ss_n20C_1v65,
+and the whole-macro benches keep the schematic core with its tub diodes (see
+signoff/pending).
+
+The core is drawn by layout/core.tcl (``make layout``, build/core.gds): the
+195 MIM units as one array of three rows with the stage ratios by unit count,
+each transfer device in its own deep n-well tub (4.1 um wide in the drawing,
+because the p-well hole only has to be 2 um across), a p+ guard ring to VSS
+and an n-well collector ring to VDD around both ladders, and the drivers
+outside the rings. signoff run signoff/core.toml passed DRC, LVS (297 devices
+and 7 ports), extraction (1037 fF of wiring) and core_rise_time at the three
+corners, and caught the planted missing via2 under the driver outputs by
+LVS. The core covers 14386 um2 (LVS figure of that run). doc/core_layout.png
+is drawn from build/core.gds by doc/core_layout.py.
+
+Clock generator and gate
+------------------------
+
+The timing bench drives gate and clockgen with a typed decision sequence and
+checks every cycle's strength against the table, with a 0.1 ns step.
+
+.. list-table:: Timing bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - non-overlap (ns)
+     - 3.96 to 4.05
+     - 3.87 to 4.01
+     - 4.38 to 4.44
+   * - PHI1 after CLK (ns)
+     - 14.44
+     - 13.65
+     - 17.35
+   * - enable change to the start of PHI1 (ns)
+     - 5.10
+     - 3.89
+     - 7.22
+   * - sample edge after STROBE (ns)
+     - 7.43
+     - 7.25
+     - 8.54
+   * - STROBE after CLK (ns)
+     - 1.51
+     - 1.92
+     - 1.29
+   * - strength table errors, short phases
+     - 0, 0
+     - 0, 0
+     - 0, 0
+
+Comparator and tap
+------------------
+
+The comparator bench puts the comparator on the divider's tap at code 15 and
+steps VREF 1 mV below and above the tap, with the benches' 5 ns step and
+with a 10 ps step, and ties both inputs, which must read as above. It gave no
+wrong decision and no tie read as below at the three corners, and the output
+followed STROBE within 1.53 ns (tt_027C_1v80), 1.94 ns (ss_n20C_1v65) and
+1.35 ns (ff_085C_1v95).
+
+The divider step bench steps VOUT by 100 mV with the comparator strobing and
+reads the tap 20 ns later against its DC ratio:
+
+.. list-table:: Divider step bench, error 20 ns after the step (LSB)
+   :header-rows: 1
+
+   * - Corner
+     - code 0
+     - code 15
+     - code 31
+   * - tt_027C_1v80
+     - -0.34
+     - -0.26
+     - -0.29
+   * - ss_n20C_1v65
+     - -0.49
+     - -0.51
+     - -0.54
+   * - ff_085C_1v95
+     - -0.02
+     - -0.09
+     - -0.09
+
+The plan asks for a quarter LSB within 20 ns; tt_027C_1v80 and ss_n20C_1v65
+miss it, which stays in signoff/pending. The remaining error is a slow tail
+of the poly's own charge at the section ends.
+
+The code step bench switches the code from 0 to 16 (the MSB step) and from 16
+to 24 and counts the cycles until the tap is within 0.15 LSB: 16 and 12 at
+tt_027C_1v80, 17 and 10 at ss_n20C_1v65, 14 and 14 at ff_085C_1v95.
+At the crossings the MSB step took up to 23 cycles (ss_n20C_1v65 with high
+resistance and capacitance, see Crossings), so rodlin_ctrl holds each SAR
+trial for 24 cycles (HOLD_CYCLES), and the Icarus tests model a tap that is
+wrong for 24 cycles after every code change.
+
+Regulation
+----------
+
+The regulation bench starts from a precharge near the regulated state (VOUT
+at 5.42 V and every ladder node at the mean of its value at the start of a
+pumping cycle in regulation at tt_027C_1v80 and ss_n20C_1v65), runs 8 us and
+measures the window from 2 to 8 us. It sorts cycles 20 to 78 by the branches
+that each pumped and prints the gross step of each strength (the mean rise
+over such cycles less the mean fall over skipped cycles) and the droop of a
+skipped cycle. Run: ``signoff sim signoff/rodlin.toml regulation`` at the
+three corners, with the truncation-error tolerance of 2 described below.
+
+.. list-table:: Regulation bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - ripple_mv
+     - 69.2
+     - 87.2
+     - 51.5
+   * - mean VOUT (V)
+     - 5.442
+     - 5.430
+     - 5.450
+   * - idd_ua
+     - 20.9
+     - 22.4
+     - 25.5
+   * - droop_mv (skipped cycle)
+     - 23.7
+     - 27.9
+     - 20.5
+   * - cycles skipped / A / B / A and B (of 59)
+     - 15 / 34 / 10 / 0
+     - 8 / 3 / 21 / 27
+     - 32 / 27 / 0 / 0
+   * - gross step A / B / A and B (mV)
+     - 24.5 / 56.4 / none
+     - 15.9 / 26.7 / 38.4
+     - 44.7 / none / none
+   * - the plan's equation, A / B / A and B (mV)
+     - 22.3 / 47.9 / 70.2
+     - 9.4 / 23.5 / 32.9
+     - 41.9 / 85.8 / 127.7
+
+The measured steps lie 7 % to 18 % above the equation where a strength
+pumped more than a few cycles; the 15.9 mV of A at ss_n20C_1v65 comes from
+three cycles only. The loop settles where the plan expects: on A at
+tt_027C_1v80 and ff_085C_1v95, and between B and full strength at
+ss_n20C_1v65, where B carries about the divider's droop and A less.
+
+Ripple attempts
+~~~~~~~~~~~~~~~
+
+The ripple row (100 mV peak to peak at every corner) was missed by the first
+cut; attempts 1 to 5 are in the first-cut section below. The revision
+continued:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ripple (tt / ss / ff, mV)
+   * - 6
+     - Two unequal branches with the strength count, the preamplified
+       comparator and the split trim capacitor; the first cut's precharge
+     - 66.4 / 111.0 / 55.7; at ss_n20C_1v65 VOUT first fell from 5.42 V to
+       5.29 V while the ladder charged, so the window still held the
+       recovery
+   * - 7
+     - Precharge at the measured node voltages, and the power-up state of
+       the enable latches set by .nodeset
+     - 73.9 / 104.0 / 57.7; at ss_n20C_1v65 each above decision stepped the
+       count from A and B down to A, two steps, and A loses 15 mV a cycle
+   * - 8
+     - Output stage of the gate's flops at L = 0.5 um (later QN fall, more
+       hold margin)
+     - 73.4 / 103.6 / 56.7; the double step remained
+   * - 9
+     - Truncation-error tolerance 2 in the macro benches. With ngspice's
+       default 7 the solver stepped 1.0 to 1.2 ns across the gate's sample
+       edge (0.7 ns rise), so in one step t2 fell, next_t1_b rose and the t1
+       flop took the new value. The timing bench, at 0.1 ns, had always shown
+       the right single step. A run with a 0.5 ns step limit still showed
+       some double steps; trtol 1 and 2 gave the same 69 mV at ss_n20C_1v65.
+     - 69.2 / 87.2 / 51.5: met
+
+Attempt 9 changes the simulation, not the circuit: the timing bench at a
+0.1 ns step steps the count down once after an above decision, and the macro
+benches now resolve the sample edge finely enough to agree with it in all but
+a few cycles. It costs CPU time: the regulation run at ss_n20C_1v65 took 89 s of one thread
+with trtol 7 and 147 s with trtol 2 on a lightly loaded machine (193 s with
+trtol 1). At ss_n20C_1v65, three of the 59 cycles still pumped A alone after
+an above decision, so a residual double step remains in that run.
+
+Start-up
+--------
+
+The start-up bench raises EN at 0.2 us with the nominal code 16 and CL 2 pF,
+stops at the first crossing of 5.39 V and then runs on for the settled
+figure. Run: ``signoff sim signoff/rodlin.toml startup`` at the three
+corners with a settling tail of 8 us (the bench now uses 6 us) and the
+truncation-error tolerance of 2.
+
+.. list-table:: Start-up bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - rise_us (EN to 5.39 V)
+     - 7.45
+     - 19.06
+     - 4.36
+   * - final_error_pct (code 16, untrimmed)
+     - -1.09
+     - -1.30
+     - -0.92
+   * - energy_nj (EN to the crossing)
+     - 0.579
+     - 0.957
+     - 0.520
+   * - node_min_v (lowest ladder node)
+     - -0.109
+     - -0.264
+     - -0.121
+
+With ngspice's default truncation-error tolerance the same bench gave
+6.56 us at tt_027C_1v80 and 18.06 us at ss_n20C_1v65: the coarser steps
+across the clock generator's internal edges overstated the charge that each
+edge moved. The rise at ss_n20C_1v65 keeps 0.94 us of margin to the 20 us
+row. Against the core bench (16.16 us from bench phases, schematic with tub
+diodes) the macro loses about 3 us at ss_n20C_1v65 to the divider's load and
+to the clock generator's phases, which are shorter than the bench's.
+
+The lowest ladder node dips to -0.26 V at ss_n20C_1v65 in the first cycles,
+which forward-biases the deep n-well of the next tub slightly; the layout's
+p+ guard ring and n-well collector ring surround the ladders for that reason.
+The tub current is not reported (signoff/pending, tub-current).
+
+Trim
+----
+
+The trimrange bench runs one transient per mismatch sample: the divider and
+comparator with VOUT forced, a bisection of nine 500 ns trials for each of
+codes 0 and 31, with the forced level changed by alter between trials. Run:
+``signoff sim signoff/rodlin.toml trimrange --samples 30`` at the three
+corners (90 samples).
+
+.. list-table:: Trimrange bench, 30 mismatch samples a corner (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - code 0 (%)
+     - code 31 (%)
+   * - tt_027C_1v80
+     - -12.60 to -11.04
+     - +10.96 to +13.54
+   * - ss_n20C_1v65
+     - -12.60 to -11.04
+     - +10.96 to +13.54
+   * - ff_085C_1v95
+     - -12.76 to -11.04
+     - +10.88 to +13.46
+
+The bisection resolves 10 % / 2^7, about 0.08 %, so tt_027C_1v80 and
+ss_n20C_1v65 agree to that resolution in every extreme. Every sample gave a
+value, so the false operating point of the first cut's
+sample 21 is gone: the bisection starts from zero (uic) and no trial solves
+an operating point of the string. The 30 samples took 14.7 CPU-minutes at
+tt_027C_1v80 and 26.9 CPU-minutes for ss_n20C_1v65 and ff_085C_1v95
+together, 28 to 29 s a sample.
+
+The accuracy bench trims once at 27 C and 1.8 V on the corner's devices,
+with gate, divider, comparator and rodlin_ctrl (in d_cosim) acting and VOUT
+forced by the tester, then regulates the whole macro with that code at the
+row's temperature and the corner's supply, and ends in trim mode to read the
+output device's gate voltage.
+
+.. list-table:: Accuracy bench, trim at 27 C and 1.8 V, regulation at the row's temperature (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - code
+     - -20 C (%)
+     - 27 C (%)
+     - 85 C (%)
+   * - tt_027C_1v80
+     - 17
+     - -0.33
+     - -0.31
+     - -0.23
+   * - ss_n20C_1v65
+     - 17
+     - -0.61
+     - -0.42
+     - -0.50
+   * - ff_085C_1v95
+     - 17
+     - -0.27
+     - -0.26
+     - -0.16
+
+Run: ``signoff sim signoff/rodlin.toml accuracy`` at the three corners and
+three temperatures, with HOLD_CYCLES 20 and the 8 us regulation run that the
+bench then used (window 2 to 8 us). The bench now holds 24 cycles a trial
+and uses a 2 to 6 us window; the sign-off run in the README made its
+figures that way. The trim picks
+code 17 at every corner, where the first cut picked code 23 at
+ss_n20C_1v65; every point lies within -0.61 % of 5.5 V. In trim mode the
+output device's gate-source voltage stays within 0.55 V.
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the crossings of
+the specification's ranges (tests/cases/crossings.toml): slow and cold at the
+highest supply (ss_n20C_1v95), fast and hot at the lowest
+(ff_085C_1v65), and the passives against the transistors
+(ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The figures
+below come from one such run on schematics, with HOLD_CYCLES at 20 when it
+was made; it took 70 CPU-minutes and 20 minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_n20C_1v95
+     - ff_085C_1v65
+     - ss_n20C_1v65_rc_high
+     - ff_085C_1v95_rc_low
+   * - timing: non-overlap (ns), sample after STROBE (ns), table errors
+     - 2.91, 5.57, 0
+     - 5.17, 9.64, 0
+     - 5.84, 11.01, 0
+     - 2.84, 5.41, 0
+   * - comparator: wrong decisions, resolve (ns)
+     - 0, 1.41
+     - 0, 1.70
+     - 0, 1.94
+     - 0, 1.36
+   * - divider step: worst error 20 ns after the step (LSB)
+     - -0.70 (code 31)
+     - -0.16 (code 0)
+     - -0.24 (code 15)
+     - -0.41 (code 31)
+   * - code step: cycles for the MSB step / for 16 to 24
+     - 12 / 11
+     - 19 / 14
+     - 23 / 14
+     - 11 / 10
+   * - trimrange (nominal sample): code 0, code 31 (%)
+     - -11.90, +12.13
+     - -11.90, +12.06
+     - -11.90, +12.06
+     - -11.90, +12.06
+   * - ladder: step of A / B / A and B by the equation (mV)
+     - 18.3 / 40.9 / 59.2
+     - 27.4 / 56.9 / 84.3
+     - 16.0 / 36.5 / 52.5
+     - 28.2 / 58.7 / 86.9
+   * - regulation: ripple_mv, idd_ua
+     - 82.7, 23.2
+     - 41.9, 21.4
+     - 68.6, 18.6
+     - 74.4, 26.5
+   * - startup: rise_us, final_error_pct, energy_nj, node_min_v
+     - 9.26, -1.21, 0.744, -0.19
+     - 6.16, -1.07, 0.483, -0.11
+     - 9.46, -1.18, 0.609, -0.27
+     - 6.35, -1.04, 0.605, -0.14
+
+Every bench ran to its figures at every crossing. One result needed a
+change: the MSB code step at ss_n20C_1v65_rc_high took 23 cycles, more than
+the 20 that rodlin_ctrl then held, so HOLD_CYCLES is now 24. The divider
+step at ss_n20C_1v95 reads code 31 0.70 LSB low 20 ns after the step, the
+worst tap error seen; it is part of the divider-step row in signoff/pending.
+
+Simulation time
+---------------
+
+The first cut's CI took 73 minutes on 8 cores and 458 CPU-minutes. One
+41 us start-up run of the first macro took 18 to 21 minutes of one thread.
+A 10 us start-up at tt_027C_1v80 on one thread of an idle machine took
+140 s as built and 85 s with every res_xhigh_po segment replaced by a linear
+resistor of the same value, so the 70 segments cost about 40 % of a run; the
+rest scaled with the MOS count (613, 224 of them in the gate). The revised
+macro holds about 470 MOS and 36 res_xhigh_po segments.
+
+The benches spend simulated time only where a figure comes from: the
+start-up stops at the first crossing of 5.39 V and settles 6 us more; the
+regulation bench starts from a precharge; the accuracy bench trims on the
+blocks that act in trim mode and regulates for 6 us from a precharge; the
+trimrange bench runs each sample as one short transient.
+
+CPU time of each bench, measured with time(1) around ``signoff sim`` on the
+8-core machine while other runs shared it (so the figures are somewhat high):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - CPU time
+   * - startup
+     - three corners, 8 us tail
+     - 29.3 min (ss_n20C_1v65 about 16 min of it)
+   * - regulation
+     - three corners
+     - 12.6 min; ss_n20C_1v65 alone 2.5 min on a lightly loaded machine
+   * - accuracy
+     - nine points, 8 us regulation
+     - 70.1 min; one point (tt_027C_1v80, 27 C) 6.6 min
+   * - trimrange
+     - 90 mismatch samples
+     - 41.6 min
+   * - core (signoff/core.toml)
+     - three corners, schematic with tub diodes
+     - 1.7 min
+   * - timing
+     - one corner
+     - 65 to 76 s
+   * - ladder
+     - one corner
+     - about 85 s
+Design failures
+---------------
+
+Failures of the revision, each with its cause and fix; the first cut's
+follow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The core with 6.5 um tubs rose in 19.16 us at ss_n20C_1v65 (core
+       bench).
+     - Every ladder node carries its tub's ps2dn junction, and the
+       perimeter term dominates.
+     - The smallest tubs the rules allow (16.16 us). Wider transfer devices
+       did not help; a 2 fF wire estimate on each pump node costs 1.4 us
+       at ss_n20C_1v65.
+   * - Drivers of 0.06 um of NMOS per unit let the plates bounce.
+     - Too little drive for the plate's charge within the phase.
+     - 0.1 um per unit.
+   * - The branch enables floated between decisions.
+     - The gate's enable outputs were dynamic nodes.
+     - A driving inverter on each enable.
+   * - The keeper of the enable latch won against its transmission gate at
+       ss_n20C_1v65; at ff_085C_1v95 a 0.15 um PMOS leaked about 13 nA off
+       a held node of the flops.
+     - Keeper too strong at the slow corner, channel too short at the fast
+       one.
+     - A keeper with 2 um channels, and 0.5 um channels on every PMOS that
+       faces a held node.
+   * - The clock generator's RC phases were too slow.
+     - Resistor lengths of the first drawing.
+     - res_high_po of 100, 38 and 60 um.
+   * - Divider taps in the middle of the trim section lagged a VOUT step.
+     - One trim capacitor for the whole section: the middle taps were
+       farthest from a held node.
+     - The trim capacitor split at tap 16.
+   * - The taps at the section ends drifted slowly after a step.
+     - About 30 % of the poly's own charge sits in C1's section.
+     - C1 and C3 count the poly, tap wire and tree capacitance; a residual
+       tail of -0.2 to -0.4 LSB from 65 to 250 ns remains (divider step
+       bench).
+   * - Dummy devices did not cancel the latch's kickback on the tap.
+     - The kick depends on the decision, the dummies' on nothing.
+     - A static preamplifier in front of the latch.
+   * - The NAND output latch of the comparator gave an offset that depended
+       on its previous state.
+     - Unequal loading of the latch's nodes by the SR latch.
+     - Buffered x and y and a NOR latch, with one preamplifier load 1 %
+       longer so that a tie reads as above.
+   * - The 0.42/20 preamplifier tail gave a BSIM4 error at ss_n20C_1v65.
+     - The kit's model bin for that length (Pclm).
+     - L = 15 um.
+   * - The first preamplified comparator decided wrongly with the benches'
+       5 ns step, rightly with 10 ps.
+     - The latch regenerated faster than the step.
+     - Latch tail 0.42/1 and regeneration devices 1/0.5, input pair 2/0.5.
+   * - The first cut's comparator in the new macro stopped with "Timestep
+       too small" at tt_027C_1v80 (253 ns) and ss_n20C_1v65 (251 ns).
+     - The 150 fF inputs behind the tree with the new core's edges.
+     - The preamplified comparator, with no capacitor behind the tree.
+   * - The start-up run at ss_n20C_1v65 stopped with "Timestep too small"
+       1.3 ns after the start.
+     - The operating point left the clock generator's enable latches (and
+       the gate's dynamic enable outputs) at their metastable point, and
+       they resolved within one edge.
+     - The benches start them as at power-up with both branches off
+       (.nodeset); the enables go low at the first sample edge after EN
+       low in any case.
+   * - The regulation window at ss_n20C_1v65 still held the recovery from
+       the precharge (VOUT fell to 5.29 V over 1.2 us).
+     - The first cut's precharge put the pumping nodes 1 to 2 V low.
+     - Precharge at the measured node voltages of a pumping cycle.
+   * - An above decision stepped the count down twice in the macro runs at
+       ss_n20C_1v65.
+     - ngspice stepped 1.0 to 1.2 ns across the gate's 0.7 ns sample edge,
+       so t1 took t2's new value in the same step.
+     - Truncation-error tolerance 2 in the macro benches (ripple attempt
+       9); the flops' output stage at L = 0.5 um for hold margin.
+   * - The vertical n-tap strips of the collector ring met the VDD rails
+       only through the n-well.
+     - The strips stopped where each half's n-well began; signoff found
+       the PMOS of branch B fed only through the well.
+     - The strips run over the rails.
+   * - The extracted core rises 4.6 us faster than its schematic at
+       ss_n20C_1v65.
+     - The extraction leaves out the deep n-well junctions (Ladder and
+       core).
+     - None in the layout; the macro benches keep the schematic core, and
+       signoff/pending says why.
+
+First cut (two half branches)
+-----------------------------
+
+The sections below record the first cut as it was measured, with its two
+identical half branches, 20 fF unit, 7 um tubs and 150 fF comparator inputs.
+None of these figures describes the present macro.
 
 Ladder sizing
--------------
+~~~~~~~~~~~~~
 
 Each branch carries ten pumping capacitors built from one unit of
 cap_mim_m3_1. Stage k holds 12 - k units, so C10 is two units and C1 eleven,
@@ -82,7 +699,7 @@ stages, because a neighbouring stage starts to conduct during the same edge,
 so no alpha or VD figure from that run is recorded.
 
 Comparator and tap
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The first macro runs regulated at 5.28 V with code 16 (-4.0 %, startup bench
 at tt_027C_1v80) and with 208 mV of ripple (regulation bench at
@@ -138,7 +755,7 @@ at the tap, 10 samples at tt_027C_1v80) left too little margin to the
 +-8 % rows. The LSB is now about 0.79 %.
 
 Regulation step and the plan's equation
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The regulation bench measures the step of a one-branch cycle as the mean rise
 of VOUT over such cycles less the mean fall over skipped cycles. The plan's
@@ -153,7 +770,7 @@ cycle. These regulation runs used the comparator with the 3/0.4 input pair
 and 300 fF inputs.
 
 Ripple attempts
----------------
+~~~~~~~~~~~~~~~
 
 The ripple row (100 mV peak to peak at every corner) is missed. Each attempt
 below names the regulation run that measured it.
@@ -198,7 +815,7 @@ with the gate choosing how many pump, which changes the architecture and
 goes through review first.
 
 Divider current
----------------
+~~~~~~~~~~~~~~~
 
 Widening the range first shortened the string to 577 units of the old
 length, so the divider drew 0.60 uA at tt_027C_1v80 and 0.70 uA at
@@ -208,40 +825,8 @@ trim units with the heads counted), so the string draws 0.50 uA at
 tt_027C_1v80, 0.58 uA at ss_n20C_1v65 and 0.43 uA at ff_085C_1v95 (divider
 step bench).
 
-Simulation time
----------------
-
-One 41 us start-up run of the first macro at ss_n20C_1v65 took 21 minutes of
-one thread in the sign-off run, with eight simulations sharing the machine;
-the same run at tt_027C_1v80 took 18 minutes. A trim in the accuracy bench
-(23.7 us) took 24 minutes and its regulation run (15 us) 7 minutes. A clean
-clone ran .ci/run in 73 minutes on 8 cores, 458 CPU-minutes in all, most of
-it in the nine accuracy points.
-
-Where the time goes was measured on the first macro with a 10 us start-up at
-tt_027C_1v80 on one thread of an idle machine: 140 s as built, and 85 s with
-every res_xhigh_po segment replaced by a linear resistor of the same value.
-The 70 segments of the divider therefore cost about 40 % of a whole-macro
-run, because the kit's model evaluates a square root and a hyperbolic
-tangent at every time point. The rest scales with the MOS count (613 in the
-first macro, 224 of them in the gate). The clock edges hold the time step near
-1 ns, so the cost per simulated microsecond hardly depends on what the
-circuit is doing.
-
-The benches now spend simulated time only where a figure comes from:
-
-* The start-up bench stops at the first crossing of 5.39 V and runs 8 us
-  more for the settled figure (ngspice's stop and resume), rather than a
-  fixed 41 us.
-* The regulation bench starts from a precharge near the regulated state and
-  measures a 6 us window after 2 us of settling.
-* The accuracy bench trims on the blocks that act in trim mode (gate,
-  comparator, divider and rodlin_ctrl, with VOUT ramped by the tester), and
-  its regulation run uses the same 2 us plus 6 us window followed by 0.6 us
-  of trim mode for the output device's gate voltage.
-
-Design failures
----------------
+First-cut design failures
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
