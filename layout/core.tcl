@@ -31,19 +31,21 @@ proc frame {origin sign} {
     set ::sy $sign
 }
 
-proc rect {layer x1 y1 x2 y2} {
+# the box from x1,y1 to x2,y2 in the current frame
+proc place {x1 y1 x2 y2} {
     set ya [expr {$::y0 + $::sy * $y1}]
     set yb [expr {$::y0 + $::sy * $y2}]
     box values [format %.3fum $x1] [format %.3fum [expr {min($ya, $yb)}]] \
         [format %.3fum $x2] [format %.3fum [expr {max($ya, $yb)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc hole {layer x1 y1 x2 y2} {
-    set ya [expr {$::y0 + $::sy * $y1}]
-    set yb [expr {$::y0 + $::sy * $y2}]
-    box values [format %.3fum $x1] [format %.3fum [expr {min($ya, $yb)}]] \
-        [format %.3fum $x2] [format %.3fum [expr {max($ya, $yb)}]]
+    place $x1 $y1 $x2 $y2
     erase $layer
 }
 
