@@ -51,7 +51,7 @@ ccmp cmp 0 20f
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(vsupply_source) v(en)
+save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
 + v(xdut.xcore.xladdera.n1) v(xdut.xcore.xladdera.n2) v(xdut.xcore.xladdera.n3) v(xdut.xcore.xladdera.n4)
 + v(xdut.xcore.xladdera.n5) v(xdut.xcore.xladdera.n6) v(xdut.xcore.xladdera.n7) v(xdut.xcore.xladdera.n8)
 + v(xdut.xcore.xladdera.n9) v(xdut.xcore.xladdera.n10)
@@ -62,12 +62,24 @@ save v(vout) i(vsupply) v(vsupply_source) v(en)
 * Stop at the first crossing of 5.39 V, then run 6 us more for the settled
 * figure (the mean of its last 4 us), because a fixed length long enough for
 * ss_n20C_1v65 would spend most of the typical and fast runs in regulation.
-* A run that has not crossed 21 us after EN has missed the 20 us rise time
-* already; it ends there and fails without the settled window.
+* An above decision before the crossing means that the loop regulates below
+* 5.39 V: the run then settles 6 us from that decision and reports the
+* settled error, but no rise time or energy. A run with neither by 21 us
+* after EN has missed the 20 us rise time already and ends there.
+* CMP may start high from the operating point, so the stops are set after
+* the first decisions, 0.3 us into the run.
+stop when time > 0.3u
+tran 5n 27.2u
+delete all
 stop when v(vout) > 5.39
-tran 5n 21.2u
-let t_cross = time[length(time) - 1]
-if v(vout)[length(time) - 1] < 5.39
+stop when v(cmp) > 0.8
+stop when time > 21.2u
+resume
+let last = length(time) - 1
+let t_cross = time[last]
+let crossed = v(vout)[last] gt 5.39
+let regulating = v(cmp)[last] gt 0.8
+if crossed = 0 & regulating = 0
   echo "startup: VOUT did not reach 5.39 V by $&t_cross s"
   quit 1
 end
@@ -81,20 +93,25 @@ if t_stop < t_end - 10n
   quit 1
 end
 
-* rise from EN to within 2 % of 5.5 V
-meas tran t_enable when v(en)=0.9 rise=1
-meas tran t_settled when v(vout)=5.39 rise=1
-let rise_us = (t_settled - t_enable) * 1e6
-
 * settled output over the last 4 us
 let window_start = t_end - 4u
 meas tran vout_mean avg v(vout) from=$&window_start to=$&t_end
 let final_error_pct = (vout_mean / 5.5 - 1) * 100
+echo "final_error_pct = $&final_error_pct"
 
-* supply energy up to the end of the rise
-let supply_power = -v(vsupply_source) * i(vsupply)
-meas tran energy integ supply_power from=t_enable to=t_settled
-let energy_nj = energy * 1e9
+* rise from EN to within 2 % of 5.5 V, and the supply energy up to it
+if crossed
+  meas tran t_enable when v(en)=0.9 rise=1
+  meas tran t_settled when v(vout)=5.39 rise=1
+  let rise_us = (t_settled - t_enable) * 1e6
+  let supply_power = -v(vsupply_source) * i(vsupply)
+  meas tran energy integ supply_power from=t_enable to=t_settled
+  let energy_nj = energy * 1e9
+  echo "rise_us = $&rise_us"
+  echo "energy_nj = $&energy_nj"
+else
+  echo "startup: the loop regulates below 5.39 V, so there is no rise time"
+end
 
 * lowest pump node of either branch over the whole run
 let node_min_v = vecmin(v(xdut.xcore.xladdera.n1))
@@ -111,9 +128,6 @@ foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
   end
 end
 
-echo "rise_us = $&rise_us"
-echo "final_error_pct = $&final_error_pct"
-echo "energy_nj = $&energy_nj"
 echo "node_min_v = $&node_min_v"
 .endc
 .end
