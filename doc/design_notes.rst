@@ -297,8 +297,12 @@ Start-up
 --------
 
 The start-up bench raises EN at 0.2 us with the nominal code 16 and CL 2 pF,
-stops at the first crossing of 5.39 V and then runs on for the settled
-figure. Run: ``signoff sim signoff/rodlin.toml startup`` at the three
+stops at the first crossing of 5.39 V and then runs 6 us on for the settled
+figure (the mean of the last 4 us). If the comparator decides above before
+VOUT crosses 5.39 V, the loop regulates low: the bench then settles from that
+decision and prints the settled error but no rise time, so a low output
+still fails main_function with its figure. A run with neither by 21 us
+after EN ends there. Run: ``signoff sim signoff/rodlin.toml startup`` at the three
 corners with a settling tail of 8 us (the bench now uses 6 us) and the
 truncation-error tolerance of 2.
 
@@ -494,6 +498,14 @@ regulation bench starts from a precharge; the accuracy bench trims on the
 blocks that act in trim mode and regulates for 6 us from a precharge; the
 trimrange bench runs each sample as one short transient.
 
+A clean clone ran ``.ci/run`` with an empty HOME in 21.1 minutes on the
+8-core machine, 123.6 CPU-minutes in all (user and system time of the whole
+run, time(1)): 15.8 minutes of it were the spec check of signoff/rodlin.toml
+and 4.7 minutes its planted faults, which rerun the start-up at
+tt_027C_1v80 and the Icarus bench. signoff run does not run the ladder,
+divider step, code step, timing and comparator benches, because no row uses
+them; their figures here come from ``signoff sim`` runs.
+
 CPU time of each bench, measured with time(1) around ``signoff sim`` on the
 8-core machine while other runs shared it (so the figures are somewhat high):
 
@@ -506,6 +518,12 @@ CPU time of each bench, measured with time(1) around ``signoff sim`` on the
    * - startup
      - three corners, 8 us tail
      - 29.3 min (ss_n20C_1v65 about 16 min of it)
+   * - startup
+     - tt_027C_1v80 and ff_085C_1v95, 6 us tail
+     - 9.0 min
+   * - startup, reversed code bus (the planted fault)
+     - tt_027C_1v80, settled from the first above decision
+     - 4.5 min
    * - regulation
      - three corners
      - 12.6 min; ss_n20C_1v65 alone 2.5 min on a lightly loaded machine
@@ -524,6 +542,7 @@ CPU time of each bench, measured with time(1) around ``signoff sim`` on the
    * - ladder
      - one corner
      - about 85 s
+
 Design failures
 ---------------
 
@@ -610,6 +629,16 @@ follow.
      - The strips stopped where each half's n-well began; signoff found
        the PMOS of branch B fed only through the well.
      - The strips run over the rails.
+   * - The first clean-clone CI run of the revision ended in SIGNOFF FAIL:
+       the start-up at ss_n20C_1v65 gave no rise time, and the planted
+       reversed code bus was not caught.
+     - The start-up bench's transient ended at 21.2 us, so resume could
+       not run the settling window past it; and a run that never crossed
+       5.39 V printed no settled error, so the fault gave no value rather
+       than a failing one.
+     - The transient runs to 27.2 us with a separate stop at 21.2 us, and a
+       loop that regulates low is recognised by its first above decision
+       and settled from there (the fault then reads -11.3 %).
    * - The extracted core rises 4.6 us faster than its schematic at
        ss_n20C_1v65.
      - The extraction leaves out the deep n-well junctions (Ladder and

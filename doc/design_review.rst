@@ -180,8 +180,8 @@ not been made on the current circuit.
        70, start-up to the rise plus 8 us, regulation from a precharge with
        a 6 us window, trim on the blocks that act in trim mode, trimrange
        as one transient per sample.
-     - CPU time of every bench in the design notes, and the CPU-minutes of
-       a clean-clone CI run
+     - CPU time of every bench in the design notes, and a clean-clone CI
+       run: 21.1 minutes on 8 cores, 123.6 CPU-minutes
    * - 18
      - Mismatch sample 21 of the trimrange bench started every trial from a
        false operating point of the res_xhigh_po string.
@@ -206,7 +206,8 @@ not been made on the current circuit.
        the rise at ss_n20C_1v65 would pass 20 us.
      - blocks rise_time
      - Two branches of one third and two thirds, three strengths.
-     - core bench and start-up bench at ss_n20C_1v65
+     - core bench and start-up bench at ss_n20C_1v65: 16.16 us (core,
+       schematic with tub diodes) and 19.06 us (whole macro)
    * - 21
      - Eight-cycle SAR trials would leave 0.38 LSB of the MSB step's
        recovery, one-sided.

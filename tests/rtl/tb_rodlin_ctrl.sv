@@ -130,7 +130,7 @@ module tb_rodlin_ctrl;
     int stable;
 
     // Reset
-    check("default hold of 40 cycles or more", dut.HOLD_CYCLES >= RECOVERY_CYCLES);
+    check($sformatf("default hold of %0d cycles or more", RECOVERY_CYCLES), dut.HOLD_CYCLES >= RECOVERY_CYCLES);
     wait_cycles(3);
     @(negedge clk) rst_n = 1'b1;
     wait_cycles(3);
