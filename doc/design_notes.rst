@@ -500,9 +500,14 @@ trimrange bench runs each sample as one short transient.
 
 A clean clone ran ``.ci/run`` with an empty HOME in 21.1 minutes on the
 8-core machine, 123.6 CPU-minutes in all (user and system time of the whole
-run, time(1)): 15.8 minutes of it were the spec check of signoff/rodlin.toml
-and 4.7 minutes its planted faults, which rerun the start-up at
-tt_027C_1v80 and the Icarus bench. signoff run does not run the ladder,
+run, time(1)); a second clean-clone run of the same circuits, after a change
+of one test message and of the documents, took 27.0 minutes and
+155.0 CPU-minutes, so the run-to-run spread on this machine is large. In the
+first run the spec check of signoff/rodlin.toml took 15.8 minutes and its
+planted faults 4.7 minutes (they rerun the start-up at tt_027C_1v80 and the
+Icarus bench); in the second, 19.8 and 6.4 minutes. The second run leaves
+only 3 minutes of the 30-minute budget, and the start-up at ss_n20C_1v65 is
+the longest single run on the critical path. signoff run does not run the ladder,
 divider step, code step, timing and comparator benches, because no row uses
 them; their figures here come from ``signoff sim`` runs.
 
