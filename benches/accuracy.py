@@ -29,21 +29,9 @@ TAIL_MODE_AT = WINDOW_TO
 TAIL_FORCE_AT = WINDOW_TO + 0.1e-6
 REGULATION_END = WINDOW_TO + 0.6e-6
 
-# Precharge of both ladders and the output, as in the regulation bench: each
-# ladder node at the mean of its value at the start of a pumping cycle in
-# regulation at tt_027C_1v80 and ss_n20C_1v65
-PRECHARGE = {"vout": 5.42, "n1": 1.17, "n2": 3.19, "n3": 2.66, "n4": 4.49, "n5": 3.97, "n6": 5.55, "n7": 5.04,
-             "n8": 6.22, "n9": 5.73, "n10": 5.94}
-
-# Power-up state of the enable latches of clockgen and of the gate's enable
-# flops, which have no DC state of their own: both branches off
-POWER_UP = [".nodeset v(xdut.xclockgen.enable_a_b)={vdd} v(xdut.xclockgen.enable_b_b)={vdd}",
-            "+ v(xdut.xgate.ea_b)={vdd} v(xdut.xgate.eb_b)={vdd}"]
-
-# Truncation-error tolerance of the decks with the gate's flops: with
-# ngspice's 7 the solver stepped across the sample edge in one step and the
-# count flops took each other's new outputs (regulation bench)
-ACCURACY_OPTIONS = ".option trtol=2"
+# Precharge and simulation state of the regulation deck, shared with the
+# regulation and start-up benches
+STATE_FILES = ("benches/precharge.inc", "benches/macro_state.inc")
 
 
 class BenchError(Exception):
@@ -191,16 +179,6 @@ def code_buffers(drive):
     return "\n".join(lines)
 
 
-def precharge_lines(gates):
-    """Initial conditions of the output and of every node of each ladder branch."""
-    branches = sorted({gate.rsplit(".", 1)[0] for gate in gates})
-    lines = [f".ic v(vout)={PRECHARGE['vout']}"]
-    for branch in branches:
-        for node in range(1, 11):
-            lines.append(f"+ v({branch}.n{node})={PRECHARGE[f'n{node}']}")
-    return "\n".join(lines + POWER_UP)
-
-
 def hold_cycles(path):
     """Cycles that rodlin_ctrl holds each trial code, from its parameter."""
     match = re.search(r"parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)", read_file(path))
@@ -307,7 +285,7 @@ echo "result enable_peak_b $&enable_peak_b"
 """
 
 
-def regulation_deck(header, leaves, macro, code, vdd, temp, gates):
+def regulation_deck(header, leaves, macro, code, vdd, temp, gates, state):
     levels = "\n".join(f"VCODE{bit} level{bit} 0 {{vdd}}" if code >> bit & 1 else f"VCODE{bit} level{bit} 0 0"
                        for bit in range(5))
     middle = 0.5 * (WINDOW_FROM + WINDOW_TO)
@@ -331,9 +309,8 @@ VEN en_src 0 PWL(0 0 20n 0 21n {{vdd}})
 REN en_src en 1k
 CL vout 0 2p
 XDUT vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin
-{precharge_lines(gates)}
+{state}
 CCMP cmp 0 5f
-{ACCURACY_OPTIONS}
 
 * Fused code through the same buffers
 {levels}
@@ -471,7 +448,9 @@ def main():
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
     expected = ["vout_mean", "vout_early", "vout_late"]
     expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
-    regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates), "regulation", directory,
+    state = "\n".join(read_file(root / name) for name in STATE_FILES)
+    regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates, state), "regulation",
+                             directory,
                              expected, REGULATION_END)
     mean_error = error_pct(regulation["vout_mean"])
     drift = 1e3 * (regulation["vout_late"] - regulation["vout_early"])

@@ -64,6 +64,12 @@ foreach code 16 24
     echo "code_step: the step to code $code was not seen"
     quit 1
   end
+  * Still outside the limit 30 cycles after the step: the count would only
+  * be the window's length, so the run has no figure
+  if settled gt 30
+    echo "code_step: the tap to code $code had not settled 30 cycles after the step"
+    quit 1
+  end
   echo "cycles_to_code$code = $&settled"
   if settled gt trial_cycles
     let trial_cycles = settled

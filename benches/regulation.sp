@@ -35,31 +35,8 @@ xdut vdd 0 clk en trim_mode code0 code1 code2 code3 code4 vref vout cmp rodlin
 cload vout 0 2p
 ccmp cmp 0 20f
 
-* Start near the regulated state, because a start-up to regulation would
-* cost three times the simulated time of the window: VOUT a little below its threshold and
-* every ladder node at the mean of its value at the start of a pumping cycle
-* in regulation at tt_027C_1v80 and ss_n20C_1v65 (branch A, regulation runs
-* with the nodes saved). Odd and even nodes differ because one phase has just
-* pushed. Both branches start the same way.
-.ic v(vout)=5.42
-+ v(xdut.xcore.xladdera.n1)=1.17 v(xdut.xcore.xladdera.n2)=3.19 v(xdut.xcore.xladdera.n3)=2.66 v(xdut.xcore.xladdera.n4)=4.49
-+ v(xdut.xcore.xladdera.n5)=3.97 v(xdut.xcore.xladdera.n6)=5.55 v(xdut.xcore.xladdera.n7)=5.04 v(xdut.xcore.xladdera.n8)=6.22
-+ v(xdut.xcore.xladdera.n9)=5.73 v(xdut.xcore.xladdera.n10)=5.94
-+ v(xdut.xcore.xladderb.n1)=1.17 v(xdut.xcore.xladderb.n2)=3.19 v(xdut.xcore.xladderb.n3)=2.66 v(xdut.xcore.xladderb.n4)=4.49
-+ v(xdut.xcore.xladderb.n5)=3.97 v(xdut.xcore.xladderb.n6)=5.55 v(xdut.xcore.xladderb.n7)=5.04 v(xdut.xcore.xladderb.n8)=6.22
-+ v(xdut.xcore.xladderb.n9)=5.73 v(xdut.xcore.xladderb.n10)=5.94
-
-* The enable latches of clockgen and the dynamic outputs of the gate's flops
-* have no DC state of their own; start them with both branches off rather
-* than at the latches' metastable point
-.nodeset v(xdut.xclockgen.enable_a_b)={vdd} v(xdut.xclockgen.enable_b_b)={vdd}
-+ v(xdut.xgate.ea_b)={vdd} v(xdut.xgate.eb_b)={vdd}
-
-* Truncation-error tolerance 2 rather than ngspice's 7: with 7 the solver
-* stepped 1 to 1.2 ns across the gate's sample edge, so the count flops took
-* each other's new outputs in one step and an above decision stepped the count
-* down twice (regulation at ss_n20C_1v65, 0.1 ns steps in the timing bench).
-.option trtol=2
+.include benches/precharge.inc
+.include benches/macro_state.inc
 
 .control
 set num_threads=1

@@ -644,6 +644,23 @@ follow.
      - The transient runs to 27.2 us with a separate stop at 21.2 us, and a
        loop that regulates low is recognised by its first above decision
        and settled from there (the fault then reads -11.3 %).
+   * - A trial of the start-up bench wrote files named 0.8 and 5.39 into
+       its run folder and stopped at the first time point.
+     - ``let crossed = v(vout)[last] > 5.39``: in an ngspice let, > is an
+       output redirection, not a comparison; and CMP starts high from the
+       operating point.
+     - gt in place of >, and the stops on VOUT and CMP set 0.3 us into the
+       run.
+   * - The code-step bench would have reported 31 cycles for a tap that had
+       not settled within its window.
+     - The count searched back from cycle 40 and took the window's end as
+       the settling cycle.
+     - A tap still outside 0.15 LSB 30 cycles after the step fails the run.
+   * - The accuracy bench kept its own copy of the regulation bench's
+       precharge and simulation options.
+     - Two copies that could drift apart.
+     - benches/precharge.inc and benches/macro_state.inc, included by the
+       start-up and regulation benches and read by the accuracy bench.
    * - The extracted core rises 4.6 us faster than its schematic at
        ss_n20C_1v65.
      - The extraction leaves out the deep n-well junctions (Ladder and
