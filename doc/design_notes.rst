@@ -502,7 +502,10 @@ A clean clone ran ``.ci/run`` with an empty HOME in 21.1 minutes on the
 8-core machine, 123.6 CPU-minutes in all (user and system time of the whole
 run, time(1)); a second clean-clone run of the same circuits, after a change
 of one test message and of the documents, took 27.0 minutes and
-155.0 CPU-minutes, so the run-to-run spread on this machine is large. In the
+155.0 CPU-minutes, and a third, on the final benches (shared precharge
+file, code-step check), 29.0 minutes and 180.1 CPU-minutes with the same
+sign-off table, so the run-to-run spread on this machine is large and the
+30-minute budget is nearly used. In the
 first run the spec check of signoff/rodlin.toml took 15.8 minutes and its
 planted faults 4.7 minutes (they rerun the start-up at tt_027C_1v80 and the
 Icarus bench); in the second, 19.8 and 6.4 minutes. The second run leaves

@@ -181,7 +181,8 @@ not been made on the current circuit.
        a 6 us window, trim on the blocks that act in trim mode, trimrange
        as one transient per sample.
      - CPU time of every bench in the design notes, and a clean-clone CI
-       runs: 21.1 and 27.0 minutes on 8 cores, 123.6 and 155.0 CPU-minutes
+       runs: 21.1, 27.0 and 29.0 minutes on 8 cores, 123.6, 155.0 and 180.1
+       CPU-minutes
    * - 18
      - Mismatch sample 21 of the trimrange bench started every trial from a
        false operating point of the res_xhigh_po string.
