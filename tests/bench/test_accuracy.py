@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import accuracy  # noqa: E402
+import ngspice_run  # noqa: E402
 
 LOG = """Circuit: rodlin trim
 result stop 2.76e-05
@@ -46,31 +47,31 @@ class DecodeCode(unittest.TestCase):
 class ParseLog(unittest.TestCase):
     def test_values(self):
         print("parse_log: values of a good run", flush=True)
-        results = accuracy.parse_log(LOG, "trim", 0, ["supply", "vout_mean"], 2.76e-5)
+        results = ngspice_run.parse_log(LOG, "trim", 0, ["supply", "vout_mean"], 2.76e-5)
         self.assertEqual(results["supply"], 1.8)
         self.assertEqual(results["vout_mean"], 5.555)
 
     def test_missing_value_fails(self):
         print("parse_log: a missing value fails", flush=True)
         with self.assertRaises(accuracy.BenchError):
-            accuracy.parse_log(LOG, "trim", 0, ["supply", "done_at"], 2.76e-5)
+            ngspice_run.parse_log(LOG, "trim", 0, ["supply", "done_at"], 2.76e-5)
 
     def test_garbled_value_fails(self):
         print("parse_log: a garbled value fails", flush=True)
         with self.assertRaises(accuracy.BenchError):
-            accuracy.parse_log(LOG.replace("5.5550", "5.5.5"), "trim", 0, ["vout_mean"], 2.76e-5)
+            ngspice_run.parse_log(LOG.replace("5.5550", "5.5.5"), "trim", 0, ["vout_mean"], 2.76e-5)
 
     def test_short_run_fails(self):
         print("parse_log: a run that stopped early fails", flush=True)
         with self.assertRaises(accuracy.BenchError):
-            accuracy.parse_log(LOG, "trim", 0, ["vout_mean"], 4e-5)
+            ngspice_run.parse_log(LOG, "trim", 0, ["vout_mean"], 4e-5)
 
     def test_error_line_fails(self):
         print("parse_log: an error line or a bad status fails", flush=True)
         with self.assertRaises(accuracy.BenchError):
-            accuracy.parse_log(LOG + "doAnalyses: TRAN:  Timestep too small\n", "trim", 0, ["vout_mean"], 2.76e-5)
+            ngspice_run.parse_log(LOG + "doAnalyses: TRAN:  Timestep too small\n", "trim", 0, ["vout_mean"], 2.76e-5)
         with self.assertRaises(accuracy.BenchError):
-            accuracy.parse_log(LOG, "trim", 1, ["vout_mean"], 2.76e-5)
+            ngspice_run.parse_log(LOG, "trim", 1, ["vout_mean"], 2.76e-5)
 
 
 class TrialLength(unittest.TestCase):

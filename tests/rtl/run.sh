@@ -24,11 +24,14 @@ broken=0
 report=0
 [ "${1:-}" = "--report" ] && report=1
 
-for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset; do
+# The trim bench runs rodlin_ctrl around the real-number model
+for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset tb_rodlin_trim; do
   echo "== $bench"
   log=$work/$bench.log
+  sources=("$root/rtl/rodlin_ctrl.sv")
+  [ "$bench" = tb_rodlin_trim ] && sources+=("$root/model/rodlin.sv")
   if ! iverilog -g2012 -Wall -o "$work/$bench.vvp" -s "$bench" \
-      "$root/rtl/rodlin_ctrl.sv" "$root/tests/rtl/$bench.sv"; then
+      "${sources[@]}" "$root/tests/rtl/$bench.sv"; then
     echo "FAIL $bench does not compile"
     failed=$((failed + 1))
     broken=1

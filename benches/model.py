@@ -1,0 +1,463 @@
+#!/usr/bin/env python3
+"""Rodlin model against the transistors"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from ngspice_run import (BenchError, environment, expand, instance_parts, models_only, number,
+                         run_ngspice, subcircuit_body)
+
+STAGES = 10
+CLOCK_HZ = 10e6
+BRANCHES = ("a", "b")
+
+# Pump load points near the regulated output, and the supply step for alpha
+LOAD_POINTS = (5.3, 5.5)
+ALPHA_POINT = 5.4
+SUPPLY_STEP = 0.1
+FIT_END = 5e-6
+FIT_WINDOW = 1e-6
+SETTLED_SHARE = 0.03
+
+# Both branches rise from power-up into this load, shared by their CTOT, for CCP
+RISE_LOAD = 1e-12
+
+# Divider run: VOUT ramped from zero, so the string never starts from a false operating point
+RAMP_END = 0.5e-6
+RAMP_TOP = 5.5
+DIVIDER_END = 2e-6
+
+# Start-up crossing, 2 % below the 5.5 V target, and the run's limit
+SETTLED_V = 5.39
+STARTUP_LIMIT = 21.2e-6
+
+
+def header_at(header_path, vdd, temp):
+    return f"{models_only(header_path)}\n.temp {temp:g}\n.param vdd={vdd:g}"
+
+
+def mim_sizes(leaves_text):
+    """Units of every pumping capacitor, by branch and stage, from the ladder cells."""
+    stages = {}
+    for branch in BRANCHES:
+        body = subcircuit_body(leaves_text, f"ladder_{branch}")
+        ports = [port.lower() for port in body[0]]
+        for line in body[1:]:
+            if "cap_mim_m3_1" not in line.lower():
+                continue
+            name, nodes, model = instance_parts(line)
+            width = re.search(r"\bW=([\d.eE+-]+)", line, re.IGNORECASE)
+            length = re.search(r"\bL=([\d.eE+-]+)", line, re.IGNORECASE)
+            plates = [node.lower() for node in nodes]
+            stage = next((int(node[1:]) for node in plates if re.fullmatch(r"b\d+", node) and node in ports), None)
+            if width is None or length is None or stage is None:
+                raise BenchError(f"ladder_{branch}: cannot read capacitor {name}")
+            size = (float(width.group(1)), float(length.group(1)))
+            stages.setdefault((branch, stage), []).append(size)
+    for branch in BRANCHES:
+        missing = [stage for stage in range(1, STAGES + 1) if (branch, stage) not in stages]
+        if missing:
+            raise BenchError(f"ladder_{branch}: no capacitor on stage {missing[0]}")
+    return stages
+
+
+def slope(capacitances):
+    """Slope a of the linear distribution C_k = CTOT/N [1 + a (2k - N - 1)/(N - 1)], least squares."""
+    count = len(capacitances)
+    mean = sum(capacitances) / count
+    positions = [(2 * k - count - 1) / (count - 1) for k in range(1, count + 1)]
+    return sum(x * (c / mean - 1) for x, c in zip(positions, capacitances)) / sum(x * x for x in positions)
+
+
+def self_capacitance(ctot, a, stages=STAGES):
+    """CCP of a linearly distributed pump, from its CTOT and slope."""
+    n = stages
+    if n % 2 == 0:
+        shape = (4 * n * n + 3 * n + 2) / (12 * n * (n + 1))
+    else:
+        shape = (4 * n * n - n - 3) / (12 * n * (n + 1))
+    return ctot * shape * (1 + a * (7 * n * n - n + 2) * (n + 1) / ((4 * n * n + 3 * n + 2) * (2 * n - 1)))
+
+
+def load_line(points):
+    """Open-circuit output and output resistance from two (VOUT, IOUT) points."""
+    (v1, i1), (v2, i2) = points
+    if i1 <= 0 or i2 <= 0 or i1 == i2:
+        raise BenchError(f"load points {points} give no output resistance")
+    resistance = (v2 - v1) / (i1 - i2)
+    if resistance <= 0:
+        raise BenchError(f"load points {points} give a negative output resistance")
+    return v1 + resistance * i1, resistance
+
+
+def divider_deck(header, leaves, sizes):
+    units = "\n".join(f"XUNIT{index} unit{index} 0 sky130_fd_pr__cap_mim_m3_1 W={width:g} L={length:g} MF=1 m=1\n"
+                      f"VUNIT{index} unit_ramp unit{index} 0"
+                      for index, (width, length) in enumerate(sizes))
+    taps = "\n".join(f"meas tran tap{index} find v(xdivider.t{index}) at={number(DIVIDER_END)}\n"
+                     f"echo \"result tap{index} $&tap{index}\"" for index in range(32))
+    middle = RAMP_END / 2
+    unit_meas = "\n".join(f"meas tran unit{index} avg i(vunit{index}) from={number(0.2 * RAMP_END)} "
+                          f"to={number(0.8 * RAMP_END)}\necho \"result unit{index} $&unit{index}\""
+                          for index in range(len(sizes)))
+    return f"""Rodlin divider and MIM unit for the model
+{header}
+.include "{leaves}"
+
+VSUPPLY vdd 0 {{vdd}}
+VFORCE vout 0 PWL(0 0 {number(RAMP_END)} {RAMP_TOP:g})
+XDIVIDER vout tap 0 0 0 0 0 vdd 0 divider
+CTAP tap 0 10f
+
+* one of each pumping capacitor size on the same ramp
+VRAMP unit_ramp 0 PWL(0 0 {number(RAMP_END)} {RAMP_TOP:g})
+{units}
+
+.control
+set num_threads=1
+tran 1n {number(DIVIDER_END)}
+meas tran vout_end find v(vout) at={number(DIVIDER_END)}
+meas tran current_end find i(vforce) at={number(DIVIDER_END)}
+meas tran vout_middle find v(vout) at={number(middle)}
+meas tran current_middle find i(vforce) at={number(middle)}
+let stop = time[length(time) - 1]
+echo "result stop $&stop"
+echo "result vout_end $&vout_end"
+echo "result current_end $&current_end"
+echo "result vout_middle $&vout_middle"
+echo "result current_middle $&current_middle"
+{taps}
+{unit_meas}
+.endc
+.end
+"""
+
+
+def pump_stimulus():
+    return """
+* clock and the gate's enables from the bench
+VSUPPLY vdd 0 {supply}
+VCLOCK clock_source 0 PULSE(0 {supply} 0 1n 1n 49n 100n)
+RCLOCK clock_source clk 50
+VENABLEA enable_a_source 0 {supply * on_a}
+RENABLEA enable_a_source enable_a 1k
+CENABLEA enable_a 0 5f
+VENABLEB enable_b_source 0 {supply * on_b}
+RENABLEB enable_b_source enable_b 1k
+CENABLEB enable_b 0 5f
+
+XCLOCKGEN clk enable_a enable_b phi1a phi2a phi1b phi2b vdd 0 clockgen
+XCORE vdd 0 phi1a phi2a phi1b phi2b pump_out core
+VMETER pump_out vout 0
+
+* enable latches off at power-up
+.nodeset v(xclockgen.enable_a_b)={supply} v(xclockgen.enable_b_b)={supply}
+
+* Truncation-error tolerance of the macro benches: with ngspice's default the
+* enable latches lose a pumping cycle now and then.
+.option trtol=2
+"""
+
+
+def rise_deck(header, leaves, core, vdd, loads):
+    runs = []
+    for index, branch in enumerate(BRANCHES):
+        runs.append(f"""alterparam on_a = {int(branch == 'a')}
+alterparam on_b = {int(branch == 'b')}
+alterparam load = {loads[branch]:.6g}
+reset
+stop when v(vout) > {SETTLED_V:g}
+tran 2n {number(STARTUP_LIMIT)}
+let stop = time[length(time) - 1]
+let start = v(vout)[0]
+meas tran rise when v(vout)={SETTLED_V:g} rise=1
+echo "result stop $&stop"
+echo "result start{index} $&start"
+echo "result rise{index} $&rise"
+delete all
+destroy all""")
+    control = "\n\n".join(runs)
+    return f"""Rodlin pump branches rising from power-up for the model
+{header}
+.include "{leaves}"
+{core}
+.param on_a=1 on_b=0 supply={vdd:g} load=1p
+{pump_stimulus()}
+CRISE vout 0 {{load}}
+
+.control
+set num_threads=1
+save v(vout)
+
+{control}
+.endc
+.end
+"""
+
+
+def pump_deck(header, leaves, core, vdd):
+    straight = "\n".join(
+        f"+ v(xcore.xladder{branch}.n{k})={{supply + {k} * (low - supply) / {STAGES + 1}}}"
+        for branch in BRANCHES for k in range(1, STAGES + 1))
+
+    # each branch at both load points, with a step between them for CCP, then at the lower supply
+    runs = [(branch, LOAD_POINTS, vdd) for branch in BRANCHES]
+    runs += [(branch, (ALPHA_POINT,), vdd - SUPPLY_STEP) for branch in BRANCHES]
+    loops = []
+    for index, (branch, points, supply) in enumerate(runs):
+        end = FIT_END * len(points)
+        lines = [f"alterparam on_a = {int(branch == 'a')}",
+                 f"alterparam on_b = {int(branch == 'b')}",
+                 f"alterparam low = {points[0]:g}",
+                 f"alterparam high = {points[-1]:g}",
+                 f"alterparam supply = {supply:g}",
+                 "reset",
+                 f"tran 2n {number(end)}",
+                 "let stop = time[length(time) - 1]",
+                 f'echo "result stop{index} $&stop"',
+                 'echo "result stop $&stop"']
+        for point in range(len(points)):
+            finish = FIT_END * (point + 1)
+            lines += [
+                f"meas tran late avg i(vmeter) from={number(finish - FIT_WINDOW)} to={number(finish)}",
+                f"meas tran early avg i(vmeter) from={number(finish - 2 * FIT_WINDOW)} to={number(finish - FIT_WINDOW)}",
+                f"meas tran idd avg i(vsupply) from={number(finish - FIT_WINDOW)} to={number(finish)}",
+                f"meas tran vout_mean avg v(vout) from={number(finish - FIT_WINDOW)} to={number(finish)}",
+                f'echo "result iout{index}_{point} $&late"',
+                f'echo "result early{index}_{point} $&early"',
+                f'echo "result idd{index}_{point} $&idd"',
+                f'echo "result vout{index}_{point} $&vout_mean"']
+        lines.append("destroy all")
+        loops.append("\n".join(lines))
+    control = "\n\n".join(loops)
+    deck = f"""Rodlin pump branches at load points for the model
+{header}
+.include "{leaves}"
+{core}
+.param on_a=1 on_b=0 low={LOAD_POINTS[0]:g} high={LOAD_POINTS[-1]:g} supply={vdd:g}
+{pump_stimulus()}
+
+* VOUT forced through the tester's lead, stepped from the low to the high load point
+VLOAD vload_source 0 PWL(0 {{low}} {number(FIT_END)} {{low}} {number(FIT_END + 10e-9)} {{high}})
+RLOAD vload_source vout 1k
+CLOAD vout 0 2p
+
+* pump nodes on a line from VDD to VOUT
+.ic v(vout)={{low}} v(pump_out)={{low}}
+{straight}
+
+.control
+set num_threads=1
+save i(vmeter) i(vsupply) v(vout)
+
+{control}
+.endc
+.end
+"""
+    return deck, runs
+
+
+def startup_deck(header, leaves, macro, stimulus):
+    return f"""Rodlin start-up on transistors for the model comparison
+{header}
+.include "{leaves}"
+{macro}
+{stimulus}
+
+.control
+set num_threads=1
+save v(vout) v(en) v(cmp)
+
+* CMP may start high from the operating point, so the stops are set after
+* the first decisions
+stop when time > 0.3u
+tran 5n {number(STARTUP_LIMIT + 0.2e-6)}
+delete all
+stop when v(vout) > {SETTLED_V:g}
+stop when v(cmp) > 0.8
+stop when time > {number(STARTUP_LIMIT)}
+resume
+let stop = time[length(time) - 1]
+let crossed = v(vout)[length(time) - 1] gt {SETTLED_V:g}
+meas tran t_enable when v(en)=0.9 rise=1
+meas tran vout_enable find v(vout) at=t_enable
+echo "result stop $&stop"
+echo "result crossed $&crossed"
+echo "result vout_enable $&vout_enable"
+if crossed
+  meas tran t_settled when v(vout)={SETTLED_V:g} rise=1
+  let rise_us = (t_settled - t_enable) * 1e6
+  echo "result rise_us $&rise_us"
+end
+.endc
+.end
+"""
+
+
+def fit_pump(results, runs, vdd, ctot, rise, loads):
+    """Model parameters of each branch from the pump runs."""
+    parameters = {}
+    for index, (branch, points, supply) in enumerate(runs):
+        if results[f"stop{index}"] < FIT_END * len(points) * (1 - 1e-6):
+            raise BenchError(f"pump run {index} stopped at {results[f'stop{index}']:.4g} s")
+        for point in range(len(points)):
+            late, early = results[f"iout{index}_{point}"], results[f"early{index}_{point}"]
+            if late <= 0 or abs(late - early) > SETTLED_SHARE * late:
+                raise BenchError(f"branch {branch}, run {index}: output current {late:.4g} A not settled "
+                                 f"(earlier {early:.4g} A)")
+
+    for branch in BRANCHES:
+        main = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 2)
+        low = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 1)
+        points = [(results[f"vout{main}_{point}"], results[f"iout{main}_{point}"]) for point in range(2)]
+        voc, rcp = load_line(points)
+        voc_low = results[f"vout{low}_0"] + rcp * results[f"iout{low}_0"]
+        alpha = ((voc - voc_low) / SUPPLY_STEP - 1) / STAGES
+        vd = (vdd * (1 + STAGES * alpha) - voc) / (STAGES + 1)
+
+        # self-capacitance from the branch's own rise into its load, on the time constant RCP (CCP + load)
+        index = BRANCHES.index(branch)
+        start, crossing = rise[f"start{index}"], rise[f"rise{index}"]
+        if voc <= SETTLED_V or crossing <= 0:
+            raise BenchError(f"branch {branch}: Voc {voc:.3f} V gives no rise to {SETTLED_V:g} V")
+        tau = crossing / math.log((voc - start) / (voc - SETTLED_V))
+        ccp = tau / rcp - loads[branch]
+        if ccp <= 0:
+            raise BenchError(f"branch {branch}: the rise gives no self-capacitance")
+
+        # supply charge beyond the N + 1 that each output charge takes
+        supply_currents = [-results[f"idd{main}_{point}"] for point in range(2)]
+        spare = [current - (STAGES + 1) * iout for current, (v, iout) in zip(supply_currents, points)]
+        beta = sum(spare) / len(spare) / (CLOCK_HZ * ctot[branch] * vdd)
+        print(f"branch {branch}: Voc {voc:.4f} V, RCP {rcp / 1e6:.4f} Mohm, CCP {ccp * 1e12:.4f} pF, "
+              f"Voc at {vdd - SUPPLY_STEP:g} V {voc_low:.4f} V", flush=True)
+        parameters.update({f"alpha_{branch}": alpha, f"vd_{branch}": vd, f"rcp_{branch}": rcp,
+                           f"ccp_{branch}": ccp, f"beta_{branch}": beta, f"voc_{branch}": voc})
+    return parameters
+
+
+def fit_divider(results, sizes, stages):
+    """Divider resistance, input capacitance and tap ratios; capacitance of each MIM size."""
+    vout, current = results["vout_end"], -results["current_end"]
+    if not 0.99 * RAMP_TOP < vout < 1.01 * RAMP_TOP or current <= 0:
+        raise BenchError(f"divider run ended at {vout:.4g} V and {current:.4g} A")
+    rdiv = vout / current
+    slope_v = RAMP_TOP / RAMP_END
+    cdiv = (-results["current_middle"] - results["vout_middle"] / rdiv) / slope_v
+    ratios = [results[f"tap{index}"] / vout for index in range(32)]
+    if any(later >= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise BenchError("tap ratios do not fall from code 0 to code 31")
+    unit = {size: results[f"unit{index}"] / slope_v for index, size in enumerate(sizes)}
+    if any(value <= 0 for value in unit.values()):
+        raise BenchError("a MIM capacitance came out negative")
+    ctot = {}
+    for branch in BRANCHES:
+        capacitances = [sum(unit[size] for size in stages[(branch, k)]) for k in range(1, STAGES + 1)]
+        ctot[branch] = sum(capacitances)
+        a = slope(capacitances)
+        print(f"branch {branch}: CTOT {ctot[branch] * 1e12:.4f} pF, slope {a:.4f}, CCP of the ideal ladder "
+              f"{self_capacitance(ctot[branch], a) * 1e12:.4f} pF", flush=True)
+    print(f"divider: {rdiv / 1e6:.3f} Mohm, {cdiv * 1e15:.1f} fF, tap ratio {ratios[0]:.5f} to {ratios[31]:.5f}",
+          flush=True)
+    return rdiv, cdiv, ratios, ctot
+
+
+def run_model(root, directory, parameter_file, vdd):
+    vvp = directory / "model_startup.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), "-s", "model_startup",
+                               str(root / "model" / "rodlin.sv"), str(root / "benches" / "model_startup.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise BenchError(f"the model does not compile cleanly: {compiled.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+vdd={vdd:g}"],
+                         capture_output=True, text=True, cwd=directory)
+    (directory / "model_startup.log").write_text(run.stdout + run.stderr)
+    print(run.stdout, end="", flush=True)
+    match = re.search(r"^model_rise_us = (\S+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or match is None:
+        raise BenchError("the model gave no rise time")
+    return float(match.group(1))
+
+
+def main():
+    root = Path.cwd()
+    directory = Path(environment("SIGNOFF_DIR"))
+    header_path = environment("SIGNOFF_HEADER")
+    leaves = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    corner = environment("SIGNOFF_CORNER")
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+
+    # Read the netlists
+    leaves_text = expand(leaves, root, set())
+    stages = mim_sizes(leaves_text)
+    sizes = sorted({size for sizes in stages.values() for size in sizes})
+    core = expand(root / "cells" / "core.spice", root, set())
+    macro = expand(root / "cells" / "rodlin.spice", root, set())
+    stimulus = expand(root / "benches" / "startup_stimulus.inc", root, set())
+    header = header_at(header_path, vdd, temp)
+
+    # Divider and capacitors
+    print(f"{corner}: divider and MIM run", flush=True)
+    expected = ["vout_end", "current_end", "vout_middle", "current_middle"]
+    expected += [f"tap{index}" for index in range(32)] + [f"unit{index}" for index in range(len(sizes))]
+    divider = run_ngspice(divider_deck(header, leaves, sizes), "divider", directory, expected, DIVIDER_END)
+    rdiv, cdiv, ratios, ctot = fit_divider(divider, sizes, stages)
+
+    # Pump branches at their load points
+    print(f"{corner}: pump runs", flush=True)
+    deck, runs = pump_deck(header, leaves, core, vdd)
+    expected = [f"{name}{index}_{point}" for index, run in enumerate(runs) for point in range(len(run[1]))
+                for name in ("iout", "early", "idd", "vout")]
+    pump = run_ngspice(deck, "pump", directory, expected, FIT_END)
+    loads = {branch: RISE_LOAD * ctot[branch] / sum(ctot.values()) for branch in BRANCHES}
+    expected = [f"{name}{index}" for index in range(len(BRANCHES)) for name in ("start", "rise")]
+    rise = run_ngspice(rise_deck(header, leaves, core, vdd, loads), "rise", directory, expected, 0)
+    parameters = fit_pump(pump, runs, vdd, ctot, rise, loads)
+
+    # Write the model's parameters
+    parameters.update({"rdiv": rdiv, "cdiv": cdiv, "clock_hz": CLOCK_HZ})
+    for branch in BRANCHES:
+        parameters[f"ctot_{branch}"] = ctot[branch]
+    parameters.update({f"ratio_{index}": ratio for index, ratio in enumerate(ratios)})
+    parameter_file = directory / "model_parameters.txt"
+    parameter_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()
+                                      if not name.startswith("voc")))
+
+    # Model start-up
+    print(f"{corner}: model start-up", flush=True)
+    model_rise = run_model(root, directory, parameter_file, vdd)
+
+    # Transistor start-up, stopped at the crossing
+    print(f"{corner}: transistor start-up", flush=True)
+    startup = run_ngspice(startup_deck(models_only(header_path) + f"\n.temp {temp:g}\n.param vdd={vdd:g}",
+                                       leaves, macro, stimulus),
+                          "startup", directory, ["crossed", "vout_enable"], 0.3e-6)
+    if startup["crossed"] < 0.5 or "rise_us" not in startup:
+        raise BenchError(f"the transistors did not reach {SETTLED_V:g} V before the loop decided above "
+                         f"or by {STARTUP_LIMIT * 1e6:g} us")
+    rise = startup["rise_us"]
+
+    for branch in BRANCHES:
+        for name in ("alpha", "vd", "rcp", "ccp", "beta"):
+            value = parameters[f"{name}_{branch}"]
+            print(f"{name}_{branch} = {value:.6g}")
+    print(f"vout_enable_v = {startup['vout_enable']:.4f}")
+    print(f"model_rise_us = {model_rise:.4f}")
+    print(f"transistor_rise_us = {rise:.4f}")
+    print(f"rise_error_pct = {100 * (model_rise / rise - 1):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Deck helpers shared by the command benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class BenchError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set")
+    return value
+
+
+def read_file(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+
+
+def models_only(path):
+    """Return the model header without its temperature and supply."""
+    kept = []
+    for line in read_file(path).splitlines():
+        lower = line.strip().lower()
+        if lower.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", lower):
+            continue
+        kept.append(line)
+    return "\n".join(kept)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def include_target(line):
+    match = re.match(r"\.include\s+[\"']?([^\"'\s]+)[\"']?", line, re.IGNORECASE)
+    return match.group(1) if match else None
+
+
+def expand(path, root, seen):
+    """Inline a project netlist, resolving its relative includes from the root."""
+    path = Path(path).resolve()
+    if path in seen:
+        return ""
+    seen.add(path)
+    text = []
+    for line in read_file(path).splitlines():
+        target = include_target(line.strip())
+        if target is None:
+            text.append(line)
+            continue
+        for base in (root, path.parent):
+            candidate = (base / target) if not Path(target).is_absolute() else Path(target)
+            if candidate.is_file():
+                text.append(expand(candidate, root, seen))
+                break
+        else:
+            raise BenchError(f"{path} includes {target}, which does not exist")
+    return "\n".join(text)
+
+
+def instance_parts(line):
+    """Split an instance line into name, nodes and subcircuit."""
+    words = [word for word in line.split() if "=" not in word]
+    return words[0], words[1:-1], words[-1]
+
+
+def subcircuit_body(text, name):
+    body = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name:
+            body = [words[2:]]
+        elif body is not None and words[0].lower() == ".ends":
+            return body
+        elif body is not None:
+            body.append(line)
+    raise BenchError(f"no subcircuit {name} found")
+
+
+def instances_of(body, cell):
+    return [instance_parts(line) for line in body[1:]
+            if line[0].lower() == "x" and instance_parts(line)[2].lower() == cell]
+
+
+def run_ngspice(deck_text, name, directory, expected, stop):
+    """Run one deck and return the results that it echoes."""
+    deck = directory / f"{name}.sp"
+    log = directory / f"{name}.log"
+    deck.write_text(deck_text)
+    print(f"{name}: running ngspice, log in {log}", flush=True)
+    with open(log, "w") as output:
+        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
+                                stdout=output, stderr=subprocess.STDOUT).returncode
+    return parse_log(log.read_text(errors="replace"), name, status, expected, stop)
+
+
+def parse_log(text, name, status, expected, stop):
+    """Results that a deck echoed as 'result NAME VALUE', after checking the run."""
+    fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
+                       r"|unable to open input file)", re.IGNORECASE)
+    errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
+    if status != 0 or errors:
+        first = errors[0] if errors else "no error line"
+        raise BenchError(f"{name}: ngspice exited with status {status} and reported: {first}")
+
+    results = {}
+    for match in re.finditer(r"^result (\w+) (\S+)\s*$", text, re.MULTILINE):
+        try:
+            results[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{name}: unreadable value for {match.group(1)}: {match.group(2)}")
+    missing = [key for key in expected + ["stop"] if key not in results]
+    if missing:
+        raise BenchError(f"{name}: no value for {', '.join(missing)}")
+
+    # A window past the end of the run measures zero with no error
+    if results["stop"] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}: the run stopped at {results['stop']:.4g} s, short of {stop:.4g} s")
+    return results
