@@ -3,13 +3,10 @@
 
 import argparse
 import re
-import shutil
 import subprocess
-import sys
-from pathlib import Path
 
-from ngspice_run import (BenchError, environment, expand, instance_parts, instances_of, models_only, number, read_file,
-                         run_ngspice, subcircuit_body)
+from ngspice_run import (BenchError, expand, instance_parts, instances_of, models_only, number,
+                         read_file, run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 TARGET_V = 5.5
 TRIM_TEMP = 27.0
@@ -274,16 +271,9 @@ def main():
     parser.add_argument("--macro", default="cells/rodlin.spice", help="netlist of the macro and the levels below it")
     arguments = parser.parse_args()
 
-    root = Path.cwd()
-    directory = Path(environment("SIGNOFF_DIR"))
-    header_path = environment("SIGNOFF_HEADER")
-    leaves = environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    corner = environment("SIGNOFF_CORNER")
-    for tool in ("ngspice", "iverilog"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
+    run = signoff_run(("ngspice", "iverilog"))
+    root, directory, header_path, leaves = run.root, run.directory, run.header, run.leaves
+    vdd, temp, corner = run.vdd, run.temp, run.corner
 
     # Read the netlists
     leaves_text = expand(leaves, root, set())
@@ -334,8 +324,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 """Rodlin model against the transistors"""
 
+import argparse
 import math
 import re
-import shutil
 import subprocess
-import sys
-from pathlib import Path
 
-from ngspice_run import (BenchError, environment, expand, instance_parts, models_only, number,
-                         run_ngspice, subcircuit_body)
+from ngspice_run import (BenchError, expand, instance_parts, models_only, number,
+                         run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 STAGES = 10
 CLOCK_HZ = 10e6
@@ -30,6 +28,9 @@ RISE_LOAD = 1e-12
 RAMP_END = 0.5e-6
 RAMP_TOP = 5.5
 DIVIDER_END = 2e-6
+
+# Model regulation of the long sweeps
+SWEEP_CYCLES = 1000
 
 # Start-up crossing, 2 % below the 5.5 V target, and the run's limit
 SETTLED_V = 5.39
@@ -366,14 +367,14 @@ def fit_divider(results, sizes, stages):
     return rdiv, cdiv, ratios, ctot
 
 
-def run_model(root, directory, parameter_file, vdd):
+def run_model(root, directory, parameter_file, vdd, cycles):
     vvp = directory / "model_startup.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(vvp), "-s", "model_startup",
                                str(root / "model" / "rodlin.sv"), str(root / "benches" / "model_startup.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"the model does not compile cleanly: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+vdd={vdd:g}"],
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+vdd={vdd:g}", f"+cycles={cycles}"],
                          capture_output=True, text=True, cwd=directory)
     (directory / "model_startup.log").write_text(run.stdout + run.stderr)
     print(run.stdout, end="", flush=True)
@@ -384,16 +385,14 @@ def run_model(root, directory, parameter_file, vdd):
 
 
 def main():
-    root = Path.cwd()
-    directory = Path(environment("SIGNOFF_DIR"))
-    header_path = environment("SIGNOFF_HEADER")
-    leaves = environment("SIGNOFF_NETLIST")
-    vdd = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    corner = environment("SIGNOFF_CORNER")
-    for tool in ("ngspice", "iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise BenchError(f"{tool} is not on PATH")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true",
+                        help=f"regulate {SWEEP_CYCLES} cycles in the model and leave out the transistor start-up")
+    arguments = parser.parse_args()
+
+    run = signoff_run(("ngspice", "iverilog", "vvp"))
+    root, directory, header_path, leaves = run.root, run.directory, run.header, run.leaves
+    vdd, temp, corner = run.vdd, run.temp, run.corner
 
     # Read the netlists
     leaves_text = expand(leaves, root, set())
@@ -433,13 +432,14 @@ def main():
 
     # Model start-up
     print(f"{corner}: model start-up", flush=True)
-    model_rise = run_model(root, directory, parameter_file, vdd)
+    model_rise = run_model(root, directory, parameter_file, vdd, SWEEP_CYCLES if arguments.sweep else 0)
+    if arguments.sweep:
+        return
 
     # Transistor start-up, stopped at the crossing
     print(f"{corner}: transistor start-up", flush=True)
-    startup = run_ngspice(startup_deck(models_only(header_path) + f"\n.temp {temp:g}\n.param vdd={vdd:g}",
-                                       leaves, macro, stimulus),
-                          "startup", directory, ["crossed", "vout_enable"], 0.3e-6)
+    startup = run_ngspice(startup_deck(header, leaves, macro, stimulus), "startup", directory,
+                          ["crossed", "vout_enable"], 0.3e-6)
     if startup["crossed"] < 0.5 or "rise_us" not in startup:
         raise BenchError(f"the transistors did not reach {SETTLED_V:g} V before the loop decided above "
                          f"or by {STARTUP_LIMIT * 1e6:g} us")
@@ -456,8 +456,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)

@@ -3,8 +3,11 @@
 
 import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 
 class BenchError(Exception):
@@ -137,3 +140,23 @@ def parse_log(text, name, status, expected, stop):
     if results["stop"] < stop * (1 - 1e-6):
         raise BenchError(f"{name}: the run stopped at {results['stop']:.4g} s, short of {stop:.4g} s")
     return results
+
+
+def run_bench(main):
+    """Run a bench's main, turning a BenchError into a message and exit status 1."""
+    try:
+        main()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def signoff_run(tools):
+    """Where and at which corner signoff runs this command, after checking the tools it needs."""
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    return SimpleNamespace(root=Path.cwd(), directory=Path(environment("SIGNOFF_DIR")),
+                           header=environment("SIGNOFF_HEADER"), leaves=environment("SIGNOFF_NETLIST"),
+                           vdd=float(environment("SIGNOFF_VDD")), temp=float(environment("SIGNOFF_TEMP")),
+                           corner=environment("SIGNOFF_CORNER"))

@@ -2,7 +2,6 @@
 """Uniform-distribution twin of the pump core"""
 
 import math
-import os
 import re
 import resource
 import shutil
@@ -12,7 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "benches"))
 from gen_ladder import DRIVE_W_PER_UNIT, MIN_W, PMOS_RATIO, TAPER  # noqa: E402
+from ngspice_run import BenchError, environment, logical_lines, number, read_file, run_bench  # noqa: E402
+from ngspice_run import parse_log as shared_parse_log  # noqa: E402
 
 CORE_BENCH = ROOT / "benches" / "core.sp"
 CORE_NETLIST = ROOT / "cells" / "core.spice"
@@ -31,40 +33,7 @@ LARGEST_STEP = 2.0
 TUB_AGREEMENT = 1e-3
 
 
-class BenchError(Exception):
-    pass
-
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set")
-    return value
-
-
-def read_file(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-
-
 # Netlist reading
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
 
 def subcircuits(text):
     """Ports and body lines of every subcircuit in a netlist, by lowercase name."""
@@ -376,23 +345,8 @@ echo "result rise $&rise"
 
 
 def parse_log(text, name, status, expected):
-    """Results that a deck echoed as 'result NAME VALUE', after checking the run."""
-    fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|unable to open input file)",
-                       re.IGNORECASE)
-    errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
-    if status != 0 or errors:
-        first = errors[0] if errors else "no error line"
-        raise BenchError(f"{name}: ngspice exited with status {status} and reported: {first}")
-
-    results = {}
-    for match in re.finditer(r"^result (\w+) (\S+)\s*$", text, re.MULTILINE):
-        try:
-            results[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise BenchError(f"{name}: unreadable value for {match.group(1)}: {match.group(2)}")
-    missing = [key for key in expected if key not in results]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}")
+    """Results that a rise deck echoed, after checking the run and its crossing."""
+    results = shared_parse_log(text, name, status, expected, 0)
     if results["rise"] <= 0:
         raise BenchError(f"{name}: VOUT never reached {TARGET_V} V by {results['stop']:.4g} s")
     return results
@@ -546,8 +500,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main)
