@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core layout startup ladder crossings check clean
+.PHONY: all netlists core layout startup ladder crossings plots check clean
 
 all: netlists
 
@@ -64,11 +64,20 @@ crossings: netlists
 	  signoff sim tests/cases/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; exit $$status
 
+# datasheet plots from a sign-off run or the signoff sim folders beside it.
+# The distribution's Python is used, because it has python3-matplotlib.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTS_FROM ?= build/signoff/rodlin
+
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(PLOTS_FROM)
+
 # every configuration in signoff/, each judged on its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlists core layout
 	python3 tests/bench/test_accuracy.py
+	python3 tests/bench/test_plots.py
 	bash tests/rtl/run.sh
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

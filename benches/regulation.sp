@@ -109,5 +109,9 @@ if count[3] gt 0
   let step_ab_mv = (total[3] / count[3] - droop) * 1e3
   echo "step_ab_mv = $&step_ab_mv"
 end
+
+* write VOUT on the 5 ns grid for the datasheet plot
+set wr_singlescale wr_vecnames numdgt=5
+wrdata regulation_vout.txt v(vout)
 .endc
 .end

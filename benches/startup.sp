@@ -117,5 +117,18 @@ foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
 end
 
 echo "node_min_v = $&node_min_v"
+
+* Write VOUT and EN on the 5 ns grid for the datasheet plot. linearize fills
+* its vectors up to the tran stop time with values that were never simulated,
+* so they are cut at t_stop, where the run ended.
+let wave_end = floor(t_stop / 5n)
+set wave_end = "$&wave_end"
+linearize v(vout) v(en)
+let wave_time = time[0,$wave_end]
+let wave_vout = v(vout)[0,$wave_end]
+let wave_en = v(en)[0,$wave_end]
+setscale wave_time
+set wr_singlescale wr_vecnames numdgt=5
+wrdata startup_vout.txt wave_vout wave_en
 .endc
 .end

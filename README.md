@@ -65,8 +65,20 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
 | `make layout` | draws the core with layout/core.tcl in Magic into build/core.gds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
+| `make plots` | draws doc/startup.png, doc/ripple.png and doc/trim_spread.png from the output of a sign-off run; it simulates nothing (see below) |
 
 `.ci/run` installs what is missing, runs `make check`, prints `signoff/pending` and fails unless every configuration ends in SIGNOFF PASS or SIGNOFF OPEN.
+
+The plots are drawn by doc/plots.py from the waveform that each start-up and regulation run writes into its own run folder (startup_vout.txt, regulation_vout.txt) and from spec/values.csv. By default it reads build/signoff/rodlin, which `signoff run signoff/rodlin.toml` leaves. Where a bench is missing there, it takes the folder that `signoff sim` leaves beside it (build/signoff/rodlin.sim.BENCH), so you can also draw them from these three runs:
+
+```
+signoff sim signoff/rodlin.toml startup --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
+signoff sim signoff/rodlin.toml regulation --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
+signoff sim signoff/rodlin.toml trimrange --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95 --samples 30
+make plots
+```
+
+The script prints the run folder of every curve. It needs matplotlib, which `make plots` takes from the distribution's Python (`PLOT_PYTHON`, default /usr/bin/python3, with python3-matplotlib installed). Waveforms are never committed, only the PNG files.
 
 ## Pins
 
@@ -99,6 +111,6 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | benches/ | ngspice testbenches and the accuracy command bench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
 | flow/ | the OpenROAD flow of the trim logic |
-| tests/ | Icarus tests of the trim logic, tests of the accuracy bench's own code, project test inputs (`cases/`) and planted faults (`faults/`) |
+| tests/ | Icarus tests of the trim logic, tests of the accuracy bench's and the plot script's own code, project test inputs (`cases/`) and planted faults (`faults/`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, design review, and the layout picture with its script |
+| doc/ | datasheet, design notes, design review, the layout picture and the datasheet plots with their scripts |
