@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core layout startup ladder crossings check clean
+.PHONY: all netlists core layout startup model model-sweeps ladder crossings plots check clean
 
 all: netlists
 
@@ -51,6 +51,15 @@ build/core.gds: layout/core.tcl | build
 startup: netlists
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
 
+# the real-number model against the transistor start-up at the three corners
+model: netlists
+	signoff sim signoff/rodlin.toml model --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
+
+# long model sweeps, outside CI: start-up energy over supply and temperature,
+# and 1,000 cycles of regulation at each corner; the design notes keep the results
+model-sweeps: netlists
+	signoff sim tests/cases/model_sweeps.toml model_sweep
+
 ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
@@ -64,12 +73,21 @@ crossings: netlists
 	  signoff sim tests/cases/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; exit $$status
 
+# datasheet plots from a sign-off run or the signoff sim folders beside it.
+# The distribution's Python is used, because it has python3-matplotlib.
+PLOT_PYTHON ?= /usr/bin/python3
+PLOTS_FROM ?= build/signoff/rodlin
+
+plots:
+	$(PLOT_PYTHON) doc/plots.py $(PLOTS_FROM)
+
 # every configuration in signoff/, each judged on its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlists core layout
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py
+	python3 tests/bench/test_plots.py
 	bash tests/rtl/run.sh
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
