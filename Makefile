@@ -87,6 +87,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: netlists core layout
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py
+	python3 tests/bench/test_model.py
 	python3 tests/bench/test_plots.py
 	bash tests/rtl/run.sh
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

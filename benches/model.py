@@ -30,7 +30,7 @@ RAMP_TOP = 5.5
 DIVIDER_END = 2e-6
 
 # Model regulation of the long sweeps
-SWEEP_CYCLES = 1000
+SWEEP_CYCLES = 1020
 
 # Start-up crossing, 2 % below the 5.5 V target, and the run's limit
 SETTLED_V = 5.39
@@ -41,9 +41,9 @@ def header_at(header_path, vdd, temp):
     return f"{models_only(header_path)}\n.temp {temp:g}\n.param vdd={vdd:g}"
 
 
-def mim_sizes(leaves_text):
+def mim_sizes(leaves_text, stages=STAGES):
     """Units of every pumping capacitor, by branch and stage, from the ladder cells."""
-    stages = {}
+    found = {}
     for branch in BRANCHES:
         body = subcircuit_body(leaves_text, f"ladder_{branch}")
         ports = [port.lower() for port in body[0]]
@@ -58,12 +58,12 @@ def mim_sizes(leaves_text):
             if width is None or length is None or stage is None:
                 raise BenchError(f"ladder_{branch}: cannot read capacitor {name}")
             size = (float(width.group(1)), float(length.group(1)))
-            stages.setdefault((branch, stage), []).append(size)
+            found.setdefault((branch, stage), []).append(size)
     for branch in BRANCHES:
-        missing = [stage for stage in range(1, STAGES + 1) if (branch, stage) not in stages]
+        missing = [stage for stage in range(1, stages + 1) if (branch, stage) not in found]
         if missing:
             raise BenchError(f"ladder_{branch}: no capacitor on stage {missing[0]}")
-    return stages
+    return found
 
 
 def slope(capacitances):
@@ -299,18 +299,23 @@ end
 """
 
 
-def fit_pump(results, runs, vdd, ctot, rise, loads):
-    """Model parameters of each branch from the pump runs."""
-    parameters = {}
+def check_pump(results, runs):
+    """Refuse a pump run that ended early or whose output current is absent or still moving."""
     for index, (branch, points, supply) in enumerate(runs):
         if results[f"stop{index}"] < FIT_END * len(points) * (1 - 1e-6):
             raise BenchError(f"pump run {index} stopped at {results[f'stop{index}']:.4g} s")
         for point in range(len(points)):
             late, early = results[f"iout{index}_{point}"], results[f"early{index}_{point}"]
-            if late <= 0 or abs(late - early) > SETTLED_SHARE * late:
+            if late <= 0:
+                raise BenchError(f"branch {branch}, run {index}: no output current ({late:.4g} A)")
+            if abs(late - early) > SETTLED_SHARE * late:
                 raise BenchError(f"branch {branch}, run {index}: output current {late:.4g} A not settled "
                                  f"(earlier {early:.4g} A)")
 
+
+def fit_pump(results, runs, vdd, ctot, rise, loads):
+    """Model parameters of each branch from the pump runs."""
+    parameters = {}
     for branch in BRANCHES:
         main = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 2)
         low = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 1)
@@ -416,6 +421,7 @@ def main():
     expected = [f"{name}{index}_{point}" for index, run in enumerate(runs) for point in range(len(run[1]))
                 for name in ("iout", "early", "idd", "vout")]
     pump = run_ngspice(deck, "pump", directory, expected, FIT_END)
+    check_pump(pump, runs)
     loads = {branch: RISE_LOAD * ctot[branch] / sum(ctot.values()) for branch in BRANCHES}
     expected = [f"{name}{index}" for index in range(len(BRANCHES)) for name in ("start", "rise")]
     rise = run_ngspice(rise_deck(header, leaves, core, vdd, loads), "rise", directory, expected, 0)

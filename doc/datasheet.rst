@@ -1,28 +1,41 @@
 Rodlin datasheet
 ================
 
-Rodlin generates a trimmed 5.5 V bias for a capacitive MEMS microphone from a
-1.65 to 1.95 V supply on SKY130. A ten-stage Dickson ladder of cap_mim_m3_1
-capacitors and diode-connected nfet_g5v0d10v5 transfer devices pumps the
-supply up. The pumping capacitors fall linearly from stage 1 to stage 10, as
-described in "Capacitance Distribution in Charge Pumps With Capacitive Load to
-Reduce Area and Input Energy" (Section II). Each transfer device sits in its
-own p-well in deep n-well, tied to its gate and drain.
+Rodlin is a trimmed 5.5 V bias generator for a capacitive MEMS microphone, a
+hard macro on SKY130. A ten-stage Dickson ladder pumps the 1.65 V to 1.95 V
+supply up to the sensor bias. The pumping capacitors are cap_mim_m3_1 in the
+linear distribution of "Capacitance Distribution in Charge Pumps With
+Capacitive Load to Reduce Area and Input Energy" (Section II), largest at
+the first stage, and the transfer devices
+are diode-connected nfet_g5v0d10v5, each in its own p-well in deep n-well.
+The ladder is built as two branches from one 13 fF unit: branch A holds one
+third and branch B two thirds of every capacitor.
 
-A StrongARM comparator compares a trimmed tap of a res_xhigh_po divider with
-VREF once per clock cycle. While the tap is above VREF the pump skips the
-cycle. The ladder is two identical branches, A and B. Both pump during the
-rise. In regulation the first three enabled cycles after a skip pump one
-branch each, alternating, and both branches pump from the fourth on.
+A StrongARM comparator with a static preamplifier compares a trimmed tap of a
+res_xhigh_po divider with VREF once per clock cycle. Its decision gates the
+pump clock (pulse-skip regulation), and a strength count chooses the branches
+that pump. A SystemVerilog successive-approximation state machine,
+rodlin_ctrl, finds the tap code in production trim.
 
 Functions
 ---------
 
-* Start-up into the sensor: EN rising starts both branches at full strength.
-* Pulse-skip regulation at the threshold that CODE[4:0] selects.
-* Production trim: with TRIM_MODE high the pump stops and the comparator
-  keeps deciding against the voltage forced on VOUT, so rodlin_ctrl can search
-  the code.
+Start-up
+   EN rising sets full strength, so both branches pump every cycle until the
+   comparator first finds the tap above VREF. The rise time counts from EN
+   to VOUT within 2 % of 5.5 V.
+
+Regulation
+   At each rising edge of CLK the comparator is strobed. A below decision
+   pumps the cycle at the present strength, and an above decision skips it
+   and steps the strength down (A and B, then B, then A). Three below
+   decisions in a row step the strength up. The loop settles on the smallest
+   strength that carries the divider's current at the corner.
+
+Trim mode
+   TRIM_MODE high stops both branches and leaves the comparator deciding
+   every cycle, so the tester can force VOUT and rodlin_ctrl can search the
+   code (see Trim procedure).
 
 Pins
 ----
@@ -36,7 +49,7 @@ Pins
      - Function
    * - VDD
      - supply
-     - 1.65 to 1.95 V
+     - 1.65 V to 1.95 V
      - supply of every block
    * - VSS
      - ground
@@ -49,15 +62,15 @@ Pins
    * - EN
      - input
      - VDD
-     - pump enable; the rise time counts from its rising edge
+     - pump enable, rising edge sets full strength
    * - TRIM_MODE
      - input
      - VDD
-     - 1 holds every pump clock low while the comparator keeps deciding
+     - 1 holds both branches off while the comparator keeps deciding
    * - CODE[4:0]
      - input
      - VDD
-     - tap code, 0 gives the lowest output and 31 the highest
+     - tap code, code 0 gives the lowest output and code 31 the highest
    * - VREF
      - input
      - 1.2 V
@@ -65,105 +78,233 @@ Pins
    * - VOUT
      - output
      - 5.5 V
-     - sensor bias into 2 pF
+     - sensor bias into 2 pF, forced by the tester in trim mode
    * - CMP
      - output
      - VDD
-     - 1 when the tap is above VREF; preset to 1 at each strobe and valid
-       from about 5 ns after CLK rises until the next rising edge
+     - comparator decision, 1 when the tap is above VREF, held for one cycle
 
-The trim logic rodlin_ctrl sits outside the macro:
+rodlin_ctrl has the ports clk, rst_n, trim_mode, trim_start, cmp and
+fuse[4:0] (inputs) and code[4:0] and trim_done (outputs). Outside trim mode
+code follows fuse.
+
+Operating conditions
+--------------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Port
-     - Direction
-     - Function
-   * - clk
-     - input
-     - the macro's CLK
-   * - rst_n
-     - input
-     - asynchronous reset, active low
-   * - trim_mode
-     - input
-     - from the tester, together with the macro's TRIM_MODE
-   * - trim_start
-     - input
-     - a rising edge in trim mode starts the search
-   * - cmp
-     - input
-     - the macro's CMP, sampled at the falling edge of clk
-   * - fuse[4:0]
-     - input
-     - fused code
-   * - code[4:0]
-     - output
-     - to CODE[4:0]; the fused code outside trim mode, the trial and then the
-       result in trim mode
-   * - trim_done
-     - output
-     - high once the result is ready, until trim mode ends
+   * - Quantity
+     - Range
+   * - supply VDD
+     - 1.65 V to 1.95 V
+   * - ambient
+     - -20 C to 85 C
+   * - clock
+     - 10 MHz, 50 % duty
+   * - VREF
+     - 1.2 V
+   * - load on VOUT
+     - 2 pF (sensor)
+
+With CMP stuck below (an open loop), VOUT rises towards the open-circuit
+output of the ladder, about 13 V at the fast corner, and the divider taps
+then exceed the 1.8 V gate rating. This is a fault condition. Use the part
+only with the comparator and VREF in place.
+
+Characteristics
+---------------
+
+Every figure below names its source: *schematic* is the macro on
+transistors (leaf cells netlisted from xschem with junction areas and
+estimated wire loads, the core as its schematic), *extracted* is the drawn
+core as signoff extracts it, and *model* is the real-number SystemVerilog
+model with parameters from block runs at the corner. The rows and their
+limits are the specification's. The corners are tt_027C_1v80,
+ss_n20C_1v65 (slow, cold, low supply, low MIM capacitance) and ff_085C_1v95
+(fast, hot, high supply, high MIM capacitance). Figures marked *CI* come
+from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run that the
+README's results table reproduces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - rise time, EN to 5.39 V, CL 2 pF (us)
+     - 20
+     - 7.455
+     - 19.056
+     - 4.355
+     - schematic, CI
+   * - settled VOUT at code 16 against 5.5 V (%)
+     - ±2
+     - -1.08
+     - -1.28
+     - -0.84
+     - schematic, CI
+   * - start-up energy from VDD, EN to 5.39 V (nJ)
+     - 4 (tt)
+     - 0.580
+     - 0.957
+     - 0.520
+     - schematic, CI (tt), start-up bench (ss, ff)
+   * - ripple once settled (mV peak to peak)
+     - 100
+     - 69.2
+     - 87.2
+     - 51.5
+     - schematic, CI
+   * - supply current in regulation (uA)
+     - 50 (tt)
+     - 20.9
+     - 22.4
+     - 25.5
+     - schematic, CI (tt), regulation bench (ss, ff)
+   * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
+     - ±1.5
+     - -0.16 to -0.57 over all nine points
+     -
+     -
+     - schematic, CI
+   * - model rise time against the transistors (%)
+     - ±10
+     - +2.95
+     - +2.78
+     - +1.26
+     - model against schematic, model bench
+   * - rise time of the core alone into 2 pF and 11 Mohm (us)
+     - 20
+     - 6.26
+     - 11.56
+     - 3.96
+     - extracted, signoff/core.toml
+
+The extracted core leaves out the junctions of its deep n-well tubs, so its
+rise is optimistic (16.16 us at ss_n20C_1v65 on the schematic with tub
+diodes). The macro rows therefore stand on the schematic core; see the
+design notes.
 
 Trim procedure
 --------------
 
-1. Start the pump once with EN so that the ladder is charged, then raise
-   TRIM_MODE and trim_mode. The output device never holds 5.5 V across its gate
-   oxide this way.
-2. Force 5.5 V on VOUT and wait until the pad has settled.
-3. Raise trim_start. rodlin_ctrl sets each bit from the MSB down, holds each
-   trial code for 40 clock cycles so that the tap and the switch tree settle,
-   and keeps the bit when CMP is 1. The search takes 205 cycles.
-4. Read code[4:0] when trim_done is high, fuse it, and lower trim_mode and
-   TRIM_MODE.
+1. Start the pump once with EN and let it regulate at the fused code (code
+   16 on a blank part).
+2. Raise TRIM_MODE and rodlin_ctrl's trim_mode. The pump stops and the
+   comparator keeps deciding.
+3. Force 5.5 V on VOUT through the tester's lead and wait until the pad has
+   settled.
+4. Raise trim_start. rodlin_ctrl holds each trial code for 24 clock cycles
+   and keeps a bit when CMP is 1, most significant bit first. trim_done
+   rises about 13 us later.
+5. Read code[4:0], fuse it, and lower TRIM_MODE.
 
-The search keeps the highest code whose threshold lies below the forced
-voltage. The thresholds run from about 4.84 V at code 0 to about 6.18 V at
-code 31 in 31 equal ratio steps (about 0.79 % each).
+The trim at 27 C and 1.8 V chose code 17 at all three corners in the
+accuracy bench (schematic, CI).
 
-Fault conditions
+Untrimmed spread
 ----------------
 
-Nothing limits VOUT if the loop never trips (CMP held low, or VREF above
-about 1.4 V). The ladder's open-circuit output is 11.1 V at tt_027C_1v80 and
-13.0 V at ff_085C_1v95 (ladder bench, schematic), above the ratings of the
-output device and the pumping capacitors. Treat an open loop as a fault.
+Before trim, codes 0 and 31 must bracket the nominal output by at least
+-8 % and +8 %. The trimrange bench finds the regulation threshold of each
+code by bisection with VOUT forced, for 30 fixed-seed mismatch samples at
+each corner (schematic, CI):
 
-Figures
--------
+.. list-table::
+   :header-rows: 1
 
-The table below was written by `signoff run signoff/rodlin.toml` (build/signoff/rodlin/spec/table.md) on schematics; rows that are missed are listed in signoff/pending.
+   * - Corner
+     - code 0 (%)
+     - code 31 (%)
+   * - tt_027C_1v80
+     - -12.60 to -11.04
+     - +10.96 to +13.54
+   * - ss_n20C_1v65
+     - -12.60 to -11.04
+     - +10.96 to +13.54
+   * - ff_085C_1v95
+     - -12.76 to -11.04
+     - +10.88 to +13.46
 
-::
+One code step is about 0.8 % of 5.5 V.
 
-    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-    |---|---|---|---|---|---|---|---|
-    | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 16.055 | us | ss_n20C_1v65 | 3.455 | 16.055 | met on the schematic |
-    | settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.5532 | % | tt_027C_1v80 | -1.5532 | -1.5532 | met on the schematic |
-    | settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.8926 | % | ss_n20C_1v65 | -1.8926 | -1.1513 | met on the schematic |
-    | mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | 3.9924 | % | ss_n20C_1v65 temp=27 | -0.7962 | 3.9924 | missed on the schematic |
-    | VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 171.33 | mV | ss_n20C_1v65 | 119.13 | 171.33 | missed on the schematic |
-    | VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.60022 | nJ | tt_027C_1v80 | 0.60022 | 0.60022 | met on the schematic |
-    | mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 16.743 | uA | tt_027C_1v80 | 16.743 | 16.743 | met on the schematic |
-    | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 |  | % |  |  |  | not measured |
-    | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 |  | % |  |  |  | not measured |
-    | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-    | worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met |
-    | logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-    | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.5334 | ns | tt_027C_1v80 | 0.5334 | 0.5334 | met |
-    | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1573 | ns | tt_027C_1v80 | 0.1573 | 0.1573 | met |
-    | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-    | rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 |  | % |  |  |  | not measured |
-    | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 |  |  |  |  |  | not measured (stretch) |
-    | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 6.7539 | us | tt_027C_1v80 | 6.7539 | 6.7539 | met on the schematic (stretch) |
+.. image:: trim_spread.png
+   :alt: code 0 and code 31 thresholds of every mismatch sample at the three corners
+
+Waveforms
+---------
+
+The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
+the start-up and regulation benches write into their run folders, here from
+``signoff sim`` runs of those benches at the three corners (schematic).
+
+.. image:: startup.png
+   :alt: VOUT from EN at the three corners
+
+.. image:: ripple.png
+   :alt: VOUT in regulation at the three corners
+
+Real-number model
+-----------------
+
+model/rodlin.sv is a timed, real-number model of the macro for the logic's
+testbench and for sweeps too long for the transistors. Each branch is the
+equivalent circuit of "Capacitance Distribution in Charge Pumps With
+Capacitive Load to Reduce Area and Input Energy" (Section II): an
+open-circuit output VDD + N(alpha VDD - VD) - VD behind RCP, with its
+self-capacitance CCP and an input conductance f beta CTOT. The divider, its
+32 tap ratios, the comparator with its offset, the strength count and trim
+mode are in it too. The model bench (benches/model.py) takes every parameter
+from block runs at the corner and then compares the model's start-up with
+the transistors'.
+
+.. list-table:: Model parameters from the block runs (model bench)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - Voc A / B (V)
+     - 11.15 / 11.53
+     - 8.46 / 9.43
+     - 12.90 / 13.20
+   * - RCP A / B (Mohm)
+     - 11.55 / 5.73
+     - 14.40 / 7.60
+     - 8.07 / 4.10
+   * - CCP A / B (pF)
+     - 0.201 / 0.367
+     - 0.165 / 0.277
+     - 0.254 / 0.469
+   * - alpha A / B
+     - 0.830 / 0.845
+     - 0.842 / 0.860
+     - 0.792 / 0.800
+   * - VD A / B (V)
+     - 0.507 / 0.498
+     - 0.644 / 0.582
+     - 0.408 / 0.396
+   * - model rise time (us)
+     - 7.675
+     - 19.585
+     - 4.410
 
 Area
 ----
 
-No layout exists yet. The drawn parts that set the area are the ladder's 130
-MIM units of 3.2 um x 3.2 um (1331 um2), the divider's MIM (787 um2), the
-comparator's two input capacitors (298 um2), the clock generators' delay
-capacitors (148 um2), and 22 tubs of deep n-well drawn at 7 um x 7 um
-(1078 um2).
+The drawn core (both ladders, their tubs, guard rings and drivers) covers
+14386 um2, the figure of signoff's LVS run of signoff/core.toml. The divider,
+comparator, gate and clock generator are not drawn yet. From their device
+areas the macro is estimated at about 20000 um2: the divider's MIM
+capacitors take 1430 um2 and its 1490 um of 0.35 um res_xhigh_po about
+2300 um2 with spacing, and the 120 or so 1.8 V devices of the logic, tree and
+comparator about 1500 um2 with their wiring. This is an estimate, not a
+drawn figure.
+
+.. image:: core_layout.png
+   :alt: the drawn core

@@ -5,7 +5,8 @@ These notes hold the measured figures of the macro, each design failure with
 its cause and fix, and every recorded attempt at a limit that was missed.
 Every figure names the run that made it. Figures come from schematics (leaf
 cells on transistors with junction areas and estimated wire loads) unless
-they say *extracted*, which means the drawn core as signoff extracts it.
+they say *extracted*, which means the drawn core as signoff extracts it, or
+*model*, which means the real-number model of model/rodlin.sv.
 
 The pump after the first cut
 ----------------------------
@@ -415,6 +416,298 @@ code 17 at every corner, where the first cut picked code 23 at
 ss_n20C_1v65; every point lies within -0.61 % of 5.5 V. In trim mode the
 output device's gate-source voltage stays within 0.55 V.
 
+Chip-level model
+----------------
+
+model/rodlin.sv models the macro in real numbers with a 5 ns step. Each
+branch is the equivalent circuit of "Capacitance Distribution in Charge
+Pumps With Capacitive Load to Reduce Area and Input Energy" (Section II):
+an open-circuit output Voc = VDD + N(alpha VDD - VD) - VD behind RCP, its
+self-capacitance CCP on the output while the branch pumps, and a supply
+current of N + 1 charges per output charge plus f beta CTOT VDD. The output
+node also carries the load, the divider (its resistance and input
+capacitance) and, in trim mode, the tester's force. At every rising clock
+edge the comparator decides on the tap (the code's ratio times VOUT, plus a
+code change that settles with a time constant, plus the offset), and the
+gate's strength count sets the branches of the cycle.
+
+The model bench (benches/model.py, ``make model``) takes every parameter
+from block runs at the corner:
+
+* the divider alone with VOUT ramped from zero to 5.5 V: its resistance, its
+  input capacitance from the ramp current, the 32 tap ratios from the string
+  nodes, and one of each MIM size of the ladders on the same ramp, which
+  gives CTOT of each branch;
+* clockgen and core with bench enables and VOUT forced through 1 kohm: each
+  branch alone at 5.3 V, stepped to 5.5 V after 5 us, for Voc and RCP, and
+  at 5.4 V with VDD 0.1 V lower, for alpha (Voc changes by 1 + N alpha per
+  volt of VDD at a fixed load); VD follows from Voc and alpha, and beta from
+  the supply current beyond N + 1 charges per output charge;
+* clockgen and core from power-up, each branch alone into its share of
+  1 pF (by CTOT), timed to 5.39 V: CCP = tau/RCP less the load, with tau
+  from the time and ln((Voc - V0)/(Voc - 5.39 V)).
+
+It then runs the model's start-up (EN at 0.2 us, code 16, CL 2 pF) and the
+whole macro's start-up on transistors up to the crossing of 5.39 V, and
+prints rise_error_pct. Run: ``signoff sim signoff/rodlin.toml model`` at the
+three corners (schematic).
+
+.. list-table:: Model bench (model against schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - Voc A / B (V)
+     - 11.15 / 11.53
+     - 8.46 / 9.43
+     - 12.90 / 13.20
+   * - RCP A / B (Mohm)
+     - 11.55 / 5.73
+     - 14.40 / 7.60
+     - 8.07 / 4.10
+   * - CCP A / B (pF)
+     - 0.201 / 0.367
+     - 0.165 / 0.277
+     - 0.254 / 0.469
+   * - alpha A / B
+     - 0.830 / 0.845
+     - 0.842 / 0.860
+     - 0.792 / 0.800
+   * - VD A / B (V)
+     - 0.507 / 0.498
+     - 0.644 / 0.582
+     - 0.408 / 0.396
+   * - beta A / B
+     - 0.57 / 0.31
+     - 0.67 / 0.39
+     - 0.61 / 0.30
+   * - CTOT A / B (pF)
+     - 0.845 / 1.691
+     - 0.697 / 1.395
+     - 1.014 / 2.028
+   * - divider (Mohm, fF)
+     - 10.97, 78
+     - 9.33, 68
+     - 12.62, 89
+   * - model rise (us)
+     - 7.675
+     - 19.585
+     - 4.410
+   * - transistor rise (us)
+     - 7.455
+     - 19.056
+     - 4.355
+   * - rise_error_pct
+     - +2.95
+     - +2.78
+     - +1.26
+   * - model start-up energy (nJ)
+     - 0.574
+     - 0.921
+     - 0.552
+
+beta here holds every supply charge beyond N + 1 per output charge: the
+bottom plates, the drivers' crossover current and the clock generator. It is
+therefore well above the bottom-plate share that the paper assumes. The
+model's start-up energy lies within 4 % of the start-up bench at tt and
+ss and 6 % above it at ff.
+
+With Voc moved by 0.1 V either way (VD of both branches shifted by 0.1 V/11
+in the ss_n20C_1v65 parameter file), the model's rise at ss_n20C_1v65 moved
+from 19.585 us to 18.745 us (+0.1 V) and 20.545 us (-0.1 V), -4.3 % and
++4.9 %.
+
+Model agreement attempts
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - rise_error_pct
+   * - 1
+     - CCP from equation (4) of the paper over the measured MIM capacitors
+       (0.099 pF and 0.198 pF at tt), block runs at ngspice's default
+       truncation-error tolerance
+     - -20.9 at tt_027C_1v80 (model 5.90 us against 7.455 us)
+   * - 2
+     - CCP from each branch's own rise from power-up, block runs with the
+       macro benches' truncation-error tolerance of 2
+     - +2.95 / +2.78 / +1.26 (tt / ss / ff): met
+
+Between the two, the cause was traced in side runs at tt_027C_1v80. The
+static load line of the pump at 1.5, 3.0 and 4.5 V lies above the line
+fitted at 5.3 and 5.5 V (branch A 1.105 uA at 1.5 V against 0.93 uA on the
+line), so the model's Voc and RCP did not make it fast. A 0.2 V step of the
+forced output gave 0.15 pF of charge drawn into branch A's nodes, and a
+start from power-up into a forced 5.4 V gave 0.14 pF and 0.26 pF, both near
+equation (4). The macro's rise, however, needs about 1 pF more than CL and
+the divider to match the static current, so the pump's internal nodes lag
+the output during the rise. An Elmore estimate over the ladder (each
+stage's RCP share times the capacitance downstream of it, with about 12 to
+15 fF of tub and junction on every node) gives 0.8 pF for both branches,
+against the paper's 0.30 pF, because equation (4) counts only the pumping
+capacitors and their quasi-static charge. The rise-based CCP (0.57 pF at tt)
+carries that lag. The side runs also showed that the clock generator lost a
+pumping cycle now and then at ngspice's default tolerance, which the macro
+benches had already met in regulation (ripple attempt 9).
+
+The sweeps in the next section and the SAR bench use the same model.
+
+Model sweeps
+~~~~~~~~~~~~
+
+``make model-sweeps`` (tests/cases/model_sweeps.toml, outside CI) fits the
+model at nine supply and temperature points of the tt process and at
+ss_n20C_1v65 and ff_085C_1v95, then runs the model alone: its start-up and
+1,020 cycles of regulation after 60 cycles of settling, in windows of 60
+cycles like the regulation bench's.
+
+.. list-table:: Model sweeps (model, parameters from schematic block runs)
+   :header-rows: 1
+
+   * - Corner
+     - rise (us)
+     - start-up energy (nJ)
+     - ripple, 17 windows of 60 cycles: mean / least / worst (mV)
+     - mean VOUT (V)
+     - skipped cycles
+   * - tt_n20C_1v65
+     - 11.19
+     - 0.618
+     - 54.8 / 54.0 / 55.6
+     - 5.501
+     - 20 %
+   * - tt_027C_1v65
+     - 9.90
+     - 0.575
+     - 58.9 / 44.9 / 66.7
+     - 5.508
+     - 22 %
+   * - tt_085C_1v65
+     - 8.15
+     - 0.525
+     - 48.3 / 46.9 / 49.0
+     - 5.518
+     - 18 %
+   * - tt_n20C_1v8
+     - 8.48
+     - 0.597
+     - 48.4 / 48.1 / 49.3
+     - 5.506
+     - 17 %
+   * - tt_027C_1v8
+     - 7.67
+     - 0.574
+     - 45.1 / 44.6 / 47.7
+     - 5.514
+     - 19 %
+   * - tt_085C_1v8
+     - 6.58
+     - 0.536
+     - 41.8 / 41.7 / 41.8
+     - 5.521
+     - 24 %
+   * - tt_n20C_1v95
+     - 6.79
+     - 0.597
+     - 51.7 / 51.7 / 51.7
+     - 5.513
+     - 26 %
+   * - tt_027C_1v95
+     - 6.30
+     - 0.583
+     - 51.8 / 51.5 / 52.1
+     - 5.518
+     - 32 %
+   * - tt_085C_1v95
+     - 5.50
+     - 0.548
+     - 32.3 / 32.3 / 32.4
+     - 5.520
+     - 28 %
+   * - ss_n20C_1v65
+     - 19.59
+     - 0.921
+     - 40.4 / 38.7 / 41.9
+     - 5.487
+     - 9 %
+   * - ff_085C_1v95
+     - 4.41
+     - 0.552
+     - 38.9 / 33.0 / 40.9
+     - 5.515
+     - 47 %
+
+Run: ``make model-sweeps`` (1,020 regulated cycles a corner, 20.6
+CPU-minutes on 8 cores). Over supply and temperature at tt the start-up
+energy stays between 0.53 and 0.62 nJ, highest when cold, and the rise runs
+from 5.5 us (1.95 V, 85 C) to 11.2 us (1.65 V, -20 C). The ripple windows
+barely differ at most points because the model has no noise and settles on
+a repeating pattern; at tt with 1.65 V and 27 C the pattern shifts between
+windows (45 to 67 mV).
+
+The model's ripple comes from average branch currents, so it lacks the
+charge bursts of each transfer and reads below the regulation bench
+(69.2, 87.2 and 51.5 mV at the three corners). Its regulation also sits
+higher, since the model has no comparator delay or regulation offset.
+
+SAR bench around the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tests/rtl/tb_rodlin_trim.sv runs rodlin_ctrl around the model with the tester
+forcing VOUT: a target midway above each code, targets a quarter code below
+and above the thresholds of codes 4, 8, ... 28, targets beyond both ends and
+5.5 V, on a nominal die and on dies whose comparator sits 25 mV high or low
+at the tap. The model keeps its design tap ratios (the ideal code values of
+cells/gen_divider.py) and a tap time constant of 0.5 us, the slowest that
+the code-step bench and the crossings imply. It checks that every trim
+finishes within one code of the ideal one and that code returns to fuse
+afterwards. It gave no failure and a worst code error of 0 in 144 trims
+(``bash tests/rtl/run.sh``). Because the tap settles well within 24 cycles
+in the model, this bench alone does not catch a decision taken one cycle
+early; tb_rodlin_ctrl does, with a tap that reads wrong for 24 cycles after
+every code change, and the planted logic fault is aimed at it.
+
+The model-moving circuit fault (tests/faults/core_branch_b_phases.patch)
+connects branch B's drivers to branch A's phases in cells/core.spice. Branch
+B then pumps only with A, the model bench's block run of B alone sees no
+output current, and model_agreement has no value at any corner.
+
+Run on a patched copy with ``signoff sim signoff/rodlin.toml model`` at
+tt_027C_1v80 and ff_085C_1v95, the block run of branch B alone gave -2.5 pA
+and -94 pA of output current and the bench stopped with "no output current"
+after its pump runs (2.1 CPU-minutes at tt_027C_1v80), so model_agreement had
+no value. In CI the sign-off run's faults check plants it and reruns the row
+at the three corners.
+
+Uniform twin
+~~~~~~~~~~~~
+
+benches/twin.py runs the core from bench phases into 2 pF beside 11 Mohm
+(the core bench's stimulus), then a twin core with every stage's capacitor
+equal (CTOT/10, split 1:2 between the branches, drivers sized by the same
+0.1 um per unit), and searches the twin's CTOT for the same rise within 1 %.
+At tt_027C_1v80 the linear core (2.536 pF) rose in 7.255 us and the twin
+matched it at 2.187 pF in two runs: ctot_ratio 1.160, so the linear
+distribution needs 16 % more capacitance here, as the design review
+expected with CL/CTOT near 0.8. A check run at ff_085C_1v95 gave 1.166.
+The stretch row ctot_ratio (0.7 at most) is missed.
+
+The twin's larger last capacitors pull node 10 to about -0.3 V at start-up,
+and ngspice then stalls on the tub diode: its sidewall charge steps where the
+junction is forward-biased by 0.27 V. The twin bench therefore splits each
+ps2dn diode into three diodes with the kit's own parameters (one for the
+current, one each for the bottom and sidewall charge). On a single diode the
+split matches the kit's current exactly and its charge to about 1e-5, and
+the bench reruns the linear core with the split diodes and fails if its rise
+moves by more than 0.1 % (7.2554 us against 7.2553 us). The macro's own
+benches keep the kit's diode, since the linear ladder's nodes stay above
+-0.27 V.
+
 Crossings
 ---------
 
@@ -515,7 +808,14 @@ divider step, code step, timing and comparator benches, because no row uses
 them; their figures here come from ``signoff sim`` runs.
 
 CPU time of each bench, measured with time(1) around ``signoff sim`` on the
-8-core machine while other runs shared it (so the figures are somewhat high):
+8-core machine while other runs shared it (so the figures are somewhat high).
+The model bench took 22.8 CPU-minutes for the three corners (11.7 minutes
+wall): its block runs take 1.5 to 2 minutes a corner and the rest is the
+transistor start-up up to the crossing, 4.5 minutes at tt_027C_1v80,
+9.6 at ss_n20C_1v65 and 2.9 at ff_085C_1v95. The twin bench took 44 s at
+tt_027C_1v80, the trim bench around the model 5 s, and the planted branch-B
+fault stops the model bench after about 2 minutes a corner. ``make
+model-sweeps`` took 20.6 CPU-minutes for its eleven corners.
 
 .. list-table::
    :header-rows: 1

@@ -226,3 +226,21 @@ not been made on the current circuit.
        counted in the R·C balance, with the trim capacitor split at t16.
      - divider step bench at the three corners (design notes, Comparator
        and tap)
+   * - 23
+     - The self-capacitance of equation (4) of the capacitance-distribution
+       paper counts only the pumping capacitors, 0.30 pF for both branches
+       at tt, so the model rose in 5.90 us against 7.455 us on transistors.
+     - blocks model_agreement
+     - CCP comes from each branch's own rise from power-up into its share
+       of 1 pF, and the pump's block runs use the macro benches'
+       truncation-error tolerance.
+     - model bench at the three corners: +2.95 %, +2.78 % and +1.26 %
+       (design notes, Chip-level model)
+   * - 24
+     - The trim bench around the model sees a tap that settles within 24
+       cycles, so a decision taken one cycle early passes it.
+     - costs coverage of the logic fault
+     - The Icarus bench with a tap that reads wrong for 24 cycles after a
+       code change stays beside it, and both print their failures.
+     - bash tests/rtl/run.sh: the planted rising-edge fault gives failures
+       in tb_rodlin_ctrl and none in tb_rodlin_trim (sign-off faults check)

@@ -13,11 +13,12 @@ TRIM_MODE ----->  | |  --EB-->  (one, with  --PHI1B/PHI2B--> [drivers B] --> [la
                   | |           branch)                                                 |
                   | +--STROBE--> [comparator] <--TAP-- [divider] <-----------------------+
                   |                   |                    ^
-                  +<------- CMP ------+                    |
-                                                CODE[4:0] -+
+                  +<------- CMP ------+                    | CODE[4:0]
+                                      |                    |
+                                      +-----> [rodlin_ctrl] (SAR, SystemVerilog) <-- trim_start, fuse[4:0]
 ```
 
-The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml.
+The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -61,9 +62,11 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | Command | What it does |
 |---|---|
 | `make startup` | netlists the leaf cells and runs the start-up bench at tt_027C_1v80, printing the rise time, the settled error and the start-up energy |
+| `make model` | the model bench at the three corners: block runs for the model's parameters, the model's start-up and the transistor start-up, printing rise_error_pct |
 | `make check` | everything that CI runs: netlists, the core layout, the trim logic tests in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rodlin.toml` |
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
 | `make layout` | draws the core with layout/core.tcl in Magic into build/core.gds |
+| `make model-sweeps` | the model alone at nine supply and temperature points and the slow and fast corners, outside CI (tests/cases/model_sweeps.toml): start-up energy and 1,000 cycles of regulation |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
 | `make plots` | draws doc/startup.png, doc/ripple.png and doc/trim_spread.png from the output of a sign-off run; it simulates nothing (see below) |
 
@@ -108,9 +111,10 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 |---|---|
 | cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
 | layout/ | `core.tcl`, the Magic script that draws the core |
-| benches/ | ngspice testbenches and the accuracy command bench |
+| benches/ | ngspice testbenches, the command benches (accuracy, model, twin) and the model's start-up testbench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
+| model/ | `rodlin.sv`, the real-number model of the macro |
 | flow/ | the OpenROAD flow of the trim logic |
-| tests/ | Icarus tests of the trim logic, tests of the accuracy bench's and the plot script's own code, project test inputs (`cases/`) and planted faults (`faults/`) |
+| tests/ | Icarus tests of the trim logic (one of them around the model), tests of the command benches' and the plot script's own code, project test inputs (`cases/`) and planted faults (`faults/`) |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review, the layout picture and the datasheet plots with their scripts |
