@@ -21,10 +21,10 @@ FIT_END = 5e-6
 FIT_WINDOW = 1e-6
 SETTLED_SHARE = 0.03
 
-# Both branches rise from power-up into this load, shared by their CTOT, for CCP
+# Each branch rises alone from power-up into its CTOT share of this load, for CCP
 RISE_LOAD = 1e-12
 
-# Divider run: VOUT ramped from zero, so the string never starts from a false operating point
+# Divider run from zero (uic) with VOUT ramped, so the string never starts from a false operating point
 RAMP_END = 0.5e-6
 RAMP_TOP = 5.5
 DIVIDER_END = 2e-6
@@ -120,7 +120,7 @@ VRAMP unit_ramp 0 PWL(0 0 {number(RAMP_END)} {RAMP_TOP:g})
 
 .control
 set num_threads=1
-tran 1n {number(DIVIDER_END)}
+tran 1n {number(DIVIDER_END)} uic
 meas tran vout_end find v(vout) at={number(DIVIDER_END)}
 meas tran current_end find i(vforce) at={number(DIVIDER_END)}
 meas tran vout_middle find v(vout) at={number(middle)}

@@ -14,6 +14,14 @@ save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
 + v(xdut.xcore.xladderb.n5) v(xdut.xcore.xladderb.n6) v(xdut.xcore.xladderb.n7) v(xdut.xcore.xladderb.n8)
 + v(xdut.xcore.xladderb.n9) v(xdut.xcore.xladderb.n10)
 
+* deep n-well junction of every tub, its current and its capacitance's
+foreach branch a b
+  foreach tub 0 1 2 3 4 5 6 7 8 9 10
+    save @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+    save @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+  end
+end
+
 * Stop at the first crossing of 5.39 V, then run 6 us more for the settled
 * figure (the mean of its last 4 us), because a fixed length long enough for
 * ss_n20C_1v65 would spend most of the typical and fast runs in regulation.
@@ -84,6 +92,23 @@ foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
 end
 
 echo "node_min_v = $&node_min_v"
+
+* largest forward current of any tub's deep n-well junction, its conduction
+* current alone (the diode's current less its junction capacitance's)
+let tub_peak = -1
+foreach branch a b
+  foreach tub 0 1 2 3 4 5 6 7 8 9 10
+    let current = @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
+    let charging = @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
+    let forward = current - charging
+    let peak = vecmax(forward)
+    if peak > tub_peak
+      let tub_peak = peak
+    end
+  end
+end
+let tub_peak_ua = tub_peak * 1e6
+echo "tub_peak_ua = $&tub_peak_ua"
 
 * Write VOUT and EN on the 5 ns grid for the datasheet plot. linearize fills
 * its vectors up to the tran stop time with values that were never simulated,

@@ -299,11 +299,12 @@ Area
 
 The drawn core (both ladders, their tubs, guard rings and drivers) covers
 14386 um2, the figure of signoff's LVS run of signoff/core.toml. The divider,
-comparator, gate and clock generator are not drawn yet. From their device
-areas the macro is estimated at about 20000 um2: the divider's MIM
-capacitors take 1430 um2 and its 1490 um of 0.35 um res_xhigh_po about
-2300 um2 with spacing, and the 120 or so 1.8 V devices of the logic, tree and
-comparator about 1500 um2 with their wiring. This is an estimate, not a
+comparator, gate and clock generator are not part of the drawn layout. From their device
+areas the macro is estimated at about 21000 um2: the divider's MIM
+capacitors take 1430 um2, its 1490 um of 0.35 um res_xhigh_po about
+2300 um2 with spacing, and the 259 devices of the gate (57), clock generator
+(28), comparator (30) and the divider's tree and code buffers (144) about
+2600 um2 with their wiring. This is an estimate, not a
 drawn figure.
 
 .. image:: core_layout.png

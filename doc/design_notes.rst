@@ -342,7 +342,11 @@ to the clock generator's phases, which are shorter than the bench's.
 The lowest ladder node dips to -0.26 V at ss_n20C_1v65 in the first cycles,
 which forward-biases the deep n-well of the next tub slightly; the layout's
 p+ guard ring and n-well collector ring surround the ladders for that reason.
-The tub current is not reported (signoff/pending, tub-current).
+The start-up bench also prints tub_peak_ua, the largest forward current of
+any tub's deep n-well junction over the run: each ps2dn diode's current less
+its junction capacitance's current (the diode's id and capcur). At
+tt_027C_1v80 it was 0.65 pA (``signoff sim signoff/rodlin.toml startup``);
+the CI run prints it at the three corners.
 
 Trim
 ----
@@ -658,31 +662,42 @@ higher, since the model has no comparator delay or regulation offset.
 SAR bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-tests/rtl/tb_rodlin_trim.sv runs rodlin_ctrl around the model with the tester
-forcing VOUT: a target midway above each code, targets a quarter code below
-and above the thresholds of codes 4, 8, ... 28, targets beyond both ends and
-5.5 V, on a nominal die and on dies whose comparator sits 25 mV high or low
-at the tap. The model keeps its design tap ratios (the ideal code values of
-cells/gen_divider.py) and a tap time constant of 0.5 us, the slowest that
-the code-step bench and the crossings imply. It checks that every trim
-finishes within one code of the ideal one and that code returns to fuse
-afterwards. It gave no failure and a worst code error of 0 in 144 trims
-(``bash tests/rtl/run.sh``). Because the tap settles well within 24 cycles
-in the model, this bench alone does not catch a decision taken one cycle
-early; tb_rodlin_ctrl does, with a tap that reads wrong for 24 cycles after
-every code change, and the planted logic fault is aimed at it.
+The sar bench (benches/sar.py) first reads the divider on transistors at
+tt_027C_1v80: VOUT is ramped to 5.5 V from zero and every code is held for
+1.5 us in turn, and each code's tap is matched to the string node that it
+selects (within 0.4 of a node spacing; the worst reading was 0.20 of one).
+The model then takes those 32 tap ratios, and tests/rtl/run.sh runs the logic
+benches in Icarus: tb_rodlin_ctrl around a behavioural threshold model,
+tb_rodlin_trim around the model, and the reset test. tb_rodlin_trim forces
+a target midway above each code, a quarter code below and above the
+thresholds of codes 4, 8, ... 28, targets beyond both ends and 5.5 V, on a
+nominal die and on dies whose comparator sits 25 mV high or low at the tap,
+with a tap time constant of 0.5 us (the slowest that the code-step bench and
+the crossings imply). The ideal code for a target is the one whose
+threshold lies highest below it. Every trim must finish within one code of
+it and return to fuse afterwards. Run: ``signoff sim signoff/rodlin.toml
+sar`` at tt_027C_1v80: no failure and a worst code error of 0 in 144 trims
+(45 s of CPU).
 
-The model-moving circuit fault (tests/faults/core_branch_b_phases.patch)
-connects branch B's drivers to branch A's phases in cells/core.spice. Branch
-B then pumps only with A, the model bench's block run of B alone sees no
-output current, and model_agreement has no value at any corner.
+Because the model's tap settles well within 24 cycles, tb_rodlin_trim alone
+does not catch a decision taken one cycle early. tb_rodlin_ctrl does, with a
+tap that reads wrong for 24 cycles after every code change, and the planted
+logic fault is aimed at it (77 failures with the fault applied).
 
-Run on a patched copy with ``signoff sim signoff/rodlin.toml model`` at
-tt_027C_1v80 and ff_085C_1v95, the block run of branch B alone gave -2.5 pA
-and -94 pA of output current and the bench stopped with "no output current"
-after its pump runs (2.1 CPU-minutes at tt_027C_1v80), so model_agreement had
-no value. In CI the sign-off run's faults check plants it and reruns the row
-at the three corners.
+The model-moving circuit fault (tests/faults/divider_select_swapped.patch)
+swaps the CODE3 and CODE4 labels at the select buffers of the tree's last two
+levels in cells/divider.sch. The taps then follow the codes in a permuted
+order, which the model takes over from the divider run (code 8 selects t16,
+and so on). Run on a patched copy after ``make netlists``, the sar bench gave
+sar_code 15 LSB and 38 failures, so both rows fail with a value.
+
+The first fault planted for the model (tests/faults/core_branch_b_phases.patch)
+connects branch B's drivers to branch A's phases in cells/core.spice. The
+model bench's block run of branch B alone then sees no output current
+(-2.5 pA at tt_027C_1v80) and stops without a figure. Signoff's faults check
+counts that as a crash, not a catch, because no item of model_agreement went
+from pass to fail (clean-clone CI run of commit 767c4e9). The fault stays
+planted and listed in signoff/pending.
 
 Uniform twin
 ~~~~~~~~~~~~
@@ -806,6 +821,18 @@ only 3 minutes of the 30-minute budget, and the start-up at ss_n20C_1v65 is
 the longest single run on the critical path. signoff run does not run the ladder,
 divider step, code step, timing and comparator benches, because no row uses
 them; their figures here come from ``signoff sim`` runs.
+
+With the model, twin and the trim bench around the model added, a
+clean-clone run of commit 767c4e9 took 37.4 minutes and 192.4 CPU-minutes
+(spec check 30.5 minutes, faults 6.1 minutes), with every row met but the
+faults check failed on the branch-B fault (see SAR bench around the model).
+That is within the 200 CPU-minutes that a 2-core machine can give in
+120 minutes, but past the 30-minute aim on 8 cores: the start-up and model
+benches at ss_n20C_1v65, each one thread for 10 to 16 minutes, set the
+critical path. A shorter trimrange search (trials of 300 ns from 1.2 us in
+place of 500 ns from 2 us) took 40 % less CPU time at tt_027C_1v80 but moved
+the thresholds of 56 of the 60 values, by up to -0.8 % at code 31, so the
+bench keeps its trial length.
 
 CPU time of each bench, measured with time(1) around ``signoff sim`` on the
 8-core machine while other runs shared it (so the figures are somewhat high).

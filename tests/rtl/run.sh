@@ -20,9 +20,18 @@ passed=0
 failed=0
 broken=0
 
-# With --report the figures are the result, so only a run that could not finish fails
+# With --report the figures are the result, so only a run that could not finish
+# fails; --parameters gives the model its tap ratios from a divider run
 report=0
-[ "${1:-}" = "--report" ] && report=1
+parameters=()
+while [ $# -gt 0 ]; do
+  case "$1" in
+    --report) report=1 ;;
+    --parameters) parameters=("+parameters=$2"); shift ;;
+    *) echo "unknown option $1"; exit 2 ;;
+  esac
+  shift
+done
 
 # The trim bench runs rodlin_ctrl around the real-number model
 for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset tb_rodlin_trim; do
@@ -39,7 +48,9 @@ for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset tb_rodlin_trim; do
   fi
 
   # Run and keep the log
-  vvp -n "$work/$bench.vvp" | tee "$log"
+  plusargs=()
+  [ "$bench" = tb_rodlin_trim ] && plusargs=("${parameters[@]}")
+  vvp -n "$work/$bench.vvp" "${plusargs[@]}" | tee "$log"
   summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log" | tail -n 1)
   if [ -z "$summary" ]; then
     echo "FAIL $bench ended without a summary"

@@ -68,11 +68,15 @@ module tb_rodlin_trim;
     return (vref - macro.offset) / macro.ratio[value];
   endfunction
 
+  // Code whose threshold lies highest below the target, or the lowest threshold's
   function automatic int ideal_code(input real voltage);
-    int result = 0;
-    for (int value = 0; value < 32; value++)
-      if (voltage > threshold(value)) result = value;
-    return result;
+    int result = -1;
+    int lowest = 0;
+    for (int value = 0; value < 32; value++) begin
+      if (threshold(value) < threshold(lowest)) lowest = value;
+      if (voltage > threshold(value) && (result < 0 || threshold(value) > threshold(result))) result = value;
+    end
+    return result < 0 ? lowest : result;
   endfunction
 
   function automatic real lsb_at(input int value);
