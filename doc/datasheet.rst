@@ -123,8 +123,8 @@ model with parameters from block runs at the corner. The rows and their
 limits are the specification's. The corners are tt_027C_1v80,
 ss_n20C_1v65 (slow, cold, low supply, low MIM capacitance) and ff_085C_1v95
 (fast, hot, high supply, high MIM capacitance). Figures marked *CI* come
-from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run that the
-README's results table reproduces.
+from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run of commit
+2ddeeb7, whose table the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +174,15 @@ README's results table reproduces.
    * - model rise time against the transistors (%)
      - ±10
      - +2.95
-     - +2.78
+     - +2.70
      - +1.26
-     - model against schematic, model bench
+     - model against schematic, CI
+   * - largest forward current of a tub junction during start-up (pA)
+     -
+     - 0.65
+     - 0.43
+     - 721
+     - schematic, CI
    * - rise time of the core alone into 2 pF and 11 Mohm (us)
      - 20
      - 6.26
@@ -240,7 +246,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-``signoff sim`` runs of those benches at the three corners (schematic).
+the sign-off run of the clean-clone CI run of commit 2ddeeb7 (schematic).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -262,7 +268,7 @@ mode are in it too. The model bench (benches/model.py) takes every parameter
 from block runs at the corner and then compares the model's start-up with
 the transistors'.
 
-.. list-table:: Model parameters from the block runs (model bench)
+.. list-table:: Model parameters from the block runs (model bench, CI)
    :header-rows: 1
 
    * - Parameter
@@ -291,7 +297,7 @@ the transistors'.
      - 0.408 / 0.396
    * - model rise time (us)
      - 7.675
-     - 19.585
+     - 19.570
      - 4.410
 
 Area

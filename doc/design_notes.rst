@@ -344,9 +344,10 @@ which forward-biases the deep n-well of the next tub slightly; the layout's
 p+ guard ring and n-well collector ring surround the ladders for that reason.
 The start-up bench also prints tub_peak_ua, the largest forward current of
 any tub's deep n-well junction over the run: each ps2dn diode's current less
-its junction capacitance's current (the diode's id and capcur). At
-tt_027C_1v80 it was 0.65 pA (``signoff sim signoff/rodlin.toml startup``);
-the CI run prints it at the three corners.
+its junction capacitance's current (the diode's id and capcur). In the
+clean-clone CI run of commit 2ddeeb7 it was 0.65 pA at tt_027C_1v80,
+0.43 pA at ss_n20C_1v65 and 0.72 nA at ff_085C_1v95, where the lowest node
+reached -0.121 V at 85 C.
 
 Trim
 ----
@@ -453,8 +454,10 @@ from block runs at the corner:
 
 It then runs the model's start-up (EN at 0.2 us, code 16, CL 2 pF) and the
 whole macro's start-up on transistors up to the crossing of 5.39 V, and
-prints rise_error_pct. Run: ``signoff sim signoff/rodlin.toml model`` at the
-three corners (schematic).
+prints rise_error_pct. Run: the sign-off run of the clean-clone CI run of
+commit 2ddeeb7 (schematic); ``signoff sim signoff/rodlin.toml model`` gave
+the same figures except at ss_n20C_1v65 (19.585 us, +2.78 %), where its
+divider run still solved an operating point (see Design failures).
 
 .. list-table:: Model bench (model against schematic)
    :header-rows: 1
@@ -492,12 +495,12 @@ three corners (schematic).
      - 0.697 / 1.395
      - 1.014 / 2.028
    * - divider (Mohm, fF)
-     - 10.97, 78
-     - 9.33, 68
-     - 12.62, 89
+     - 10.98, 78
+     - 9.33, 67
+     - 12.63, 89
    * - model rise (us)
      - 7.675
-     - 19.585
+     - 19.570
      - 4.410
    * - transistor rise (us)
      - 7.455
@@ -505,11 +508,11 @@ three corners (schematic).
      - 4.355
    * - rise_error_pct
      - +2.95
-     - +2.78
+     - +2.70
      - +1.26
    * - model start-up energy (nJ)
      - 0.574
-     - 0.921
+     - 0.920
      - 0.552
 
 beta here holds every supply charge beyond N + 1 per output charge: the
@@ -521,7 +524,7 @@ ss and 6 % above it at ff.
 With Voc moved by 0.1 V either way (VD of both branches shifted by 0.1 V/11
 in the ss_n20C_1v65 parameter file), the model's rise at ss_n20C_1v65 moved
 from 19.585 us to 18.745 us (+0.1 V) and 20.545 us (-0.1 V), -4.3 % and
-+4.9 %.
++4.9 % (parameter file of the ``signoff sim`` run).
 
 Model agreement attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,7 +543,7 @@ Model agreement attempts
    * - 2
      - CCP from each branch's own rise from power-up, block runs with the
        macro benches' truncation-error tolerance of 2
-     - +2.95 / +2.78 / +1.26 (tt / ss / ff): met
+     - +2.95 / +2.70 / +1.26 (tt / ss / ff): met
 
 Between the two, the cause was traced in side runs at tt_027C_1v80. The
 static load line of the pump at 1.5, 3.0 and 4.5 V lies above the line
@@ -635,7 +638,7 @@ cycles like the regulation bench's.
      - 28 %
    * - ss_n20C_1v65
      - 19.59
-     - 0.921
+     - 0.920
      - 40.4 / 38.7 / 41.9
      - 5.487
      - 9 %
@@ -647,7 +650,9 @@ cycles like the regulation bench's.
      - 47 %
 
 Run: ``make model-sweeps`` (1,020 regulated cycles a corner, 20.6
-CPU-minutes on 8 cores). Over supply and temperature at tt the start-up
+CPU-minutes on 8 cores), made before the model bench's divider run started
+from zero, so its tap ratios were 0.7 to 1.3 % low; that moves the model's
+regulated level by the same share and its rise by less than 0.1 %. Over supply and temperature at tt the start-up
 energy stays between 0.53 and 0.62 nJ, highest when cold, and the rise runs
 from 5.5 us (1.95 V, 85 C) to 11.2 us (1.65 V, -20 C). The ripple windows
 barely differ at most points because the model has no noise and settles on
@@ -826,6 +831,10 @@ With the model, twin and the trim bench around the model added, a
 clean-clone run of commit 767c4e9 took 37.4 minutes and 192.4 CPU-minutes
 (spec check 30.5 minutes, faults 6.1 minutes), with every row met but the
 faults check failed on the branch-B fault (see SAR bench around the model).
+The run of commit 2ddeeb7, with the sar bench reading the divider on
+transistors and the divider fault added, took 37.0 minutes and
+189.7 CPU-minutes and ended in SIGNOFF PASS (core) and SIGNOFF OPEN
+(rodlin, with only the branch-B fault open).
 That is within the 200 CPU-minutes that a 2-core machine can give in
 120 minutes, but past the 30-minute aim on 8 cores: the start-up and model
 benches at ss_n20C_1v65, each one thread for 10 to 16 minutes, set the
@@ -890,6 +899,20 @@ follow.
    * - Failure
      - Cause
      - Fix
+   * - The model's divider run read tap ratios 0.7 to 1.3 % low, and the
+       first read of the taps through the tree found every string node
+       near -0.6 V with VOUT at 5.5 V.
+     - Both runs solved an operating point of the res_xhigh_po string with
+       VOUT at zero, which can land on a false solution that the transient
+       keeps.
+     - Both runs start from zero (uic) with VOUT ramped, as the trimrange
+       bench does. The ratios then agree with the tree run at 21 us within
+       0.03 %.
+   * - The first model fault stopped the model bench with no figure.
+     - Branch B alone gave no output current, so the fit refused it, and
+       signoff counts a run without a value as a crash.
+     - A second fault in the divider's tree, caught by sar_code with a
+       value; the first stays planted and listed.
    * - The core with 6.5 um tubs rose in 19.16 us at ss_n20C_1v65 (core
        bench).
      - Every ladder node carries its tub's ps2dn junction, and the

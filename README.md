@@ -24,7 +24,7 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run (`.ci/run`, build/signoff/rodlin/spec/table.md). Every figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). Rows that are missed or not yet measured are listed in signoff/pending.
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2ddeeb7 (`.ci/run`, build/signoff/rodlin/spec/table.md). Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open one was the planted branch-B fault, which stops the model bench without a figure instead of failing its row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,14 +37,14 @@ The table below was written by `signoff run signoff/rodlin.toml` in a clean-clon
 | mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 20.905 | uA | tt_027C_1v80 | 20.905 | 20.905 | met on the schematic |
 | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 7 | -12.758 | -11.039 | met on the schematic |
 | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.883 | % | ff_085C_1v95 sample 2 | 10.883 | 13.539 | met on the schematic |
-| self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met |
-| logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 |  | % |  |  |  | not measured |
-| CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 |  |  |  |  |  | not measured (stretch) |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 2.952 | % | tt_027C_1v80 | 1.259 | 2.952 | met on the schematic |
+| CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.1598 |  | tt_027C_1v80 | 1.1598 | 1.1598 | missed on the schematic (stretch) |
 | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.455 | us | tt_027C_1v80 | 7.455 | 7.455 | met on the schematic (stretch) |
 
 The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted layout; DRC and LVS passed, and the planted layout fault was caught):
