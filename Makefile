@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core layout startup model model-sweeps ladder crossings plots check clean
+.PHONY: all netlists core layout startup model model-sweeps trim-targets ladder crossings plots check clean
 
 all: netlists
 
@@ -60,6 +60,10 @@ model: netlists
 model-sweeps: netlists
 	signoff sim tests/cases/model_sweeps.toml model_sweep
 
+# transistor trims beside the code 16 threshold, outside CI
+trim-targets: netlists
+	signoff sim signoff/rodlin.toml trim_targets --corner tt_027C_1v80
+
 ladder: netlists
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
@@ -88,6 +92,7 @@ check: netlists core layout
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py
 	python3 tests/bench/test_model.py
+	python3 tests/bench/test_sar.py
 	python3 tests/bench/test_plots.py
 	bash tests/rtl/run.sh
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -106,7 +106,7 @@ def clock_lines():
     ])
 
 
-def trim_deck(header, leaves, vvp, hold):
+def trim_deck(header, leaves, vvp, hold, target=TARGET_V):
     fuse = [("fuse_high" if FUSE_CODE >> bit & 1 else "fuse_low") for bit in range(4, -1, -1)]
     end = trim_end(hold)
     return f"""Rodlin trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V
@@ -137,7 +137,7 @@ RFUSEH vdd fuse_high 10k
 RFUSEL fuse_low 0 10k
 
 * Tester force on VOUT through its lead, ramped from zero
-VFORCE force_src 0 PWL(0 0 {number(FORCE_RAMP)} {TARGET_V:g})
+VFORCE force_src 0 PWL(0 0 {number(FORCE_RAMP)} {target:.6g})
 RFORCE force_src vout 1k
 CL vout 0 2p
 
@@ -248,6 +248,32 @@ echo "result vout_late $&vout_late"
 """
 
 
+def compile_controller(root, directory):
+    """rodlin_ctrl compiled for d_cosim, named relative to the run folder."""
+    # d_cosim gets the compiled file by a name relative to the run folder,
+    # because ngspice lowercases the whole path and the folder may hold capitals.
+    vvp = directory / "rodlin_ctrl.vvp"
+    print("compiling rodlin_ctrl for d_cosim", flush=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(root / "rtl" / "rodlin_ctrl.sv")])
+    if compiled.returncode != 0 or not vvp.is_file():
+        raise BenchError("rodlin_ctrl does not compile")
+    return vvp
+
+
+def trim(header, leaves, directory, vvp, hold, target, name):
+    """Code that rodlin_ctrl finds with VOUT forced to the target, at 27 C and 1.8 V."""
+    end = trim_end(hold)
+    expected = ["supply", "done_at", "forced", "enable_peak_a", "enable_peak_b"] + [f"bit{bit}" for bit in range(5)]
+    result = run_ngspice(trim_deck(header, leaves, vvp.name, hold, target), name, directory, expected, end)
+    if not START_AT < result["done_at"] < end:
+        raise BenchError(f"{name}: trim_done rose at {result['done_at']:.4g} s, outside the search")
+    if max(result["enable_peak_a"], result["enable_peak_b"]) > 0.5 * result["supply"]:
+        raise BenchError(f"{name}: the gate enabled a pump branch in trim mode")
+    code = decode_code([result[f"bit{bit}"] for bit in range(5)], result["supply"])
+    print(f"{name}: code {code}, VOUT forced to {result['forced']:.4f} V", flush=True)
+    return code
+
+
 def decode_code(levels, supply):
     """Code from the CODE pin voltages, bit 0 first; a pin between the rails is an error."""
     if len(levels) != 5 or supply <= 0:
@@ -282,27 +308,11 @@ def main():
     print(f"output device gates: {' '.join(gates)}", flush=True)
     header = models_only(header_path)
 
-    # Compile the trim controller
-    # d_cosim gets the compiled file by a name relative to the run folder,
-    # because ngspice lowercases the whole path and the folder may hold capitals.
-    vvp = directory / "rodlin_ctrl.vvp"
-    print("compiling rodlin_ctrl for d_cosim", flush=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(root / "rtl" / "rodlin_ctrl.sv")])
-    if compiled.returncode != 0 or not vvp.is_file():
-        raise BenchError("rodlin_ctrl does not compile")
-
     # Trim once at 27 C and 1.8 V
+    vvp = compile_controller(root, directory)
     hold = hold_cycles(root / "rtl" / "rodlin_ctrl.sv")
-    end = trim_end(hold)
     print(f"{corner}: trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, {hold} cycles a trial", flush=True)
-    expected = ["supply", "done_at", "forced", "enable_peak_a", "enable_peak_b"] + [f"bit{bit}" for bit in range(5)]
-    trim = run_ngspice(trim_deck(header, leaves, vvp.name, hold), "trim", directory, expected, end)
-    if not START_AT < trim["done_at"] < end:
-        raise BenchError(f"trim_done rose at {trim['done_at']:.4g} s, outside the search")
-    if max(trim["enable_peak_a"], trim["enable_peak_b"]) > 0.5 * trim["supply"]:
-        raise BenchError("the gate enabled a pump branch in trim mode")
-    code = decode_code([trim[f"bit{bit}"] for bit in range(5)], trim["supply"])
-    print(f"trimmed code {code}, VOUT forced to {trim['forced']:.4f} V", flush=True)
+    code = trim(header, leaves, directory, vvp, hold, TARGET_V, "trim")
 
     # Regulate with that code at the corner, then enter trim mode
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)

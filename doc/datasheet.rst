@@ -210,7 +210,9 @@ Trim procedure
 5. Read code[4:0], fuse it, and lower TRIM_MODE.
 
 The trim at 27 C and 1.8 V chose code 17 at all three corners in the
-accuracy bench (schematic, CI).
+accuracy bench (schematic, CI). With VOUT forced a quarter code below and
+above the code 16 threshold (5.4476 V at tt_027C_1v80), the same trim found
+codes 15 and 16 (schematic, trim-targets bench).
 
 Untrimmed spread
 ----------------

@@ -585,84 +585,85 @@ cycles like the regulation bench's.
    * - tt_n20C_1v65
      - 11.19
      - 0.618
-     - 54.8 / 54.0 / 55.6
-     - 5.501
-     - 20 %
+     - 59.6 / 59.0 / 61.5
+     - 5.433
+     - 19 %
    * - tt_027C_1v65
-     - 9.90
+     - 9.89
      - 0.575
-     - 58.9 / 44.9 / 66.7
-     - 5.508
-     - 22 %
+     - 51.3 / 50.3 / 52.2
+     - 5.439
+     - 20 %
    * - tt_085C_1v65
      - 8.15
      - 0.525
-     - 48.3 / 46.9 / 49.0
-     - 5.518
+     - 46.7 / 45.8 / 48.2
+     - 5.446
      - 18 %
    * - tt_n20C_1v8
      - 8.48
      - 0.597
-     - 48.4 / 48.1 / 49.3
-     - 5.506
-     - 17 %
+     - 46.6 / 43.4 / 47.8
+     - 5.432
+     - 18 %
    * - tt_027C_1v8
      - 7.67
      - 0.574
-     - 45.1 / 44.6 / 47.7
-     - 5.514
-     - 19 %
+     - 34.6 / 27.1 / 46.6
+     - 5.436
+     - 20 %
    * - tt_085C_1v8
      - 6.58
      - 0.536
-     - 41.8 / 41.7 / 41.8
-     - 5.521
-     - 24 %
+     - 46.3 / 46.0 / 46.6
+     - 5.443
+     - 28 %
    * - tt_n20C_1v95
      - 6.79
      - 0.597
-     - 51.7 / 51.7 / 51.7
-     - 5.513
-     - 26 %
+     - 42.2 / 42.0 / 43.0
+     - 5.430
+     - 24 %
    * - tt_027C_1v95
      - 6.30
      - 0.583
-     - 51.8 / 51.5 / 52.1
-     - 5.518
-     - 32 %
+     - 55.9 / 55.8 / 55.9
+     - 5.436
+     - 26 %
    * - tt_085C_1v95
      - 5.50
      - 0.548
-     - 32.3 / 32.3 / 32.4
-     - 5.520
-     - 28 %
+     - 32.9 / 32.2 / 33.5
+     - 5.435
+     - 30 %
    * - ss_n20C_1v65
-     - 19.59
+     - 19.57
      - 0.920
-     - 40.4 / 38.7 / 41.9
-     - 5.487
-     - 9 %
+     - 39.7 / 37.8 / 41.0
+     - 5.449
+     - 10 %
    * - ff_085C_1v95
      - 4.41
      - 0.552
-     - 38.9 / 33.0 / 40.9
-     - 5.515
-     - 47 %
+     - 40.9 / 40.9 / 41.1
+     - 5.392
+     - 52 %
 
-Run: ``make model-sweeps`` (1,020 regulated cycles a corner, 20.6
-CPU-minutes on 8 cores), made before the model bench's divider run started
-from zero, so its tap ratios were 0.7 to 1.3 % low; that moves the model's
-regulated level by the same share and its rise by less than 0.1 %. Over supply and temperature at tt the start-up
+Run: ``make model-sweeps`` (1,020 regulated cycles a corner, 23.0
+CPU-minutes on 8 cores). Over supply and temperature at tt the start-up
 energy stays between 0.53 and 0.62 nJ, highest when cold, and the rise runs
 from 5.5 us (1.95 V, 85 C) to 11.2 us (1.65 V, -20 C). The ripple windows
 barely differ at most points because the model has no noise and settles on
-a repeating pattern; at tt with 1.65 V and 27 C the pattern shifts between
-windows (45 to 67 mV).
+a repeating pattern; at tt_027C_1v8 the pattern shifts between windows
+(27 to 47 mV). An earlier run, made before the divider run started from
+zero (see Design failures), read the tap ratios 0.7 to 1.3 % low: its rises
+and energies agreed within 0.1 %, its regulated levels sat 1 % higher.
 
 The model's ripple comes from average branch currents, so it lacks the
 charge bursts of each transfer and reads below the regulation bench
-(69.2, 87.2 and 51.5 mV at the three corners). Its regulation also sits
-higher, since the model has no comparator delay or regulation offset.
+(69.2, 87.2 and 51.5 mV at the three corners). Its regulated level at code
+16 (5.43 to 5.45 V, 5.39 V at ff_085C_1v95) lies near the regulation
+bench's 5.442 V at tt_027C_1v80.
 
 SAR bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -688,6 +689,15 @@ Because the model's tap settles well within 24 cycles, tb_rodlin_trim alone
 does not catch a decision taken one cycle early. tb_rodlin_ctrl does, with a
 tap that reads wrong for 24 cycles after every code change, and the planted
 logic fault is aimed at it (77 failures with the fault applied).
+
+On transistors, benches/trim_targets.py (``make trim-targets``, outside CI)
+reads the taps through the tree at 27 C and 1.8 V, takes the code 16
+threshold as VREF over its tap ratio (5.4476 V at tt_027C_1v80; the
+comparator's own offset is left out) and trims with the accuracy bench's
+trim deck, gate, divider, comparator and rodlin_ctrl in d_cosim acting,
+with VOUT forced a quarter code below and above it. It found codes 15 and
+16 as it should (``signoff sim signoff/rodlin.toml trim_targets`` at
+tt_027C_1v80, about 8 CPU-minutes).
 
 The model-moving circuit fault (tests/faults/divider_select_swapped.patch)
 swaps the CODE3 and CODE4 labels at the select buffers of the tree's last two
@@ -851,7 +861,7 @@ transistor start-up up to the crossing, 4.5 minutes at tt_027C_1v80,
 9.6 at ss_n20C_1v65 and 2.9 at ff_085C_1v95. The twin bench took 44 s at
 tt_027C_1v80, the trim bench around the model 5 s, and the planted branch-B
 fault stops the model bench after about 2 minutes a corner. ``make
-model-sweeps`` took 20.6 CPU-minutes for its eleven corners.
+model-sweeps`` took 23.0 CPU-minutes for its eleven corners.
 
 .. list-table::
    :header-rows: 1

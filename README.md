@@ -67,6 +67,7 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
 | `make layout` | draws the core with layout/core.tcl in Magic into build/core.gds |
 | `make model-sweeps` | the model alone at nine supply and temperature points and the slow and fast corners, outside CI (tests/cases/model_sweeps.toml): start-up energy and 1,000 cycles of regulation |
+| `make trim-targets` | transistor trims at tt_027C_1v80 with VOUT forced a quarter code below and above the code 16 threshold, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
 | `make plots` | draws doc/startup.png, doc/ripple.png and doc/trim_spread.png from the output of a sign-off run; it simulates nothing (see below) |
 
