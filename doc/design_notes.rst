@@ -844,7 +844,11 @@ faults check failed on the branch-B fault (see SAR bench around the model).
 The run of commit 2ddeeb7, with the sar bench reading the divider on
 transistors and the divider fault added, took 37.0 minutes and
 189.7 CPU-minutes and ended in SIGNOFF PASS (core) and SIGNOFF OPEN
-(rodlin, with only the branch-B fault open).
+(rodlin, with only the branch-B fault open). The run of commit 062cc35
+(the trim-targets bench outside CI, and the accuracy bench's trim step
+shared with it) gave the same sign-off table in 29.6 minutes and
+156.5 CPU-minutes, so the spread between runs on this machine is still
+about 20 %.
 That is within the 200 CPU-minutes that a 2-core machine can give in
 120 minutes, but past the 30-minute aim on 8 cores: the start-up and model
 benches at ss_n20C_1v65, each one thread for 10 to 16 minutes, set the
