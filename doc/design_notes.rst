@@ -922,6 +922,24 @@ follow.
      - Both runs start from zero (uic) with VOUT ramped, as the trimrange
        bench does. The ratios then agree with the tree run at 21 us within
        0.03 %.
+   * - The model's pump block runs now and then lost a pumping cycle.
+     - ngspice's default truncation-error tolerance let the clock
+       generator's enable latch miss an edge, as in ripple attempt 9.
+     - The block runs use the macro benches' tolerance of 2.
+   * - The twin's first run stalled for 11 minutes at start-up.
+     - Its larger last capacitors pull node 10 to about -0.3 V, where
+       ngspice's sidewall charge of the ps2dn diode steps.
+     - The twin bench splits each tub diode into three with the kit's
+       parameters and checks the split on the linear core (0.1 %).
+   * - The sar bench matched code 16's tap to string node 17.
+     - With 0.6 us a code, the tap had not recovered from the tree's
+       charge sharing (0.65 of a node spacing after the MSB change).
+     - 1.5 us a code; the worst reading is then 0.20 of a spacing.
+   * - The trim bench around the model passed the divider select fault.
+     - Its ideal code was the highest code whose threshold lies below the
+       target, which a permuted tap order follows as well as the search.
+     - The ideal code is the one whose threshold lies highest below the
+       target; the fault then gives 15 LSB.
    * - The first model fault stopped the model bench with no figure.
      - Branch B alone gave no output current, so the fit refused it, and
        signoff counts a run without a value as a crash.

@@ -39,7 +39,7 @@ for bench in tb_rodlin_ctrl tb_rodlin_ctrl_reset tb_rodlin_trim; do
   log=$work/$bench.log
   sources=("$root/rtl/rodlin_ctrl.sv")
   [ "$bench" = tb_rodlin_trim ] && sources+=("$root/model/rodlin.sv")
-  if ! iverilog -g2012 -Wall -o "$work/$bench.vvp" -s "$bench" \
+  if ! iverilog -g2012 -Wall -I "$root/tests/rtl" -o "$work/$bench.vvp" -s "$bench" \
       "${sources[@]}" "$root/tests/rtl/$bench.sv"; then
     echo "FAIL $bench does not compile"
     failed=$((failed + 1))

@@ -26,6 +26,7 @@ module tb_rodlin_ctrl;
   int passed = 0;
   int failed = 0;
   int worst_error = 0;
+  int done_cycles = 8 * (RECOVERY_CYCLES + 2);
 
   rodlin_ctrl dut (.*);
 
@@ -60,40 +61,7 @@ module tb_rodlin_ctrl;
     #(LATCH_DELAY_NS) cmp <= decision;
   end
 
-  task automatic check(input string name, input logic condition);
-    if (condition) begin
-      passed++;
-      $display("PASS %s", name);
-    end else begin
-      failed++;
-      $display("FAIL %s (code %0d, trim_done %b, t = %0t)", name, code, trim_done, $time);
-    end
-  endtask
-
-  task automatic wait_cycles(input int count);
-    repeat (count) @(posedge clk);
-  endtask
-
-  task automatic enter_trim();
-    @(negedge clk) trim_mode = 1'b1;
-    wait_cycles(10);
-    @(negedge clk) trim_start = 1'b1;
-  endtask
-
-  task automatic leave_trim();
-    @(negedge clk) begin
-      trim_start = 1'b0;
-      trim_mode  = 1'b0;
-    end
-  endtask
-
-  task automatic wait_done(output logic finished);
-    finished = 1'b0;
-    for (int count = 0; count < 8 * (RECOVERY_CYCLES + 2) && !finished; count++) begin
-      @(posedge clk);
-      finished = trim_done;
-    end
-  endtask
+`include "trim_steps.svh"
 
   // Run one trim against a forced voltage
   task automatic trim_case(input string name, input real voltage);

@@ -31,6 +31,7 @@ module tb_rodlin_trim;
   int         failed = 0;
   int         worst_error = 0;
   int         cases = 0;
+  int         done_cycles;
 
   rodlin_ctrl dut (
       .clk(clk),
@@ -83,13 +84,7 @@ module tb_rodlin_trim;
     return value < 31 ? threshold(value + 1) - threshold(value) : threshold(31) - threshold(30);
   endfunction
 
-  task automatic check(input string name, input logic condition);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL %s (code %0d, trim_done %b, t = %0t)", name, code, trim_done, $time);
-    end
-  endtask
+`include "trim_steps.svh"
 
   // Force a target, trim, and compare the code with the ideal one
   task automatic trim_case(input string name, input real voltage);
@@ -98,14 +93,8 @@ module tb_rodlin_trim;
     logic finished;
     vforce = voltage;
     expected = ideal_code(voltage);
-    @(negedge clk) trim_mode = 1'b1;
-    repeat (10) @(negedge clk);
-    trim_start = 1'b1;
-    finished = 1'b0;
-    for (int count = 0; count < 6 * (dut.HOLD_CYCLES + 2) && !finished; count++) begin
-      @(posedge clk);
-      finished = trim_done;
-    end
+    enter_trim();
+    wait_done(finished);
     @(negedge clk);
     error = finished ? int'(code) - expected : 31;
     if (error < 0) error = -error;
@@ -115,11 +104,8 @@ module tb_rodlin_trim;
              code, expected);
     check({name, " done"}, finished === 1'b1);
     check({name, " within one code"}, error <= 1);
-    @(negedge clk) begin
-      trim_start = 1'b0;
-      trim_mode  = 1'b0;
-    end
-    repeat (4) @(negedge clk);
+    leave_trim();
+    wait_cycles(4);
     check({name, " back to fuse"}, code === fuse && trim_done === 1'b0);
   endtask
 
@@ -142,6 +128,7 @@ module tb_rodlin_trim;
     $display("tap ratio %.5f at code 0 to %.5f at code 31, tap time constant %.2f us", macro.ratio[0],
              macro.ratio[31], macro.tap_tau * 1e6);
 
+    done_cycles = 8 * (dut.HOLD_CYCLES + 2);
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
 
