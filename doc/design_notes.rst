@@ -847,8 +847,9 @@ transistors and the divider fault added, took 37.0 minutes and
 (rodlin, with only the branch-B fault open). The run of commit 062cc35
 (the trim-targets bench outside CI, and the accuracy bench's trim step
 shared with it) gave the same sign-off table in 29.6 minutes and
-156.5 CPU-minutes, so the spread between runs on this machine is still
-about 20 %.
+156.5 CPU-minutes, and the run of commit 9ae0e74 (shared trim steps of the
+testbenches) the same table in 35.8 minutes and 178.8 CPU-minutes, so the
+spread between runs on this machine is still about 20 %.
 That is within the 200 CPU-minutes that a 2-core machine can give in
 120 minutes, but past the 30-minute aim on 8 cores: the start-up and model
 benches at ss_n20C_1v65, each one thread for 10 to 16 minutes, set the

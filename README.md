@@ -24,7 +24,7 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2ddeeb7 (`.ci/run`, build/signoff/rodlin/spec/table.md); the run of commit 062cc35 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open one was the planted branch-B fault, which stops the model bench without a figure instead of failing its row.
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2ddeeb7 (`.ci/run`, build/signoff/rodlin/spec/table.md); the runs of commits 062cc35 and 9ae0e74 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open one was the planted branch-B fault, which stops the model bench without a figure instead of failing its row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
