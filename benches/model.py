@@ -6,7 +6,7 @@ import math
 import re
 import subprocess
 
-from ngspice_run import (BenchError, expand, instance_parts, models_only, number,
+from ngspice_run import (BenchError, divider_supply_state, expand, instance_parts, models_only, number,
                          run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 STAGES = 10
@@ -24,10 +24,11 @@ SETTLED_SHARE = 0.03
 # Each branch rises alone from power-up into its CTOT share of this load, for CCP
 RISE_LOAD = 1e-12
 
-# Divider run from zero (uic) with VOUT ramped, so the string never starts from a false operating point
+# Divider run from zero (uic) with VOUT ramped, so the string never starts from a false operating point.
+# The string settles with about 1 us, so the taps are read 5.5 us after the ramp.
 RAMP_END = 0.5e-6
 RAMP_TOP = 5.5
-DIVIDER_END = 2e-6
+DIVIDER_END = 6e-6
 
 # Model regulation of the long sweeps
 SWEEP_CYCLES = 1020
@@ -113,6 +114,7 @@ VSUPPLY vdd 0 {{vdd}}
 VFORCE vout 0 PWL(0 0 {number(RAMP_END)} {RAMP_TOP:g})
 XDIVIDER vout tap 0 0 0 0 0 vdd 0 divider
 CTAP tap 0 10f
+{divider_supply_state("xdivider", 0)}
 
 * one of each pumping capacitor size on the same ramp
 VRAMP unit_ramp 0 PWL(0 0 {number(RAMP_END)} {RAMP_TOP:g})

@@ -105,6 +105,19 @@ def instances_of(body, cell):
             if line[0].lower() == "x" and instance_parts(line)[2].lower() == cell]
 
 
+def divider_supply_state(instance, code):
+    """.ic lines for a run from zero (uic): the supply and a divider's select lines at their levels.
+
+    Without them the supply's step at t=0 kicks the divider's string through the tree's junctions,
+    and the kick decays with the string's time constant of about 1 us.
+    """
+    levels = []
+    for bit in range(5):
+        high = code >> bit & 1
+        levels.append(f"v({instance}.sel{bit})={{vdd * {high}}} v({instance}.sel{bit}_n)={{vdd * {1 - high}}}")
+    return ".ic v(vdd)={vdd}\n.ic " + " ".join(levels)
+
+
 def run_ngspice(deck_text, name, directory, expected, stop):
     """Run one deck and return the results that it echoes."""
     deck = directory / f"{name}.sp"

@@ -4,17 +4,19 @@
 import os
 import subprocess
 
-from ngspice_run import BenchError, number, read_file, run_bench, run_ngspice, signoff_run
+from ngspice_run import BenchError, divider_supply_state, number, read_file, run_bench, run_ngspice, signoff_run
 
 CODES = 32
 FORCED_V = 5.5
 
 # The run starts from zero (uic) with VOUT ramped, because an operating point
 # of the res_xhigh_po string can land on a false solution that the transient
-# keeps; then every code in turn, read at the end of its hold
+# keeps; then every code in turn, read at the end of its hold. The string
+# settles with about 1 us, and the MSB step takes up to 1.9 us to come within
+# 0.15 LSB (code step bench), so each code is held 2.5 us.
 RAMP_END = 0.5e-6
-FIRST_CODE_AT = 2e-6
-CODE_HOLD = 1.5e-6
+FIRST_CODE_AT = 4e-6
+CODE_HOLD = 2.5e-6
 RUN_END = FIRST_CODE_AT + CODES * CODE_HOLD
 
 # A code's tap must lie this close to one string node, in node spacings
@@ -53,6 +55,7 @@ VSUPPLY vdd 0 {{vdd}}
 VFORCE vout 0 PWL(0 0 {number(RAMP_END)} {FORCED_V:g})
 XDIVIDER vout tap code0 code1 code2 code3 code4 vdd 0 divider
 CTAP tap 0 10f
+{divider_supply_state("xdivider", 0)}
 
 * code bits through the driver's resistance
 {code_sources()}

@@ -30,6 +30,14 @@ Xdivider31 vout31 tap31 code_high code_high code_high code_high code_high vdd vs
 Xcomparator31 strobe tap31 vref cmp31 vdd vss comparator
 Cgate31 cmp31 0 5f
 
+* The run starts from zero (uic), so the rails, code lines and select lines
+* start at their levels. Otherwise their step at t=0 kicks the string through
+* the tree's junctions, and at high resistance and capacitance that kick
+* outlasts the first trials (code 31 read 1.1 % low).
+.ic v(vdd)={vdd} v(code_high)={vdd} v(code_low)=0
+.ic v(xdivider0.sel0)=0 v(xdivider0.sel0_n)={vdd} v(xdivider0.sel1)=0 v(xdivider0.sel1_n)={vdd} v(xdivider0.sel2)=0 v(xdivider0.sel2_n)={vdd} v(xdivider0.sel3)=0 v(xdivider0.sel3_n)={vdd} v(xdivider0.sel4)=0 v(xdivider0.sel4_n)={vdd}
+.ic v(xdivider31.sel0)={vdd} v(xdivider31.sel0_n)=0 v(xdivider31.sel1)={vdd} v(xdivider31.sel1_n)=0 v(xdivider31.sel2)={vdd} v(xdivider31.sel2_n)=0 v(xdivider31.sel3)={vdd} v(xdivider31.sel3_n)=0 v(xdivider31.sel4)={vdd} v(xdivider31.sel4_n)=0
+
 .control
 set num_threads=1
 save v(vdd) v(vout0) v(vout31) v(tap0) v(tap31) v(cmp0) v(cmp31)

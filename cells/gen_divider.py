@@ -21,6 +21,8 @@ HEAD_OHM = 111.95
 BODY_OHM_PER_UM = 7375.9
 LENGTH_OFFSET = 0.0592
 POLY_AREA_FF = 0.106
+POLY_AREA_EXTENSION = 2.08
+POLY_WIDTH_LOSS = 0.056
 POLY_EDGE_FF = 0.0504
 POLY_EXTENSION = 4.16
 
@@ -28,12 +30,9 @@ POLY_EXTENSION = 4.16
 UPPER_SEGMENTS = 4
 LOWER_SEGMENTS = 1
 
-# Share of the upper part's own charge drawn through t0 within the step window
-UPPER_DRAW = 0.3
-
-# MIM of cap_mim_m3_1 (fF per um2 and per um of edge)
+# MIM of cap_mim_m3_1 (fF per um2, and growth of each side in um)
 MIM_AREA_FF = 2.0
-MIM_EDGE_FF = 0.19
+MIM_GROWTH = 0.15
 TRIM_PIECES = 2
 TRIM_CAP_FF = 600.0
 
@@ -50,7 +49,12 @@ LEVEL_WIRE = [0.5, 1, 2, 3]
 OUT_WIRE = 4
 SELECT_WIRE = [6, 4, 3, 2, 2]
 NODE_WIRE = 2
-JUNCTION_FF = 0.6
+
+# Tree junction, from an AC run of the tree at 1.22 V
+JUNCTION_FF = 0.47
+
+# Comparator input at VREF (tt_027C_1v80, small signal)
+COMPARATOR_INPUT_FF = 16
 
 PORTS = [("VOUT", "iopin"), ("TAP", "opin"), ("CODE0", "ipin"), ("CODE1", "ipin"),
          ("CODE2", "ipin"), ("CODE3", "ipin"), ("CODE4", "ipin"), ("VDD", "iopin"),
@@ -65,19 +69,25 @@ def ohms_for(length):
     return 2 * HEAD_OHM + BODY_OHM_PER_UM * (length - LENGTH_OFFSET)
 
 
+def poly_area_ff(length):
+    return (length + POLY_AREA_EXTENSION) * (UNIT_W - POLY_WIDTH_LOSS) * POLY_AREA_FF
+
+
+def poly_fringe_ff(length):
+    # the kit's model carries the area only, so the fringe is drawn beside each part
+    return 2 * (length + POLY_EXTENSION + UNIT_W) * POLY_EDGE_FF
+
+
 def poly_ff(length):
-    span = length + POLY_EXTENSION
-    return span * UNIT_W * POLY_AREA_FF + 2 * (span + UNIT_W) * POLY_EDGE_FF
+    return poly_area_ff(length) + poly_fringe_ff(length)
 
 
 def mim_side(femto):
-    # solve 2 s^2 + 4 * 0.19 s = C
-    a, b = MIM_AREA_FF, 4 * MIM_EDGE_FF
-    return round((-b + math.sqrt(b * b + 4 * a * femto)) / (2 * a), 2)
+    return round(math.sqrt(femto / MIM_AREA_FF) - MIM_GROWTH, 2)
 
 
 def mim_ff(side):
-    return MIM_AREA_FF * side * side + 4 * MIM_EDGE_FF * side
+    return MIM_AREA_FF * (side + MIM_GROWTH) ** 2
 
 
 def design():
@@ -101,8 +111,10 @@ def design():
     bounds = [round(k * (CODES - 1) / TRIM_PIECES) for k in range(TRIM_PIECES + 1)]
     ratio = [a0 - j / (CODES - 1) * (a0 - a31) for j in range(CODES)]
     charge = {b: 0.0 for b in bounds}
+    path_nodes = [wire + 6 * JUNCTION_FF for wire in LEVEL_WIRE]
+    tree = sum(femto * CODES / 2 ** (level + 1) for level, femto in enumerate(path_nodes))
     for j in range(CODES):
-        node = poly_ff(trim_l) + TAP_WIRE + 2 * JUNCTION_FF
+        node = poly_ff(trim_l) + TAP_WIRE + 2 * JUNCTION_FF + tree / CODES
         if j in (0, CODES - 1):
             node -= poly_ff(trim_l) / 2
         for low, high in zip(bounds, bounds[1:]):
@@ -112,9 +124,6 @@ def design():
                 charge[low] += share * node * ratio[j] * (1 - x)
                 charge[high] += share * node * ratio[j] * x
     charge[0] += (poly_ff(upper_l) / 2 + NODE_WIRE) * a0
-    for k in range(1, UPPER_SEGMENTS):
-        x = k / UPPER_SEGMENTS
-        charge[0] += UPPER_DRAW * poly_ff(upper_l) * (1 - x * (1 - a0)) * x
     charge[CODES - 1] += (poly_ff(lower_l) / 2 + NODE_WIRE) * a31
 
     # MIM across each part, equal R*C with the grounded charge counted, from the bottom up
@@ -128,12 +137,25 @@ def design():
         pieces.insert(0, (f"t{low}", f"t{high}", side, mim_ff(side)))
         below = mim_ff(side) * drop
     c3 = (equal * (ratio[bounds[-2]] - a31) - charge[CODES - 1]) / a31
-    c1 = (below + charge[0]) / (1 - a0)
+
+    # MIM across each upper segment, from t0 up, each node's poly and wire counted
+    drop = (1 - a0) / UPPER_SEGMENTS
+    needed = below + charge[0]
+    upper = []
+    for k in range(UPPER_SEGMENTS, 0, -1):
+        side = mim_side(needed / drop)
+        upper.insert(0, (side, mim_ff(side)))
+        needed = mim_ff(side) * drop + (poly_ff(upper_l) + NODE_WIRE) * (1 - (k - 1) * drop)
+
+    # MIM from VOUT to TAP, so that TAP and the comparator take their charge from it
+    path = COMPARATOR_INPUT_FF + OUT_WIRE + 4 * JUNCTION_FF
+    middle = (a0 + a31) / 2
+    c4 = path * middle / (1 - middle)
     return {
         "trim_l": trim_l, "upper_l": upper_l, "lower_l": lower_l,
         "r_total": r_total, "a0": a0, "a31": a31,
-        "upper_side": mim_side(c1), "lower_side": mim_side(c3),
-        "c1": c1, "c3": c3, "pieces": pieces,
+        "upper": upper, "lower_side": mim_side(c3),
+        "c3": c3, "pieces": pieces, "path": path, "c4_side": mim_side(c4),
     }
 
 
@@ -178,8 +200,13 @@ class Sheet:
         self.label(x, y - 30, top, right=True)
         self.label(x, y + 30, bottom, right=True)
 
-    def wire(self, name, x, y, net, femto):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={femto}f}}")
+    def wire(self, name, x, y, net, femto, fringe=0.0):
+        value = f"{femto}f"
+        if fringe:
+            # poly fringe follows the field oxide corner, as the model's area part does
+            scaled = f"{fringe}e-15*sw_fox_poly_cap"
+            value = f"'{femto}e-15+{scaled}'" if femto else f"'{scaled}'"
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self.label(x, y - 30, net, right=True)
         self.label(x, y + 30, "VSS", right=True)
 
@@ -214,28 +241,55 @@ def build(d):
         sheet.resistor(f"R{index + 1}", x, y, nodes[index], nodes[index + 1], "VSS", length)
     sheet.text(f"{d['r_total'] / 1e6:.2f} Mohm, 0.5 uA at 5.5 V. The 31 trim steps of {d['trim_l']} um are "
                f"identical, so the taps are evenly spaced. The upper part is {UPPER_SEGMENTS} segments of "
-               f"{d['upper_l']} um, the fewest that keep its own poly capacitance spread along it rather than "
-               f"lumped at t0; the lower part is one device of {d['lower_l']} um, whose lumps sit at t31 and VSS "
-               f"and are counted in C3", 1000, 1880)
+               f"{d['upper_l']} um, each with its own MIM, so that its poly charges within one segment's RC "
+               f"rather than through the whole upper part; the lower part is one device of {d['lower_l']} um, "
+               f"whose lumps sit at t31 and VSS and are counted in C3", 1000, 1880)
     sheet.text("Code c selects tap c, counted down from the top of the trim section. The ideal code values run "
                f"from {IDEAL_LOW} V to {IDEAL_HIGH} V in 31 equal ratio steps, and each tap sits half an LSB above "
                "its ideal value, so the SAR, which keeps the highest code whose threshold is at or below the "
                "forced 5.5 V, lands on the nearest code", 1000, 1800)
 
-    # Place the MIM across each part
+    # Place the MIM across each upper segment
+    upper_nodes = string_nodes()[:UPPER_SEGMENTS + 1]
+    for index, (side, _) in enumerate(d["upper"]):
+        sheet.mim(f"C1{'abcdefgh'[index]}", -400 + 150 * index, -150, upper_nodes[index], upper_nodes[index + 1],
+                  side)
+    for index, node in enumerate(upper_nodes[1:-1]):
+        sheet.wire(f"Cwu{index + 1}", 250 + 120 * index, -150, node, NODE_WIRE)
+    upper_ff = ", ".join(f"{femto:.0f}" for _, femto in d["upper"])
+    sheet.text("A MIM across each upper segment holds its ends, and each is sized from t0 up for the charge below "
+               f"it and the poly and wire of its lower node: C1a to C1{'abcdefgh'[UPPER_SEGMENTS - 1]} "
+               f"{upper_ff} fF", -400, -260)
+
+    # Place the MIM across the trim section and the lower part
     top, bottom = "t0", f"t{CODES - 1}"
-    sheet.mim("C1", -400, 0, "VOUT", top, d["upper_side"])
     for index, (upper, lower, side, _) in enumerate(d["pieces"]):
         sheet.mim(f"C2{'abcd'[index]}", -400 + 150 * index, 150, upper, lower, side)
     sheet.mim("C3", -400, 300, bottom, "VSS", d["lower_side"])
-    sheet.text(f"The MIM across the trim section is split at t16, so that no tap lies more than 16 steps from a "
-               "held node and the middle taps follow a step within the window. Each piece and C1 and C3 keep "
-               "equal R*C with the grounded charge counted: the poly lumps, tap wires and tree junctions, split "
-               "by position between the held nodes, and part of the upper part's own poly, which it draws "
-               f"through t0 within the window. C1 {d['c1']:.0f} fF, C3 {d['c3']:.0f} fF", -360, 0)
-    sheet.wire("Cw1", -250, 100, top, NODE_WIRE)
+    sheet.text("The MIM across the trim section is split at t16, so that no tap lies more than 16 steps from a "
+               "held node and the middle taps follow a step within the window. Each piece and C3 keep equal R*C "
+               "with the grounded charge counted: the poly lumps, tap wires and tree junctions, split by position "
+               f"between the held nodes. C3 {d['c3']:.0f} fF", -100, 150)
+    sheet.wire("Cw1", -250, 0, top, NODE_WIRE)
     sheet.wire("Cw2", -250, 250, bottom, NODE_WIRE)
-    sheet.text("wire estimate", -230, 170)
+    sheet.text("wire estimates", -230, 70)
+
+    # Draw the poly fringe of the upper and lower parts at their ends
+    upper_half = round(poly_fringe_ff(d["upper_l"]) / 2, 2)
+    lower_half = round(poly_fringe_ff(d["lower_l"]) / 2, 2)
+    fringe = [("VOUT", upper_half)] + [(node, 2 * upper_half) for node in upper_nodes[1:-1]]
+    fringe += [(top, upper_half), (bottom, lower_half)]
+    for index, (node, femto) in enumerate(fringe):
+        sheet.wire(f"Cf{index + 1}", 250 + 120 * index, 0, node, 0, femto)
+    sheet.text("poly fringe of the upper and lower parts, half at each end; the kit's res_xhigh_po model carries "
+               "the area capacitance only", 250, 70)
+
+    # Place the MIM that feeds the selected path
+    sheet.mim("C4", 650, -150, "VOUT", "TAP", d["c4_side"])
+    sheet.text(f"C4 gives TAP the ratio of the middle code against its {d['path']:.0f} fF (comparator input, "
+               "wire and junctions), so a step reaches the comparator without charge through the five switches, "
+               "which barely conduct at 1.07 V, 1.65 V and -20 C; the other tree nodes are counted on the taps",
+               690, -260)
 
     # Draw the code buffers
     for bit in range(5):
@@ -266,12 +320,13 @@ def build(d):
             sheet.wire(f"Cw{out}", 1000 + 260 * column - 120, 1150, out, femto)
         inputs = outputs
     for i in range(CODES):
-        sheet.wire(f"Cwt{i}", 1000 + 60 * i, 1300, f"t{i}", TAP_WIRE)
+        ends = 0.5 if i in (0, CODES - 1) else 1.0
+        sheet.wire(f"Cwt{i}", 1000 + 60 * i, 1300, f"t{i}", TAP_WIRE, round(ends * poly_fringe_ff(d["trim_l"]), 2))
     sheet.text(f"transmission gates; the taps near 1.2 V pass through the PMOS, {PASS_P_W} um wide so that five "
                "in series stay near 100 kohm at ss, 1.65 V and -20 C, and the NMOS is minimum, "
                "for the low taps during the rise only", 1000, 880)
-    sheet.text("wire estimates on the tree and tap lines; TAP assumes the comparator placed beside the tree",
-               1000, 1360)
+    sheet.text("wire estimates on the tree, and on the tap lines with the trim units' poly fringe; TAP assumes "
+               "the comparator placed beside the tree", 1000, 1360)
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -202,8 +202,9 @@ Trim procedure
    16 on a blank part).
 2. Raise TRIM_MODE and rodlin_ctrl's trim_mode. The pump stops and the
    comparator keeps deciding.
-3. Force 5.5 V on VOUT through the tester's lead and wait until the pad has
-   settled.
+3. Force 5.5 V on VOUT through the tester's lead and wait at least 10 us
+   after the pad has settled. The divider's string settles with a time
+   constant of about 1 us.
 4. Raise trim_start. rodlin_ctrl holds each trial code for 24 clock cycles
    and keeps a bit when CMP is 1, most significant bit first. trim_done
    rises about 13 us later.
@@ -308,8 +309,8 @@ Area
 The drawn core (both ladders, their tubs, guard rings and drivers) covers
 14386 um2, the figure of signoff's LVS run of signoff/core.toml. The divider,
 comparator, gate and clock generator are not part of the drawn layout. From their device
-areas the macro is estimated at about 21000 um2: the divider's MIM
-capacitors take 1430 um2, its 1490 um of 0.35 um res_xhigh_po about
+areas the macro is estimated at about 22300 um2: the divider's MIM
+capacitors take 2670 um2, its 1490 um of 0.35 um res_xhigh_po about
 2300 um2 with spacing, and the 259 devices of the gate (57), clock generator
 (28), comparator (30) and the divider's tree and code buffers (144) about
 2600 um2 with their wiring. This is an estimate, not a

@@ -24,10 +24,12 @@ missed the ripple row at every corner. The macro now holds:
   down, a run of three below decisions steps k up, and EN low or TRIM_MODE
   high sets full strength;
 * a comparator with a static preamplifier in front of the StrongARM latch, so
-  the strobe's kick stays off the tap and no capacitor sits behind the tap
-  tree;
-* a divider of 36 res_xhigh_po segments (four upper, 31 trim units, one
-  lower) with the trim capacitor split at tap 16.
+  the strobe's kick stays off the tap and no grounded capacitor sits behind
+  the tap tree;
+* a divider of 36 res_xhigh_po segments (four upper, each with its own MIM,
+  31 trim units, one lower) with the trim capacitor split at tap 16, and a
+  5 fF MIM (C4) from VOUT to TAP that carries a step to the comparator's
+  input.
 
 The gate, comparator and clock generator are drawn by hand in xschem; the
 ladder, drivers and divider are regular arrays written by cells/gen_ladder.py
@@ -171,26 +173,80 @@ reads the tap 20 ns later against its DC ratio:
      - code 15
      - code 31
    * - tt_027C_1v80
-     - -0.34
-     - -0.26
-     - -0.29
+     - -0.14
+     - -0.01
+     - +0.03
    * - ss_n20C_1v65
-     - -0.49
-     - -0.51
-     - -0.54
+     - -0.21
+     - -0.18
+     - -0.06
    * - ff_085C_1v95
-     - -0.02
-     - -0.09
-     - -0.09
+     - +0.10
+     - +0.09
+     - +0.13
 
-The plan asks for a quarter LSB within 20 ns; tt_027C_1v80 and ss_n20C_1v65
-miss it, which stays in signoff/pending. The remaining error is a slow tail
-of the poly's own charge at the section ends.
+Every tap is within the quarter LSB that the plan asks, and so are the four
+crossings (worst +0.21 LSB, code 31 at ss_n20C_1v65_rc_high, see Crossings).
+The divider reaches this with a MIM across each of the four upper segments,
+with the poly's fringe drawn beside the string, and with C4 from VOUT to TAP.
+
+Divider step attempts
+~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was judged by ``signoff sim signoff/rodlin.toml divider_step``
+at the three corners (worst code, LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - 1
+     - Trim capacitor split at t16, C1 and C3 counting the poly lumps
+     - -0.34
+     - -0.54
+     - -0.09
+   * - 2
+     - A MIM across each upper segment in place of C1, the poly's area from
+       the kit's model and its fringe drawn at the segment ends (following
+       sw_fox_poly_cap), tree junctions of 0.47 fF from an AC run, and C4
+       sized for the comparator and the whole selected path at the middle
+       ratio
+     - -0.12
+     - -0.19
+     - +0.18
+   * - 3
+     - C4 sized for the comparator and the TAP node only, every tree node
+       counted on the taps
+     - -0.14
+     - -0.21
+     - +0.13
+
+Attempt 2 read code 31 0.46 LSB high at ss_n20C_1v65_rc_high: with the tap at
+1.07 V, 1.65 V and -20 C the tree barely conducts, so C4 alone set TAP, and
+it was sized for 40 fF of path of which only 22 fF sit on TAP. In attempt 3
+C4 gives TAP alone the ratio of the middle code (5.2 fF against 22 fF), and
+the charge of the path's nodes is drawn from the taps like that of every
+other tree node.
+
+The upper MIMs slow the string's own settling to a time constant of about
+1 us, so the MSB code step now takes 18 to 19 cycles at the three corners
+(14 to 17 before), still within HOLD_CYCLES, and runs from zero must start the
+supply and the select lines at their levels (see Design failures). They add
+1240 um2 of MIM to the divider.
+
+The remaining error is set by the grounded capacitance that does not track
+the MIM between corners: the wire estimates and the tree's junctions.
+At ss_n20C_1v65 (cap_low) the MIM is about 11 % smaller while they stay,
+so the taps read low, and at ff_085C_1v95 (cap_high) high.
 
 The code step bench switches the code from 0 to 16 (the MSB step) and from 16
-to 24 and counts the cycles until the tap is within 0.15 LSB: 16 and 12 at
-tt_027C_1v80, 17 and 10 at ss_n20C_1v65, 14 and 14 at ff_085C_1v95.
-At the crossings the MSB step took up to 23 cycles (ss_n20C_1v65 with high
+to 24 and counts the cycles until the tap is within 0.15 LSB: 18 and 14 at
+tt_027C_1v80, 19 and 12 at ss_n20C_1v65, 18 and 15 at ff_085C_1v95.
+At the crossings the MSB step took up to 24 cycles (ss_n20C_1v65 with high
 resistance and capacitance, see Crossings), so rodlin_ctrl holds each SAR
 trial for 24 cycles (HOLD_CYCLES), and the Icarus tests model a tap that is
 wrong for 24 cycles after every code change.
@@ -746,8 +802,8 @@ the specification's ranges (tests/cases/crossings.toml): slow and cold at the
 highest supply (ss_n20C_1v95), fast and hot at the lowest
 (ff_085C_1v65), and the passives against the transistors
 (ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The figures
-below come from one such run on schematics, with HOLD_CYCLES at 20 when it
-was made; it took 70 CPU-minutes and 20 minutes on 8 cores.
+below come from one such run on schematics after the divider's revision
+(Divider step attempts); it took 65 CPU-minutes and 18 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -764,23 +820,23 @@ was made; it took 70 CPU-minutes and 20 minutes on 8 cores.
      - 2.84, 5.41, 0
    * - comparator: wrong decisions, resolve (ns)
      - 0, 1.41
-     - 0, 1.70
+     - 0, 1.69
      - 0, 1.94
-     - 0, 1.36
+     - 0, 1.35
    * - divider step: worst error 20 ns after the step (LSB)
-     - -0.70 (code 31)
-     - -0.16 (code 0)
-     - -0.24 (code 15)
-     - -0.41 (code 31)
+     - -0.19 (code 31)
+     - +0.14 (code 31)
+     - +0.21 (code 31)
+     - -0.06 (code 15)
    * - code step: cycles for the MSB step / for 16 to 24
-     - 12 / 11
-     - 19 / 14
-     - 23 / 14
-     - 11 / 10
+     - 14 / 12
+     - 21 / 15
+     - 24 / 15
+     - 13 / 11
    * - trimrange (nominal sample): code 0, code 31 (%)
-     - -11.90, +12.13
      - -11.90, +12.06
-     - -11.90, +12.06
+     - -12.29, +10.96
+     - -12.29, +10.96
      - -11.90, +12.06
    * - ladder: step of A / B / A and B by the equation (mV)
      - 18.3 / 40.9 / 59.2
@@ -788,21 +844,23 @@ was made; it took 70 CPU-minutes and 20 minutes on 8 cores.
      - 16.0 / 36.5 / 52.5
      - 28.2 / 58.7 / 86.9
    * - regulation: ripple_mv, idd_ua
-     - 82.7, 23.2
-     - 41.9, 21.4
-     - 68.6, 18.6
-     - 74.4, 26.5
+     - 76.3, 23.4
+     - 39.6, 21.3
+     - 65.2, 18.6
+     - 71.6, 26.4
    * - startup: rise_us, final_error_pct, energy_nj, node_min_v
-     - 9.26, -1.21, 0.744, -0.19
-     - 6.16, -1.07, 0.483, -0.11
-     - 9.46, -1.18, 0.609, -0.27
-     - 6.35, -1.04, 0.605, -0.14
+     - 9.55, -1.31, 0.766, -0.19
+     - 6.36, -1.08, 0.498, -0.11
+     - 9.86, -1.17, 0.638, -0.27
+     - 6.45, -1.04, 0.615, -0.15
 
-Every bench ran to its figures at every crossing. One result needed a
-change: the MSB code step at ss_n20C_1v65_rc_high took 23 cycles, more than
-the 20 that rodlin_ctrl then held, so HOLD_CYCLES is now 24. The divider
-step at ss_n20C_1v95 reads code 31 0.70 LSB low 20 ns after the step, the
-worst tap error seen; it is part of the divider-step row in signoff/pending.
+Every bench ran to its figures at every crossing. The MSB code step at
+ss_n20C_1v65_rc_high takes 24 cycles, as many as rodlin_ctrl holds a trial
+(HOLD_CYCLES): the tap is within 0.15 LSB 2.4 us after the code change, just
+before the strobe whose decision counts. The trim runs at 27 C and 1.8 V,
+where the three corners need 18 to 19 cycles. Before the divider's revision
+the step took 23 cycles there, and the divider step at ss_n20C_1v95 read
+code 31 0.70 LSB low 20 ns after the step.
 
 Simulation time
 ---------------
@@ -976,8 +1034,43 @@ follow.
    * - The taps at the section ends drifted slowly after a step.
      - About 30 % of the poly's own charge sits in C1's section.
      - C1 and C3 count the poly, tap wire and tree capacitance; a residual
-       tail of -0.2 to -0.4 LSB from 65 to 250 ns remains (divider step
-       bench).
+       tail of -0.2 to -0.4 LSB from 65 to 250 ns remained (divider step
+       bench), removed by the next two rows.
+   * - Every tap read 3 to 7 % of a step low in the megahertz range (AC run
+       of the divider), -0.26 to -0.54 LSB 20 ns after a step.
+     - The balance counted 0.6 fF a tree junction (0.47 fF in an AC run of
+       the tree) and only the two junctions at each tap, while every tree
+       node (138 fF in all) always hangs on some tap; the comparator's
+       16 fF sat on the selected tap; and the upper part's poly was held by
+       a single C1 over 8.5 Mohm.
+     - A MIM across each upper segment, every tree node counted on the taps,
+       C4 from VOUT to TAP (Divider step attempts).
+   * - The balance assumed 40 fF of poly on each upper segment, the
+       simulation had 8.8 fF.
+     - The kit's res_xhigh_po model carries the area capacitance only.
+     - The fringe (0.0504 fF/um of edge) is drawn at each segment's ends as
+       a capacitor that follows sw_fox_poly_cap, so the schematic holds the
+       poly's whole capacitance and the balance counts the same values.
+   * - After the divider's revision the sar bench found no string node for
+       code 0's tap (6 mV high 3.5 us after the ramp), and the trimrange
+       bench read code 31 1.1 % low at ff_085C_1v65 (high resistance and
+       capacitance).
+     - The MIM across each upper segment slows the string to a time constant
+       of about 1 us, and a run from zero (uic) starts the supply and the
+       select lines at 0 V, so their step at t=0 kicks every tap about 6 %
+       high through the tree's junctions and overlaps.
+     - The sar, model and trimrange runs from zero start the supply and the
+       select lines at their levels (.ic). The sar bench holds each code
+       2.5 us from 4 us on, and the model's divider run reads the taps at
+       6 us. With the kick gone the trimrange bench reads -11.90 % and
+       +12.05 % there, as a run settled for 8 us does within 0.08 %.
+   * - Hand runs of the divider step deck gave other figures than the same
+       deck under signoff (code 31 +0.11 against +0.25 LSB).
+     - signoff runs ngspice in its HSPICE compatibility mode, where the
+       nested m=0.5 of the res_xhigh_po model's end capacitors counts;
+       without it ngspice doubles them.
+     - Hand runs get a .spiceinit with ``set ngbehavior=hsa``; every figure
+       in these notes comes from signoff.
    * - Dummy devices did not cancel the latch's kickback on the tap.
      - The kick depends on the decision, the dummies' on nothing.
      - A static preamplifier in front of the latch.

@@ -147,7 +147,7 @@ not been made on the current circuit.
      - blocks ripple
      - The tap settles within 20 ns to a quarter LSB. The comparator keeps
        the strobe's kick off the tap with a static preamplifier, so no
-       capacitor sits behind the tree.
+       grounded capacitor sits behind the tree.
      - divider step bench, comparator bench and regulation bench at the
        three corners: the tap reads -0.49 to -0.54 LSB from its DC ratio
        20 ns after a 100 mV step at ss_n20C_1v65 (a quarter LSB is asked,
@@ -169,7 +169,7 @@ not been made on the current circuit.
      - blocks trimmed_accuracy
      - The fast tap, and trials as long as the code-step bench shows that
        the tap needs.
-     - code-step bench (14 to 17 cycles at the three corners, 23 at the
+     - code-step bench (18 to 19 cycles at the three corners, 24 at the
        slowest crossing, HOLD_CYCLES 24) and accuracy bench at nine points
        (design notes, Trim)
    * - 17
@@ -215,9 +215,10 @@ not been made on the current circuit.
      - risks trimmed_accuracy
      - The trial length comes from the code-step bench (0.15 LSB or less),
        and rodlin_ctrl's HOLD_CYCLES follows it.
-     - code-step bench at the three corners: 16, 17 and 14 cycles for the
-       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95, and up to 23
-       at the crossings; HOLD_CYCLES is 24
+     - code-step bench at the three corners: 18, 19 and 18 cycles for the
+       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95, and up to 24
+       at the crossings (cold, at 1.65 V, where no trim runs); HOLD_CYCLES is
+       24
    * - 22
      - One long upper resistor lumps about 78 fF of poly capacitance at the
        top of the trim section, so a 43 mV step read 10 mV low at ff.
@@ -244,3 +245,16 @@ not been made on the current circuit.
        code change stays beside it, and both print their failures.
      - bash tests/rtl/run.sh: the planted rising-edge fault gives failures
        in tb_rodlin_ctrl and none in tb_rodlin_trim (sign-off faults check)
+   * - 25
+     - The selected tap of the divider carries the comparator and the path
+       through the tree, about 22 fF at TAP and 18 fF on the path's nodes,
+       that no MIM balanced, and at 1.07 V, 1.65 V and -20 C the tree barely
+       conducts. 20 ns after a 100 mV step code 31 read -0.54 LSB at
+       ss_n20C_1v65.
+     - risks trimmed_accuracy and ripple
+     - C4 (5 fF MIM) from VOUT to TAP gives TAP alone the ratio of the middle
+       code, so a step reaches the comparator without charge through the
+       tree. It is not a swamp capacitor: TAP's capacitance to ground stays
+       at 22 fF. Every tree node is counted on the taps in the MIM balance.
+     - divider step bench at the three corners and the four crossings
+       (design notes, Divider step attempts)

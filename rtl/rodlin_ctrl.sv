@@ -4,7 +4,7 @@
 
 module rodlin_ctrl #(
     // Clock cycles each SAR trial holds before its decision counts. The code
-    // step bench needs 14 to 17 cycles at the three corners, and up to 23 at
+    // step bench needs 18 to 19 cycles at the three corners, and up to 24 at
     // the crossings (ss_n20C_1v65 with high resistance and capacitance), for
     // the tap to settle within 0.15 LSB after the MSB step (code 0 to 16).
     parameter int HOLD_CYCLES = 24
