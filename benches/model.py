@@ -6,8 +6,8 @@ import math
 import re
 import subprocess
 
-from ngspice_run import (BenchError, divider_supply_state, expand, instance_parts, models_only, number,
-                         run_bench, run_ngspice, signoff_run, subcircuit_body)
+from ngspice_run import (BenchError, NgspiceRun, divider_supply_state, expand, instance_parts, models_only,
+                         number, run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 STAGES = 10
 CLOCK_HZ = 10e6
@@ -410,57 +410,65 @@ def main():
     stimulus = expand(root / "benches" / "startup_stimulus.inc", root, set())
     header = header_at(header_path, vdd, temp)
 
-    # Divider and capacitors
-    print(f"{corner}: divider and MIM run", flush=True)
-    expected = ["vout_end", "current_end", "vout_middle", "current_middle"]
-    expected += [f"tap{index}" for index in range(32)] + [f"unit{index}" for index in range(len(sizes))]
-    divider = run_ngspice(divider_deck(header, leaves, sizes), "divider", directory, expected, DIVIDER_END)
-    rdiv, cdiv, ratios, ctot = fit_divider(divider, sizes, stages)
+    # Transistor start-up beside the block runs, since it needs none of their results
+    transistors = None
+    if not arguments.sweep:
+        print(f"{corner}: transistor start-up", flush=True)
+        transistors = NgspiceRun(startup_deck(header, leaves, macro, stimulus), "startup", directory)
+    try:
+        # Divider and capacitors
+        print(f"{corner}: divider and MIM run", flush=True)
+        expected = ["vout_end", "current_end", "vout_middle", "current_middle"]
+        expected += [f"tap{index}" for index in range(32)] + [f"unit{index}" for index in range(len(sizes))]
+        divider = run_ngspice(divider_deck(header, leaves, sizes), "divider", directory, expected, DIVIDER_END)
+        rdiv, cdiv, ratios, ctot = fit_divider(divider, sizes, stages)
 
-    # Pump branches at their load points
-    print(f"{corner}: pump runs", flush=True)
-    deck, runs = pump_deck(header, leaves, core, vdd)
-    expected = [f"{name}{index}_{point}" for index, run in enumerate(runs) for point in range(len(run[1]))
-                for name in ("iout", "early", "idd", "vout")]
-    pump = run_ngspice(deck, "pump", directory, expected, FIT_END)
-    check_pump(pump, runs)
-    loads = {branch: RISE_LOAD * ctot[branch] / sum(ctot.values()) for branch in BRANCHES}
-    expected = [f"{name}{index}" for index in range(len(BRANCHES)) for name in ("start", "rise")]
-    rise = run_ngspice(rise_deck(header, leaves, core, vdd, loads), "rise", directory, expected, 0)
-    parameters = fit_pump(pump, runs, vdd, ctot, rise, loads)
+        # Pump branches at their load points
+        print(f"{corner}: pump runs", flush=True)
+        deck, runs = pump_deck(header, leaves, core, vdd)
+        expected = [f"{name}{index}_{point}" for index, run in enumerate(runs) for point in range(len(run[1]))
+                    for name in ("iout", "early", "idd", "vout")]
+        pump = run_ngspice(deck, "pump", directory, expected, FIT_END)
+        check_pump(pump, runs)
+        loads = {branch: RISE_LOAD * ctot[branch] / sum(ctot.values()) for branch in BRANCHES}
+        expected = [f"{name}{index}" for index in range(len(BRANCHES)) for name in ("start", "rise")]
+        rise = run_ngspice(rise_deck(header, leaves, core, vdd, loads), "rise", directory, expected, 0)
+        parameters = fit_pump(pump, runs, vdd, ctot, rise, loads)
 
-    # Write the model's parameters
-    parameters.update({"rdiv": rdiv, "cdiv": cdiv, "clock_hz": CLOCK_HZ})
-    for branch in BRANCHES:
-        parameters[f"ctot_{branch}"] = ctot[branch]
-    parameters.update({f"ratio_{index}": ratio for index, ratio in enumerate(ratios)})
-    parameter_file = directory / "model_parameters.txt"
-    parameter_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()
-                                      if not name.startswith("voc")))
+        # Write the model's parameters
+        parameters.update({"rdiv": rdiv, "cdiv": cdiv, "clock_hz": CLOCK_HZ})
+        for branch in BRANCHES:
+            parameters[f"ctot_{branch}"] = ctot[branch]
+        parameters.update({f"ratio_{index}": ratio for index, ratio in enumerate(ratios)})
+        parameter_file = directory / "model_parameters.txt"
+        parameter_file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()
+                                          if not name.startswith("voc")))
 
-    # Model start-up
-    print(f"{corner}: model start-up", flush=True)
-    model_rise = run_model(root, directory, parameter_file, vdd, SWEEP_CYCLES if arguments.sweep else 0)
-    if arguments.sweep:
-        return
+        # Model start-up
+        print(f"{corner}: model start-up", flush=True)
+        model_rise = run_model(root, directory, parameter_file, vdd, SWEEP_CYCLES if arguments.sweep else 0)
+        if arguments.sweep:
+            return
 
-    # Transistor start-up, stopped at the crossing
-    print(f"{corner}: transistor start-up", flush=True)
-    startup = run_ngspice(startup_deck(header, leaves, macro, stimulus), "startup", directory,
-                          ["crossed", "vout_enable"], 0.3e-6)
-    if startup["crossed"] < 0.5 or "rise_us" not in startup:
-        raise BenchError(f"the transistors did not reach {SETTLED_V:g} V before the loop decided above "
-                         f"or by {STARTUP_LIMIT * 1e6:g} us")
-    rise = startup["rise_us"]
+        # Transistor start-up, stopped at the crossing
+        print(f"{corner}: waiting for the transistor start-up", flush=True)
+        startup = transistors.results(["crossed", "vout_enable"], 0.3e-6)
+        if startup["crossed"] < 0.5 or "rise_us" not in startup:
+            raise BenchError(f"the transistors did not reach {SETTLED_V:g} V before the loop decided above "
+                             f"or by {STARTUP_LIMIT * 1e6:g} us")
+        rise = startup["rise_us"]
 
-    for branch in BRANCHES:
-        for name in ("alpha", "vd", "rcp", "ccp", "beta"):
-            value = parameters[f"{name}_{branch}"]
-            print(f"{name}_{branch} = {value:.6g}")
-    print(f"vout_enable_v = {startup['vout_enable']:.4f}")
-    print(f"model_rise_us = {model_rise:.4f}")
-    print(f"transistor_rise_us = {rise:.4f}")
-    print(f"rise_error_pct = {100 * (model_rise / rise - 1):.3f}")
+        for branch in BRANCHES:
+            for name in ("alpha", "vd", "rcp", "ccp", "beta"):
+                value = parameters[f"{name}_{branch}"]
+                print(f"{name}_{branch} = {value:.6g}")
+        print(f"vout_enable_v = {startup['vout_enable']:.4f}")
+        print(f"model_rise_us = {model_rise:.4f}")
+        print(f"transistor_rise_us = {rise:.4f}")
+        print(f"rise_error_pct = {100 * (model_rise / rise - 1):.3f}")
+    finally:
+        if transistors is not None:
+            transistors.end()
 
 
 if __name__ == "__main__":

@@ -118,16 +118,35 @@ def divider_supply_state(instance, code):
     return ".ic v(vdd)={vdd}\n.ic " + " ".join(levels)
 
 
+class NgspiceRun:
+    """One deck running in ngspice beside the bench, until its results are asked for or it is ended."""
+
+    def __init__(self, deck_text, name, directory):
+        self.name = name
+        deck = directory / f"{name}.sp"
+        self.log = directory / f"{name}.log"
+        deck.write_text(deck_text)
+        print(f"{name}: running ngspice, log in {self.log}", flush=True)
+        self.output = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=directory,
+                                        stdout=self.output, stderr=subprocess.STDOUT)
+
+    def results(self, expected, stop):
+        status = self.process.wait()
+        self.output.close()
+        return parse_log(self.log.read_text(errors="replace"), self.name, status, expected, stop)
+
+    def end(self):
+        # ends only this run's own ngspice, when the bench stops before it finished
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.output.close()
+
+
 def run_ngspice(deck_text, name, directory, expected, stop):
     """Run one deck and return the results that it echoes."""
-    deck = directory / f"{name}.sp"
-    log = directory / f"{name}.log"
-    deck.write_text(deck_text)
-    print(f"{name}: running ngspice, log in {log}", flush=True)
-    with open(log, "w") as output:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
-    return parse_log(log.read_text(errors="replace"), name, status, expected, stop)
+    return NgspiceRun(deck_text, name, directory).results(expected, stop)
 
 
 def parse_log(text, name, status, expected, stop):
