@@ -124,7 +124,7 @@ limits are the specification's. The corners are tt_027C_1v80,
 ss_n20C_1v65 (slow, cold, low supply, low MIM capacitance) and ff_085C_1v95
 (fast, hot, high supply, high MIM capacitance). Figures marked *CI* come
 from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run of commit
-2ddeeb7, whose table the README reproduces.
+2f05dc1, whose table the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -137,51 +137,51 @@ from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run of commit
      - Source
    * - rise time, EN to 5.39 V, CL 2 pF (us)
      - 20
-     - 7.455
-     - 19.056
-     - 4.355
+     - 7.656
+     - 19.557
+     - 4.555
      - schematic, CI
    * - settled VOUT at code 16 against 5.5 V (%)
      - ±2
-     - -1.08
+     - -1.01
      - -1.28
-     - -0.84
+     - -0.91
      - schematic, CI
    * - start-up energy from VDD, EN to 5.39 V (nJ)
      - 4 (tt)
-     - 0.580
-     - 0.957
-     - 0.520
-     - schematic, CI (tt), start-up bench (ss, ff)
+     - 0.598
+     - 0.977
+     - 0.546
+     - schematic, CI (the row at tt, the start-up bench's figure at ss and ff)
    * - ripple once settled (mV peak to peak)
      - 100
-     - 69.2
-     - 87.2
-     - 51.5
+     - 66.0
+     - 61.9
+     - 50.5
      - schematic, CI
    * - supply current in regulation (uA)
      - 50 (tt)
      - 20.9
-     - 22.4
+     - 22.3
      - 25.5
-     - schematic, CI (tt), regulation bench (ss, ff)
+     - schematic, CI (the row at tt, the regulation bench's figure at ss and ff)
    * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
      - ±1.5
-     - -0.16 to -0.57 over all nine points
+     - -0.15 to -0.53 over all nine points
      -
      -
      - schematic, CI
    * - model rise time against the transistors (%)
      - ±10
-     - +2.95
-     - +2.70
-     - +1.26
+     - +3.58
+     - +3.08
+     - +0.33
      - model against schematic, CI
    * - largest forward current of a tub junction during start-up (pA)
      -
-     - 0.65
-     - 0.43
-     - 721
+     - 0.69
+     - 0.44
+     - 902
      - schematic, CI
    * - rise time of the core alone into 2 pF and 11 Mohm (us)
      - 20
@@ -230,14 +230,14 @@ each corner (schematic, CI):
      - code 0 (%)
      - code 31 (%)
    * - tt_027C_1v80
-     - -12.60 to -11.04
-     - +10.96 to +13.54
+     - -12.68 to -11.04
+     - +10.57 to +12.99
    * - ss_n20C_1v65
-     - -12.60 to -11.04
-     - +10.96 to +13.54
+     - -12.68 to -11.04
+     - +10.49 to +13.07
    * - ff_085C_1v95
      - -12.76 to -11.04
-     - +10.88 to +13.46
+     - +10.57 to +12.84
 
 One code step is about 0.8 % of 5.5 V.
 
@@ -249,7 +249,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-the sign-off run of the clean-clone CI run of commit 2ddeeb7 (schematic).
+the sign-off run of the clean-clone CI run of commit 2f05dc1 (schematic).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -299,9 +299,9 @@ the transistors'.
      - 0.644 / 0.582
      - 0.408 / 0.396
    * - model rise time (us)
-     - 7.675
-     - 19.570
-     - 4.410
+     - 7.930
+     - 20.160
+     - 4.570
 
 Area
 ----

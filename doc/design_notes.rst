@@ -260,8 +260,8 @@ pumping cycle in regulation at tt_027C_1v80 and ss_n20C_1v65), runs 8 us and
 measures the window from 2 to 8 us. It sorts cycles 20 to 78 by the branches
 that each pumped and prints the gross step of each strength (the mean rise
 over such cycles less the mean fall over skipped cycles) and the droop of a
-skipped cycle. Run: ``signoff sim signoff/rodlin.toml regulation`` at the
-three corners, with the truncation-error tolerance of 2 described below.
+skipped cycle. Run: the sign-off run of the clean-clone CI run of commit
+2f05dc1, with the truncation-error tolerance of 2 described below.
 
 .. list-table:: Regulation bench (schematic)
    :header-rows: 1
@@ -271,37 +271,36 @@ three corners, with the truncation-error tolerance of 2 described below.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - ripple_mv
-     - 69.2
-     - 87.2
-     - 51.5
+     - 66.0
+     - 61.9
+     - 50.5
    * - mean VOUT (V)
-     - 5.442
-     - 5.430
+     - 5.441
+     - 5.431
      - 5.450
    * - idd_ua
      - 20.9
-     - 22.4
+     - 22.3
      - 25.5
    * - droop_mv (skipped cycle)
-     - 23.7
-     - 27.9
-     - 20.5
+     - 22.7
+     - 26.9
+     - 19.5
    * - cycles skipped / A / B / A and B (of 59)
      - 15 / 34 / 10 / 0
-     - 8 / 3 / 21 / 27
+     - 9 / 0 / 26 / 24
      - 32 / 27 / 0 / 0
    * - gross step A / B / A and B (mV)
-     - 24.5 / 56.4 / none
-     - 15.9 / 26.7 / 38.4
-     - 44.7 / none / none
+     - 23.5 / 54.0 / none
+     - none / 26.0 / 36.7
+     - 42.5 / none / none
    * - the plan's equation, A / B / A and B (mV)
      - 22.3 / 47.9 / 70.2
      - 9.4 / 23.5 / 32.9
      - 41.9 / 85.8 / 127.7
 
-The measured steps lie 7 % to 18 % above the equation where a strength
-pumped more than a few cycles; the 15.9 mV of A at ss_n20C_1v65 comes from
-three cycles only. The loop settles where the plan expects: on A at
+The measured steps lie 1 % to 13 % above the equation where a strength
+pumped more than a few cycles. The loop settles where the plan expects: on A at
 tt_027C_1v80 and ff_085C_1v95, and between B and full strength at
 ss_n20C_1v65, where B carries about the divider's droop and A less.
 
@@ -359,9 +358,8 @@ figure (the mean of the last 4 us). If the comparator decides above before
 VOUT crosses 5.39 V, the loop regulates low: the bench then settles from that
 decision and prints the settled error but no rise time, so a low output
 still fails main_function with its figure. A run with neither by 21 us
-after EN ends there. Run: ``signoff sim signoff/rodlin.toml startup`` at the three
-corners with a settling tail of 8 us (the bench now uses 6 us) and the
-truncation-error tolerance of 2.
+after EN ends there. Run: the sign-off run of the clean-clone CI run of
+commit 2f05dc1, with the truncation-error tolerance of 2.
 
 .. list-table:: Start-up bench (schematic)
    :header-rows: 1
@@ -371,29 +369,33 @@ truncation-error tolerance of 2.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - rise_us (EN to 5.39 V)
-     - 7.45
-     - 19.06
-     - 4.36
+     - 7.66
+     - 19.56
+     - 4.55
    * - final_error_pct (code 16, untrimmed)
-     - -1.09
-     - -1.30
-     - -0.92
+     - -1.01
+     - -1.28
+     - -0.91
    * - energy_nj (EN to the crossing)
-     - 0.579
-     - 0.957
-     - 0.520
+     - 0.598
+     - 0.977
+     - 0.546
    * - node_min_v (lowest ladder node)
-     - -0.109
-     - -0.264
-     - -0.121
+     - -0.111
+     - -0.265
+     - -0.129
 
 With ngspice's default truncation-error tolerance the same bench gave
 6.56 us at tt_027C_1v80 and 18.06 us at ss_n20C_1v65: the coarser steps
 across the clock generator's internal edges overstated the charge that each
-edge moved. The rise at ss_n20C_1v65 keeps 0.94 us of margin to the 20 us
-row. Against the core bench (16.16 us from bench phases, schematic with tub
-diodes) the macro loses about 3 us at ss_n20C_1v65 to the divider's load and
-to the clock generator's phases, which are shorter than the bench's.
+edge moved. The rise at ss_n20C_1v65 keeps 0.44 us of margin to the 20 us
+row. Before the divider's revision it was 19.06 us: the divider's
+capacitance seen from VOUT during a ramp rose from 67 fF to 143 fF at
+ss_n20C_1v65 (model bench), by estimate mostly the poly fringe now drawn
+(about 75 fF seen from VOUT). Against the core bench (16.16 us from bench phases, schematic with
+tub diodes) the macro loses about 3.4 us at ss_n20C_1v65 to the divider's
+load and to the clock generator's phases, which are shorter than the
+bench's.
 
 The lowest ladder node dips to -0.26 V at ss_n20C_1v65 in the first cycles,
 which forward-biases the deep n-well of the next tub slightly; the layout's
@@ -401,9 +403,8 @@ p+ guard ring and n-well collector ring surround the ladders for that reason.
 The start-up bench also prints tub_peak_ua, the largest forward current of
 any tub's deep n-well junction over the run: each ps2dn diode's current less
 its junction capacitance's current (the diode's id and capcur). In the
-clean-clone CI run of commit 2ddeeb7 it was 0.65 pA at tt_027C_1v80,
-0.43 pA at ss_n20C_1v65 and 0.72 nA at ff_085C_1v95, where the lowest node
-reached -0.121 V at 85 C.
+clean-clone CI run of commit 2f05dc1 it was 0.69 pA at tt_027C_1v80,
+0.44 pA at ss_n20C_1v65 and 0.90 nA at ff_085C_1v95.
 
 Trim
 ----
@@ -411,8 +412,7 @@ Trim
 The trimrange bench runs one transient per mismatch sample: the divider and
 comparator with VOUT forced, a bisection of nine 500 ns trials for each of
 codes 0 and 31, with the forced level changed by alter between trials. Run:
-``signoff sim signoff/rodlin.toml trimrange --samples 30`` at the three
-corners (90 samples).
+the sign-off run of the clean-clone CI run of commit 2f05dc1 (90 samples).
 
 .. list-table:: Trimrange bench, 30 mismatch samples a corner (schematic)
    :header-rows: 1
@@ -421,22 +421,25 @@ corners (90 samples).
      - code 0 (%)
      - code 31 (%)
    * - tt_027C_1v80
-     - -12.60 to -11.04
-     - +10.96 to +13.54
+     - -12.68 to -11.04
+     - +10.57 to +12.99
    * - ss_n20C_1v65
-     - -12.60 to -11.04
-     - +10.96 to +13.54
+     - -12.68 to -11.04
+     - +10.49 to +13.07
    * - ff_085C_1v95
      - -12.76 to -11.04
-     - +10.88 to +13.46
+     - +10.57 to +12.84
 
-The bisection resolves 10 % / 2^7, about 0.08 %, so tt_027C_1v80 and
-ss_n20C_1v65 agree to that resolution in every extreme. Every sample gave a
+The bisection resolves 10 % / 2^7, about 0.08 %. Before the divider's
+revision code 31 ran from +10.88 % to +13.54 %: the revision adds devices to
+the netlist, so the same seeds give other mismatch draws, and the nominal
+sample reads the same -11.90 % and +12.05 %. A run of ss_n20C_1v65 sample 30
+settled for 8 us and with 2 us trials read +10.57 % against the bench's
++10.49 %, one step. Every sample gave a
 value, so the false operating point of the first cut's
 sample 21 is gone: the bisection starts from zero (uic) and no trial solves
-an operating point of the string. The 30 samples took 14.7 CPU-minutes at
-tt_027C_1v80 and 26.9 CPU-minutes for ss_n20C_1v65 and ff_085C_1v95
-together, 28 to 29 s a sample.
+an operating point of the string. The 90 samples took 48 CPU-minutes in the
+CI run, 0.4 to 0.9 minutes a sample.
 
 The accuracy bench trims once at 27 C and 1.8 V on the corner's devices,
 with gate, divider, comparator and rodlin_ctrl (in d_cosim) acting and VOUT
@@ -454,28 +457,25 @@ output device's gate voltage.
      - 85 C (%)
    * - tt_027C_1v80
      - 17
-     - -0.33
-     - -0.31
-     - -0.23
+     - -0.27
+     - -0.25
+     - -0.24
    * - ss_n20C_1v65
      - 17
-     - -0.61
-     - -0.42
+     - -0.53
      - -0.50
+     - -0.51
    * - ff_085C_1v95
      - 17
-     - -0.27
-     - -0.26
-     - -0.16
+     - -0.24
+     - -0.24
+     - -0.15
 
-Run: ``signoff sim signoff/rodlin.toml accuracy`` at the three corners and
-three temperatures, with HOLD_CYCLES 20 and the 8 us regulation run that the
-bench then used (window 2 to 8 us). The bench now holds 24 cycles a trial
-and uses a 2 to 6 us window; the sign-off run in the README made its
-figures that way. The trim picks
-code 17 at every corner, where the first cut picked code 23 at
-ss_n20C_1v65; every point lies within -0.61 % of 5.5 V. In trim mode the
-output device's gate-source voltage stays within 0.55 V.
+Run: the sign-off run of the clean-clone CI run of commit 2f05dc1 (24 cycles
+a trial, regulation window 2 to 6 us). The trim picks code 17 at every
+corner, where the first cut picked code 23 at ss_n20C_1v65; every point lies
+within -0.53 % of 5.5 V. In trim mode the output device's gate-source
+voltage stays within 0.61 V.
 
 Chip-level model
 ----------------
@@ -511,9 +511,8 @@ from block runs at the corner:
 It then runs the model's start-up (EN at 0.2 us, code 16, CL 2 pF) and the
 whole macro's start-up on transistors up to the crossing of 5.39 V, and
 prints rise_error_pct. Run: the sign-off run of the clean-clone CI run of
-commit 2ddeeb7 (schematic); ``signoff sim signoff/rodlin.toml model`` gave
-the same figures except at ss_n20C_1v65 (19.585 us, +2.78 %), where its
-divider run still solved an operating point (see Design failures).
+commit 2f05dc1 (schematic). The transistor start-up runs beside the block
+runs, since it needs none of their results.
 
 .. list-table:: Model bench (model against schematic)
    :header-rows: 1
@@ -551,31 +550,31 @@ divider run still solved an operating point (see Design failures).
      - 0.697 / 1.395
      - 1.014 / 2.028
    * - divider (Mohm, fF)
-     - 10.98, 78
-     - 9.33, 67
-     - 12.63, 89
+     - 10.98, 167
+     - 9.33, 143
+     - 12.63, 192
    * - model rise (us)
-     - 7.675
-     - 19.570
-     - 4.410
+     - 7.930
+     - 20.160
+     - 4.570
    * - transistor rise (us)
-     - 7.455
-     - 19.056
-     - 4.355
+     - 7.656
+     - 19.557
+     - 4.555
    * - rise_error_pct
-     - +2.95
-     - +2.70
-     - +1.26
+     - +3.58
+     - +3.08
+     - +0.33
    * - model start-up energy (nJ)
-     - 0.574
-     - 0.920
-     - 0.552
+     - 0.594
+     - 0.948
+     - 0.572
 
 beta here holds every supply charge beyond N + 1 per output charge: the
 bottom plates, the drivers' crossover current and the clock generator. It is
 therefore well above the bottom-plate share that the paper assumes. The
-model's start-up energy lies within 4 % of the start-up bench at tt and
-ss and 6 % above it at ff.
+model's start-up energy lies within 3 % of the start-up bench at tt and
+ss and 5 % above it at ff.
 
 With Voc moved by 0.1 V either way (VD of both branches shifted by 0.1 V/11
 in the ss_n20C_1v65 parameter file), the model's rise at ss_n20C_1v65 moved
@@ -599,7 +598,8 @@ Model agreement attempts
    * - 2
      - CCP from each branch's own rise from power-up, block runs with the
        macro benches' truncation-error tolerance of 2
-     - +2.95 / +2.70 / +1.26 (tt / ss / ff): met
+     - +2.95 / +2.70 / +1.26 (tt / ss / ff, CI of 2ddeeb7): met; with the
+       revised divider +3.58 / +3.08 / +0.33 (CI of 2f05dc1)
 
 Between the two, the cause was traced in side runs at tt_027C_1v80. The
 static load line of the pump at 1.5, 3.0 and 4.5 V lies above the line
@@ -639,95 +639,97 @@ cycles like the regulation bench's.
      - mean VOUT (V)
      - skipped cycles
    * - tt_n20C_1v65
-     - 11.19
-     - 0.618
-     - 59.6 / 59.0 / 61.5
-     - 5.433
-     - 19 %
+     - 11.57
+     - 0.640
+     - 56.7 / 56.7 / 57.0
+     - 5.434
+     - 13 %
    * - tt_027C_1v65
-     - 9.89
-     - 0.575
-     - 51.3 / 50.3 / 52.2
-     - 5.439
+     - 10.24
+     - 0.595
+     - 49.8 / 49.3 / 50.4
+     - 5.436
      - 20 %
    * - tt_085C_1v65
-     - 8.15
-     - 0.525
-     - 46.7 / 45.8 / 48.2
-     - 5.446
-     - 18 %
+     - 8.43
+     - 0.543
+     - 43.2 / 43.1 / 43.6
+     - 5.439
+     - 19 %
    * - tt_n20C_1v8
-     - 8.48
-     - 0.597
-     - 46.6 / 43.4 / 47.8
-     - 5.432
+     - 8.78
+     - 0.617
+     - 45.6 / 43.3 / 45.8
+     - 5.438
      - 18 %
    * - tt_027C_1v8
-     - 7.67
-     - 0.574
-     - 34.6 / 27.1 / 46.6
-     - 5.436
+     - 7.93
+     - 0.594
+     - 34.2 / 26.4 / 44.8
+     - 5.440
      - 20 %
    * - tt_085C_1v8
-     - 6.58
-     - 0.536
-     - 46.3 / 46.0 / 46.6
-     - 5.443
+     - 6.79
+     - 0.553
+     - 44.6 / 44.6 / 45.0
+     - 5.444
      - 28 %
    * - tt_n20C_1v95
-     - 6.79
-     - 0.597
-     - 42.2 / 42.0 / 43.0
-     - 5.430
+     - 7.01
+     - 0.617
+     - 39.5 / 39.5 / 39.5
+     - 5.442
      - 24 %
    * - tt_027C_1v95
-     - 6.30
-     - 0.583
-     - 55.9 / 55.8 / 55.9
-     - 5.436
-     - 26 %
+     - 6.51
+     - 0.602
+     - 54.1 / 53.7 / 54.4
+     - 5.446
+     - 27 %
    * - tt_085C_1v95
-     - 5.50
-     - 0.548
-     - 32.9 / 32.2 / 33.5
-     - 5.435
-     - 30 %
+     - 5.67
+     - 0.566
+     - 30.9 / 30.6 / 32.2
+     - 5.442
+     - 29 %
    * - ss_n20C_1v65
-     - 19.57
-     - 0.920
-     - 39.7 / 37.8 / 41.0
-     - 5.449
+     - 20.16
+     - 0.948
+     - 38.3 / 38.3 / 38.5
+     - 5.432
      - 10 %
    * - ff_085C_1v95
-     - 4.41
-     - 0.552
-     - 40.9 / 40.9 / 41.1
-     - 5.392
-     - 52 %
+     - 4.57
+     - 0.572
+     - 37.4 / 32.5 / 39.4
+     - 5.450
+     - 54 %
 
-Run: ``make model-sweeps`` (1,020 regulated cycles a corner, 23.0
-CPU-minutes on 8 cores). Over supply and temperature at tt the start-up
-energy stays between 0.53 and 0.62 nJ, highest when cold, and the rise runs
-from 5.5 us (1.95 V, 85 C) to 11.2 us (1.65 V, -20 C). The ripple windows
-barely differ at most points because the model has no noise and settles on
-a repeating pattern; at tt_027C_1v8 the pattern shifts between windows
-(27 to 47 mV). An earlier run, made before the divider run started from
-zero (see Design failures), read the tap ratios 0.7 to 1.3 % low: its rises
-and energies agreed within 0.1 %, its regulated levels sat 1 % higher.
+Run: ``make model-sweeps`` after the divider's revision (1,020 regulated
+cycles a corner, 22.0 CPU-minutes, 4.1 minutes on 8 cores). Over supply and
+temperature at tt the start-up energy stays between 0.54 and 0.64 nJ,
+highest when cold, and the rise runs from 5.7 us (1.95 V, 85 C) to 11.6 us
+(1.65 V, -20 C). The ripple windows barely differ at most points because the
+model has no noise and settles on a repeating pattern; at tt_027C_1v8 and
+ff_085C_1v95 the pattern shifts between windows (26 to 45 mV and 33 to
+39 mV). An earlier run, made before the divider run started from zero (see
+Design failures), read the tap ratios 0.7 to 1.3 % low: its rises and
+energies agreed within 0.1 %, its regulated levels sat 1 % higher.
 
 The model's ripple comes from average branch currents, so it lacks the
-charge bursts of each transfer and reads below the regulation bench
-(69.2, 87.2 and 51.5 mV at the three corners). Its regulated level at code
-16 (5.43 to 5.45 V, 5.39 V at ff_085C_1v95) lies near the regulation
-bench's 5.442 V at tt_027C_1v80.
+charge bursts of each transfer and reads below the regulation bench (66.0,
+61.9 and 50.5 mV at the three corners in the CI run of commit 2f05dc1). Its
+regulated level at code 16 (5.43 to 5.45 V) lies near the regulation
+bench's 5.441 V at tt_027C_1v80.
 
 SAR bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sar bench (benches/sar.py) first reads the divider on transistors at
 tt_027C_1v80: VOUT is ramped to 5.5 V from zero and every code is held for
-1.5 us in turn, and each code's tap is matched to the string node that it
-selects (within 0.4 of a node spacing; the worst reading was 0.20 of one).
+2.5 us in turn from 4 us on, and each code's tap is matched to the string
+node that it selects (within 0.4 of a node spacing; the worst reading, code
+16 after the MSB change, was 0.08 of one in the CI run of commit 2f05dc1).
 The model then takes those 32 tap ratios, and tests/rtl/run.sh runs the logic
 benches in Icarus: tb_rodlin_ctrl around a behavioural threshold model,
 tb_rodlin_trim around the model, and the reset test. tb_rodlin_trim forces
@@ -739,7 +741,7 @@ the crossings imply). The ideal code for a target is the one whose
 threshold lies highest below it. Every trim must finish within one code of
 it and return to fuse afterwards. Run: ``signoff sim signoff/rodlin.toml
 sar`` at tt_027C_1v80: no failure and a worst code error of 0 in 144 trims
-(45 s of CPU).
+(82 s of CPU, most of it the divider run).
 
 Because the model's tap settles well within 24 cycles, tb_rodlin_trim alone
 does not catch a decision taken one cycle early. tb_rodlin_ctrl does, with a
@@ -908,57 +910,67 @@ shared with it) gave the same sign-off table in 29.6 minutes and
 156.5 CPU-minutes, and the run of commit 9ae0e74 (shared trim steps of the
 testbenches) the same table in 35.8 minutes and 178.8 CPU-minutes, so the
 spread between runs on this machine is still about 20 %.
-That is within the 200 CPU-minutes that a 2-core machine can give in
-120 minutes, but past the 30-minute aim on 8 cores: the start-up and model
-benches at ss_n20C_1v65, each one thread for 10 to 16 minutes, set the
-critical path. A shorter trimrange search (trials of 300 ns from 1.2 us in
-place of 500 ns from 2 us) took 40 % less CPU time at tt_027C_1v80 but moved
-the thresholds of 56 of the 60 values, by up to -0.8 % at code 31, so the
+After the divider's revision (Divider step attempts), the clean-clone runs
+of commits c8551b9 and 2f05dc1 gave the same sign-off table in 33.7 and
+32.6 minutes, 175.9 and 181.5 CPU-minutes, with core SIGNOFF PASS and rodlin
+SIGNOFF OPEN (only the branch-B fault open). The spec check took 26.9 and
+26.4 minutes and the faults check, which signoff runs after it, 6.0 and
+5.3 minutes. Within the spec check signoff starts the runs in the order of
+the specification's rows, eight at a time. Start-up, accuracy, regulation and
+the 90 trimrange samples keep the eight cores busy for 17.6 minutes, and the
+model bench, whose row comes last, then runs alone at ss_n20C_1v65 for
+8.7 minutes. Running the model bench's transistor start-up beside its block
+runs took 0.5 minutes off that tail.
+
+The CI therefore stays within the 200 CPU-minutes that a 2-core machine can
+give in 120 minutes, but misses the 30-minute aim on 8 cores by about
+3 minutes (signoff/pending, ci-time). A shorter trimrange search (trials of
+300 ns from 1.2 us in place of 500 ns from 2 us) took 40 % less CPU time but
+moved the thresholds of 56 of 60 values at tt_027C_1v80 by up to -0.8 % at
+code 31. Tried again with the string's start-up kick removed (see Design
+failures), it still moved 127 of the 180 values by up to -1.6 %, so the
 bench keeps its trial length.
 
-CPU time of each bench, measured with time(1) around ``signoff sim`` on the
-8-core machine while other runs shared it (so the figures are somewhat high).
-The model bench took 22.8 CPU-minutes for the three corners (11.7 minutes
-wall): its block runs take 1.5 to 2 minutes a corner and the rest is the
-transistor start-up up to the crossing, 4.5 minutes at tt_027C_1v80,
-9.6 at ss_n20C_1v65 and 2.9 at ff_085C_1v95. The twin bench took 44 s at
-tt_027C_1v80, the trim bench around the model 5 s, and the planted branch-B
-fault stops the model bench after about 2 minutes a corner. ``make
-model-sweeps`` took 23.0 CPU-minutes for its eleven corners.
+Time of each bench in the CI run of commit 2f05dc1, from its run folders.
+Each run is one ngspice thread, so its wall time under the CI's load is
+about its CPU time, a little high because eight runs share the machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Run
-     - CPU time
+     - Runs
+     - Time
    * - startup
-     - three corners, 8 us tail
-     - 29.3 min (ss_n20C_1v65 about 16 min of it)
-   * - startup
-     - tt_027C_1v80 and ff_085C_1v95, 6 us tail
-     - 9.0 min
-   * - startup, reversed code bus (the planted fault)
-     - tt_027C_1v80, settled from the first above decision
-     - 4.5 min
+     - three corners, to the crossing and 6 us more
+     - 25.5 min, ss_n20C_1v65 12.6 min of it
+   * - accuracy
+     - nine points, trim then 6.6 us of regulation
+     - 57.5 min, 5.9 to 7.6 min a point (trim about 3.4 min)
    * - regulation
      - three corners
-     - 12.6 min; ss_n20C_1v65 alone 2.5 min on a lightly loaded machine
-   * - accuracy
-     - nine points, 8 us regulation
-     - 70.1 min; one point (tt_027C_1v80, 27 C) 6.6 min
+     - 10.8 min
    * - trimrange
      - 90 mismatch samples
-     - 41.6 min
+     - 48.0 min, 0.4 to 0.9 min a sample
+   * - model
+     - three corners, the transistor start-up beside the block runs
+     - 15.3 min of wall time, ss_n20C_1v65 8.7 min
+   * - sar, flow, twin
+     - one run each
+     - 1.5, 2.1 and 0.8 min
+   * - faults
+     - reversed code bus (start-up at tt_027C_1v80), branch-B phases
+       (model bench, three corners), divider select and logic faults
+     - 5.3, 3.0, 1.5 and 1.5 min of wall time
    * - core (signoff/core.toml)
-     - three corners, schematic with tub diodes
-     - 1.7 min
-   * - timing
-     - one corner
-     - 65 to 76 s
-   * - ladder
-     - one corner
-     - about 85 s
+     - three corners, schematic with tub diodes, and the layout checks
+     - about 1 min
+
+Outside CI, ``signoff sim`` took 54 s for the divider step bench at one
+corner, 65 to 76 s for the timing bench and about 85 s for the ladder
+bench. ``make crossings`` took 65 CPU-minutes (18 minutes on 8 cores), and
+``make model-sweeps`` 22.0 CPU-minutes (4.1 minutes on 8 cores).
 
 Design failures
 ---------------
@@ -993,7 +1005,8 @@ follow.
    * - The sar bench matched code 16's tap to string node 17.
      - With 0.6 us a code, the tap had not recovered from the tree's
        charge sharing (0.65 of a node spacing after the MSB change).
-     - 1.5 us a code; the worst reading is then 0.20 of a spacing.
+     - 1.5 us a code; the worst reading was then 0.20 of a spacing (2.5 us
+       a code since the divider's revision).
    * - The trim bench around the model passed the divider select fault.
      - Its ideal code was the highest code whose threshold lies below the
        target, which a permuted tap order follows as well as the search.

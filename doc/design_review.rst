@@ -149,10 +149,10 @@ not been made on the current circuit.
        the strobe's kick off the tap with a static preamplifier, so no
        grounded capacitor sits behind the tree.
      - divider step bench, comparator bench and regulation bench at the
-       three corners: the tap reads -0.49 to -0.54 LSB from its DC ratio
-       20 ns after a 100 mV step at ss_n20C_1v65 (a quarter LSB is asked,
-       pending), and the regulation run there gave 87.2 mV with 8 skipped
-       cycles in 59 and no run of skips
+       three corners: the tap reads -0.06 to -0.21 LSB from its DC ratio
+       20 ns after a 100 mV step at ss_n20C_1v65 (row 25), and the
+       regulation run there gave 61.9 mV with 9 skipped cycles in 59 (CI of
+       commit 2f05dc1)
    * - 15
      - At tt_027C_1v80 a rare two-branch cycle lifted VOUT by 65 mV, and
        decisions of above with the tap 0.7 to 2.3 mV below VREF gave double
@@ -161,8 +161,8 @@ not been made on the current circuit.
      - The strength count replaces the fixed escalation. The comparator
        must decide rightly 1 mV from VREF.
      - comparator bench (1 mV either side, no wrong decision at the three
-       corners) and regulation bench at tt_027C_1v80 (69.2 mV, no cycle
-       with both branches)
+       corners) and regulation bench at tt_027C_1v80 (66.0 mV, no cycle
+       with both branches, CI of commit 2f05dc1)
    * - 16
      - The trim at 27 C and 1.8 V on ss devices picked code 23 where 17 or
        18 regulates at 5.5 V (3.1 to 4.0 % high), from the same slow tap.
@@ -208,7 +208,8 @@ not been made on the current circuit.
      - blocks rise_time
      - Two branches of one third and two thirds, three strengths.
      - core bench and start-up bench at ss_n20C_1v65: 16.16 us (core,
-       schematic with tub diodes) and 19.06 us (whole macro)
+       schematic with tub diodes) and 19.56 us (whole macro, CI of commit
+       2f05dc1)
    * - 21
      - Eight-cycle SAR trials would leave 0.38 LSB of the MSB step's
        recovery, one-sided.

@@ -24,28 +24,28 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2ddeeb7 (`.ci/run`, build/signoff/rodlin/spec/table.md); the runs of commits 062cc35 and 9ae0e74 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open one was the planted branch-B fault, which stops the model bench without a figure instead of failing its row.
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2f05dc1 (`.ci/run`, build/signoff/rodlin/spec/table.md); the run of commit c8551b9 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open sign-off item was the planted branch-B fault, which stops the model bench without a figure instead of failing its row. The list also keeps the macro benches on the schematic core (core-in-macro) and the CI time of 32.6 minutes on 8 cores against the plan's 30 (ci-time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 19.056 | us | ss_n20C_1v65 | 4.3552 | 19.056 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0809 | % | tt_027C_1v80 | -1.0809 | -1.0809 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.2829 | % | ss_n20C_1v65 | -1.2829 | -0.8424 | met on the schematic |
-| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.5655 | % | ss_n20C_1v65 temp=85 | -0.5655 | -0.1602 | met on the schematic |
-| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 87.212 | mV | ss_n20C_1v65 | 51.499 | 87.212 | met on the schematic |
-| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.58001 | nJ | tt_027C_1v80 | 0.58001 | 0.58001 | met on the schematic |
-| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 20.905 | uA | tt_027C_1v80 | 20.905 | 20.905 | met on the schematic |
-| untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 7 | -12.758 | -11.039 | met on the schematic |
-| untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.883 | % | ff_085C_1v95 sample 2 | 10.883 | 13.539 | met on the schematic |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 19.557 | us | ss_n20C_1v65 | 4.5549 | 19.557 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0144 | % | tt_027C_1v80 | -1.0144 | -1.0144 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.28 | % | ss_n20C_1v65 | -1.28 | -0.90507 | met on the schematic |
+| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.53 | % | ss_n20C_1v65 temp=-20 | -0.53 | -0.1515 | met on the schematic |
+| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 66.037 | mV | tt_027C_1v80 | 50.482 | 66.037 | met on the schematic |
+| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.598 | nJ | tt_027C_1v80 | 0.598 | 0.598 | met on the schematic |
+| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 20.911 | uA | tt_027C_1v80 | 20.911 | 20.911 | met on the schematic |
+| untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 10 | -12.758 | -11.039 | met on the schematic |
+| untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.492 | % | ss_n20C_1v65 sample 30 | 10.492 | 13.07 | met on the schematic |
 | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 2.952 | % | tt_027C_1v80 | 1.259 | 2.952 | met on the schematic |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 3.583 | % | tt_027C_1v80 | 0.331 | 3.583 | met on the schematic |
 | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.1598 |  | tt_027C_1v80 | 1.1598 | 1.1598 | missed on the schematic (stretch) |
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.455 | us | tt_027C_1v80 | 7.455 | 7.455 | met on the schematic (stretch) |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.6557 | us | tt_027C_1v80 | 7.6557 | 7.6557 | met on the schematic (stretch) |
 
 The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted layout; DRC and LVS passed, and the planted layout fault was caught):
 
