@@ -152,7 +152,7 @@ def run_ngspice(deck_text, name, directory, expected, stop):
 def parse_log(text, name, status, expected, stop):
     """Results that a deck echoed as 'result NAME VALUE', after checking the run."""
     fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
-                       r"|unable to open input file)", re.IGNORECASE)
+                       r"|unable to open input file|ic on non-existent node)", re.IGNORECASE)
     errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
     if status != 0 or errors:
         first = errors[0] if errors else "no error line"

@@ -41,6 +41,7 @@ Cgate31 cmp31 0 5f
 .control
 set num_threads=1
 save v(vdd) v(vout0) v(vout31) v(tap0) v(tap31) v(cmp0) v(cmp31)
+save v(xdivider0.sel0) v(xdivider0.sel0_n) v(xdivider31.sel0) v(xdivider31.sel0_n)
 
 * The whole search is one transient from zero (uic), because an operating
 * point of the res_xhigh_po string can land on a false solution of hundreds
@@ -57,6 +58,16 @@ let test31 = low31
 let t_read = 2u - 10n
 stop when time > $&t_read
 tran 5n 7u uic
+
+* Check that the start levels reached the select lines, because ngspice only
+* warns about an .ic on a node that does not exist
+let start_levels = 0
+let start_levels = v(xdivider0.sel0_n)[0] - v(xdivider0.sel0)[0] + v(xdivider31.sel0)[0] - v(xdivider31.sel0_n)[0]
+if start_levels < 1.9 * v(vdd)[0]
+  echo error: the select lines did not start at their levels
+  let failed = 1
+end
+
 repeat 9
   let last = length(time) - 1
   let supply = v(vdd)[last]

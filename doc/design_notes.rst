@@ -1077,6 +1077,13 @@ follow.
        2.5 us from 4 us on, and the model's divider run reads the taps at
        6 us. With the kick gone the trimrange bench reads -11.90 % and
        +12.05 % there, as a run settled for 8 us does within 0.08 %.
+   * - Found in review: a renamed select line could leave a run from zero
+       kicked without any error.
+     - ngspice ignores an .ic on a node that does not exist with a warning
+       (a hand run with numeric levels ran on; with the benches' {vdd}
+       levels it stopped with a syntax error).
+     - The Python benches fail on that warning (parse_log), and the
+       trimrange bench checks that the select lines start at their levels.
    * - Hand runs of the divider step deck gave other figures than the same
        deck under signoff (code 31 +0.11 against +0.25 LSB).
      - signoff runs ngspice in its HSPICE compatibility mode, where the

@@ -73,6 +73,12 @@ class ParseLog(unittest.TestCase):
         with self.assertRaises(accuracy.BenchError):
             ngspice_run.parse_log(LOG, "trim", 1, ["vout_mean"], 2.76e-5)
 
+    def test_ignored_start_level_fails(self):
+        print("parse_log: an .ic that ngspice ignored fails", flush=True)
+        warning = "Warning : IC on non-existent node - xdivider.sel0, ignored\n"
+        with self.assertRaises(accuracy.BenchError):
+            ngspice_run.parse_log(warning + LOG, "trim", 0, ["vout_mean"], 2.76e-5)
+
 
 class TrialLength(unittest.TestCase):
     def test_hold_from_the_logic(self):
