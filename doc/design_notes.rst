@@ -911,11 +911,12 @@ shared with it) gave the same sign-off table in 29.6 minutes and
 testbenches) the same table in 35.8 minutes and 178.8 CPU-minutes, so the
 spread between runs on this machine is still about 20 %.
 After the divider's revision (Divider step attempts), the clean-clone runs
-of commits c8551b9, 2f05dc1 and ef58ae0 gave the same sign-off table in 33.7,
-32.6 and 30.5 minutes, 175.9, 181.5 and 176.2 CPU-minutes, with core SIGNOFF
-PASS and rodlin SIGNOFF OPEN (only the branch-B fault open). The spec check
-took 26.9, 26.4 and 25.0 minutes and the faults check, which signoff runs
-after it, 6.0, 5.3 and 4.6 minutes. Within the spec check signoff starts the runs in the order of
+of commits c8551b9, 2f05dc1, ef58ae0 and 0729fd1 gave the same sign-off
+table in 33.7, 32.6, 30.5 and 28.0 minutes, 175.9, 181.5, 176.2 and
+155.1 CPU-minutes, with core SIGNOFF PASS and rodlin SIGNOFF OPEN (only the
+branch-B fault open). The spec check took 26.9, 26.4, 25.0 and 22.4 minutes
+and the faults check, which signoff runs after it, 6.0, 5.3, 4.6 and
+4.9 minutes. Within the spec check signoff starts the runs in the order of
 the specification's rows, eight at a time. Start-up, accuracy, regulation and
 the 90 trimrange samples keep the eight cores busy for 17.6 minutes, and the
 model bench, whose row comes last, then runs alone at ss_n20C_1v65 for
@@ -923,8 +924,8 @@ model bench, whose row comes last, then runs alone at ss_n20C_1v65 for
 runs took 0.5 minutes off that tail.
 
 The CI therefore stays within the 200 CPU-minutes that a 2-core machine can
-give in 120 minutes, but misses the 30-minute aim on 8 cores by 0.5 to
-3.7 minutes (signoff/pending, ci-time). A shorter trimrange search (trials of
+give in 120 minutes, but meets the 30-minute aim on 8 cores in only one of
+the four runs (signoff/pending, ci-time). A shorter trimrange search (trials of
 300 ns from 1.2 us in place of 500 ns from 2 us) took 40 % less CPU time but
 moved the thresholds of 56 of 60 values at tt_027C_1v80 by up to -0.8 % at
 code 31. Tried again with the string's start-up kick removed (see Design

@@ -24,7 +24,7 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2f05dc1 (`.ci/run`, build/signoff/rodlin/spec/table.md); the runs of commits c8551b9 and ef58ae0 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open sign-off item was the planted branch-B fault, which stops the model bench without a figure instead of failing its row. The list also keeps the macro benches on the schematic core (core-in-macro) and the CI time of 30.5 to 33.7 minutes on 8 cores against the plan's 30 (ci-time).
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2f05dc1 (`.ci/run`, build/signoff/rodlin/spec/table.md); the runs of commits c8551b9, ef58ae0 and 0729fd1 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open sign-off item was the planted branch-B fault, which stops the model bench without a figure instead of failing its row. The list also keeps the macro benches on the schematic core (core-in-macro) and the CI time of 28.0 to 33.7 minutes on 8 cores against the plan's 30 (ci-time).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
