@@ -163,8 +163,9 @@ def ladder(branch):
     sheet.text(pitch, 310, f"CW, CB: wire estimates of pump node ({PUMP_WIRE}) and bottom plate "
                f"({PLATE_WIRE[branch]}) in the unit array")
 
-    # ports
-    ports = ["VIN"] + [f"B{k}" for k in range(1, STAGES + 1)] + ["VOUT", "VSS"]
+    # ports; the pump nodes are ports too, so that the level above names them in
+    # both the schematic and the flat extraction of the drawn core
+    ports = ["VIN"] + [f"B{k}" for k in range(1, STAGES + 1)] + ["VOUT", "VSS"] + nodes[1:-1]
     for index, net in enumerate(ports):
         sheet.port("ipin" if net.startswith("B") else "iopin", -300, -980 + index * 40, net)
     sheet.write(f"cells/{name}.sch")
@@ -257,6 +258,6 @@ if __name__ == "__main__":
         ladder(branch)
         drivers(branch)
         symbol(f"ladder_{branch}", [("VIN", "inout")] + [(plate, "in") for plate in plates],
-               [("VOUT", "inout"), ("VSS", "inout")])
+               [("VOUT", "inout"), ("VSS", "inout")] + [(f"N{k}", "inout") for k in range(1, STAGES + 1)])
         symbol(f"drivers_{branch}", [("PHI1", "in"), ("PHI2", "in")],
                [(plate, "out") for plate in plates] + [("VDD", "inout"), ("VSS", "inout")])

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -10 80 230 {}
+B 4 -80 -10 80 250 {}
 T {ladder_b} -30 -30 0 0 0.3 0.3 {}
 T {@name} -30 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -100 10 {}
@@ -49,3 +49,33 @@ T {VOUT} 75 4 0 1 0.15 0.15 {}
 L 4 80 30 100 30 {}
 B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
 T {VSS} 75 24 0 1 0.15 0.15 {}
+L 4 80 50 100 50 {}
+B 5 97.5 47.5 102.5 52.5 {name=N1 dir=inout}
+T {N1} 75 44 0 1 0.15 0.15 {}
+L 4 80 70 100 70 {}
+B 5 97.5 67.5 102.5 72.5 {name=N2 dir=inout}
+T {N2} 75 64 0 1 0.15 0.15 {}
+L 4 80 90 100 90 {}
+B 5 97.5 87.5 102.5 92.5 {name=N3 dir=inout}
+T {N3} 75 84 0 1 0.15 0.15 {}
+L 4 80 110 100 110 {}
+B 5 97.5 107.5 102.5 112.5 {name=N4 dir=inout}
+T {N4} 75 104 0 1 0.15 0.15 {}
+L 4 80 130 100 130 {}
+B 5 97.5 127.5 102.5 132.5 {name=N5 dir=inout}
+T {N5} 75 124 0 1 0.15 0.15 {}
+L 4 80 150 100 150 {}
+B 5 97.5 147.5 102.5 152.5 {name=N6 dir=inout}
+T {N6} 75 144 0 1 0.15 0.15 {}
+L 4 80 170 100 170 {}
+B 5 97.5 167.5 102.5 172.5 {name=N7 dir=inout}
+T {N7} 75 164 0 1 0.15 0.15 {}
+L 4 80 190 100 190 {}
+B 5 97.5 187.5 102.5 192.5 {name=N8 dir=inout}
+T {N8} 75 184 0 1 0.15 0.15 {}
+L 4 80 210 100 210 {}
+B 5 97.5 207.5 102.5 212.5 {name=N9 dir=inout}
+T {N9} 75 204 0 1 0.15 0.15 {}
+L 4 80 230 100 230 {}
+B 5 97.5 227.5 102.5 232.5 {name=N10 dir=inout}
+T {N10} 75 224 0 1 0.15 0.15 {}
