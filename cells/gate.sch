@@ -155,9 +155,18 @@ C {cells/logic/timing_flop.sym} 140 -190 0 0 {name=xr5}
 C {lab_pin.sym} 140 -220 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 140 -160 0 0 {name=l66 lab=VSS}
 C {lab_pin.sym} 100 -180 0 0 {name=l67 lab=sample}
-N 180 -190 240 -190 {lab=g0_b}
-C {lab_pin.sym} 240 -190 0 1 {name=l68 lab=g0_b}
-N 240 -190 240 -120 {lab=g0_b}
+C {lab_pin.sym} 180 -190 0 1 {name=l68 lab=g0_q}
+C {cells/logic/timing_inverter_slow.sym} 220 -190 0 0 {name=xh5}
+C {lab_pin.sym} 220 -220 0 0 {name=lh5a lab=VDD}
+C {lab_pin.sym} 220 -160 0 0 {name=lh5b lab=VSS}
+N 260 -190 280 -190 {lab=g0_h}
+C {lab_pin.sym} 270 -190 0 1 {name=lh5c lab=g0_h}
+C {cells/logic/timing_inverter_slow.sym} 320 -190 0 0 {name=xh6}
+C {lab_pin.sym} 320 -220 0 0 {name=lh5d lab=VDD}
+C {lab_pin.sym} 320 -160 0 0 {name=lh5e lab=VSS}
+N 360 -190 380 -190 {lab=g0_b}
+C {lab_pin.sym} 380 -190 0 1 {name=lh5f lab=g0_b}
+C {lab_pin.sym} 240 -120 0 1 {name=lh5g lab=g0_b}
 N 240 -120 -60 -120 {lab=g0_b}
 N -60 -120 -60 -40 {lab=g0_b}
 N -60 -40 -40 -40 {lab=g0_b}
@@ -170,8 +179,17 @@ C {cells/logic/timing_flop.sym} 140 -50 0 0 {name=xr6}
 C {lab_pin.sym} 140 -80 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 140 -20 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 100 -40 0 0 {name=l74 lab=sample}
-N 180 -50 240 -50 {lab=g1_b}
-C {lab_pin.sym} 240 -50 0 1 {name=l75 lab=g1_b}
+C {lab_pin.sym} 180 -50 0 1 {name=l75 lab=g1_q}
+C {cells/logic/timing_inverter_slow.sym} 220 -50 0 0 {name=xh7}
+C {lab_pin.sym} 220 -80 0 0 {name=lh7a lab=VDD}
+C {lab_pin.sym} 220 -20 0 0 {name=lh7b lab=VSS}
+N 260 -50 280 -50 {lab=g1_h}
+C {lab_pin.sym} 270 -50 0 1 {name=lh7c lab=g1_h}
+C {cells/logic/timing_inverter_slow.sym} 320 -50 0 0 {name=xh8}
+C {lab_pin.sym} 320 -80 0 0 {name=lh7d lab=VDD}
+C {lab_pin.sym} 320 -20 0 0 {name=lh7e lab=VSS}
+N 360 -50 380 -50 {lab=g1_b}
+C {lab_pin.sym} 380 -50 0 1 {name=lh7f lab=g1_b}
 T {Strength count: t1 (B or more) and t2 (A and B) hold k as a thermometer. A run that ends steps k up, an above steps it down, reset sets A and B} -1000 60 0 0 0.3 0.3 {}
 T {next_t1_b = !(reset + t2 + pump (terminal + t1))} -920 60 0 0 0.2 0.2 {}
 T {series PMOS 1.26 um, NMOS in series 0.84 um, for edges near a minimum gate} -920 90 0 0 0.15 0.15 {}
@@ -237,8 +255,18 @@ C {cells/logic/timing_flop.sym} -300 530 0 0 {name=xk1}
 C {lab_pin.sym} -300 500 0 0 {name=l106 lab=VDD}
 C {lab_pin.sym} -300 560 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} -340 540 0 0 {name=l108 lab=sample}
-N -260 530 -200 530 {lab=t1}
-C {lab_pin.sym} -200 530 0 1 {name=l109 lab=t1}
+C {lab_pin.sym} -260 530 0 1 {name=l109 lab=t1_q}
+C {cells/logic/timing_inverter_slow.sym} -220 530 0 0 {name=xh1}
+C {lab_pin.sym} -220 500 0 0 {name=lh1a lab=VDD}
+C {lab_pin.sym} -220 560 0 0 {name=lh1b lab=VSS}
+N -180 530 -160 530 {lab=t1_h}
+C {lab_pin.sym} -170 530 0 1 {name=lh1c lab=t1_h}
+C {cells/logic/timing_inverter_slow.sym} -120 530 0 0 {name=xh2}
+C {lab_pin.sym} -120 500 0 0 {name=lh1d lab=VDD}
+C {lab_pin.sym} -120 560 0 0 {name=lh1e lab=VSS}
+N -80 530 -60 530 {lab=t1}
+C {lab_pin.sym} -60 530 0 1 {name=lh1f lab=t1}
+T {t1 and t2, g0_b and g1_b reach the logic through two slow inverters, so that each flop's D holds past the sample edge} -340 590 0 0 0.15 0.15 {}
 T {next_t2_b = !(reset + pump (t2 + terminal t1))} -20 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MK2P1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 260 0 1 {name=l110 lab=VDD}
@@ -304,8 +332,17 @@ C {cells/logic/timing_flop.sym} 600 530 0 0 {name=xk2}
 C {lab_pin.sym} 600 500 0 0 {name=l139 lab=VDD}
 C {lab_pin.sym} 600 560 0 0 {name=l140 lab=VSS}
 C {lab_pin.sym} 560 540 0 0 {name=l141 lab=sample}
-N 640 530 700 530 {lab=t2}
-C {lab_pin.sym} 700 530 0 1 {name=l142 lab=t2}
+C {lab_pin.sym} 640 530 0 1 {name=l142 lab=t2_q}
+C {cells/logic/timing_inverter_slow.sym} 680 530 0 0 {name=xh3}
+C {lab_pin.sym} 680 500 0 0 {name=lh3a lab=VDD}
+C {lab_pin.sym} 680 560 0 0 {name=lh3b lab=VSS}
+N 720 530 740 530 {lab=t2_h}
+C {lab_pin.sym} 730 530 0 1 {name=lh3c lab=t2_h}
+C {cells/logic/timing_inverter_slow.sym} 780 530 0 0 {name=xh4}
+C {lab_pin.sym} 780 500 0 0 {name=lh3d lab=VDD}
+C {lab_pin.sym} 780 560 0 0 {name=lh3e lab=VSS}
+N 820 530 840 530 {lab=t2}
+C {lab_pin.sym} 840 530 0 1 {name=lh3f lab=t2}
 T {Branch enables: A for strengths A and A+B, B for B and A+B, both off on a skip} 400 -320 0 0 0.3 0.3 {}
 C {lab_pin.sym} 480 -200 0 0 {name=l143 lab=t1}
 N 480 -200 520 -200 {lab=t1}
