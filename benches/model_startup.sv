@@ -84,7 +84,8 @@ module model_startup;
 
     // Rise from EN
     #(ENABLE_NS) en = 1'b1;
-    wait (vout > SETTLED_V || $realtime > LIMIT_NS);
+    // Check at every model step, because VOUT holds still when no branch pumps
+    while (vout <= SETTLED_V && $realtime <= LIMIT_NS) #(dut.STEP_NS);
     if (vout <= SETTLED_V) begin
       $display("model_startup: VOUT %.3f V after %.1f us, no crossing of %.2f V", vout, LIMIT_NS / 1000, SETTLED_V);
       $finish;

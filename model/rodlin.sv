@@ -37,6 +37,9 @@ module rodlin_model #(
   real       beta   [2] = '{0.05, 0.05};
   real       clock_hz = 10.0e6;
 
+  // A branch whose block run delivers no current is open: it draws and gives nothing
+  logic      open   [2] = '{1'b0, 1'b0};
+
   // Divider and comparator; tap ratios fall from code 0 to code 31
   real       ratio  [CODES];
   real       rdiv = 11.0e6;
@@ -92,6 +95,7 @@ module rodlin_model #(
       else if (name == "ccp_a" || name == "ccp_b") ccp[branch] = value;
       else if (name == "ctot_a" || name == "ctot_b") ctot[branch] = value;
       else if (name == "beta_a" || name == "beta_b") beta[branch] = value;
+      else if (name == "open_a" || name == "open_b") open[branch] = value != 0.0;
       else if (name == "clock_hz") clock_hz = value;
       else if (name == "rdiv") rdiv = value;
       else if (name == "cdiv") cdiv = value;
@@ -137,7 +141,7 @@ module rodlin_model #(
     drive       = -iload;
     capacitance = cload + cdiv;
     for (int branch = A; branch <= B; branch++)
-      if (pumping[branch]) begin
+      if (pumping[branch] && !open[branch]) begin
         conductance += 1.0 / rcp[branch];
         drive       += open_circuit(branch) / rcp[branch];
         capacitance += ccp[branch];
@@ -152,8 +156,8 @@ module rodlin_model #(
     // Supply: N + 1 charges per output charge, and the bottom plates
     idd = 0.0;
     for (int branch = A; branch <= B; branch++) begin
-      current[branch] = pumping[branch] ? (open_circuit(branch) - vout) / rcp[branch] : 0.0;
-      if (pumping[branch])
+      current[branch] = pumping[branch] && !open[branch] ? (open_circuit(branch) - vout) / rcp[branch] : 0.0;
+      if (pumping[branch] && !open[branch])
         idd += (STAGES + 1) * current[branch] + clock_hz * beta[branch] * ctot[branch] * vdd;
     end
 
