@@ -7,7 +7,7 @@ CORNER ?= tt_027C_1v80
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core layout startup model model-sweeps trim-targets ladder crossings plots check clean
+.PHONY: all netlists core layout extracted startup startup-tubs model model-sweeps trim-targets ladder crossings plots check clean
 
 all: netlists
 
@@ -48,23 +48,37 @@ build/core.gds: layout/core.tcl | build
 	cd build && rm -f core.mag core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/core.tcl > core_layout.log
 	@grep 'core:' build/core_layout.log
 
-startup: netlists
+# the drawn core as the macro benches simulate it: signoff's extraction, with
+# no extracted netlist of the project's given, and each tub's sidewall junction
+extracted: build/core_extracted.spice
+
+build/core_extracted.spice: build/core.gds build/core.spice layout/tub_junctions.py
+	signoff extract signoff/core.toml core -D extracted=
+	python3 layout/tub_junctions.py build/extracted/core.spice build/core.gds $@
+
+startup: netlists extracted
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
 
+# start-up on the schematic core with the tub diodes split, outside CI: the
+# lowest pump node and the tubs' conduction current at the three corners
+startup-tubs: netlists core
+	signoff sim signoff/rodlin.toml startup_tubs --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95 \
+	  --schematic -D netlist=core_wired
+
 # the real-number model against the transistor start-up at the three corners
-model: netlists
+model: netlists extracted
 	signoff sim signoff/rodlin.toml model --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
 # long model sweeps, outside CI: start-up energy over supply and temperature,
 # and 1,000 cycles of regulation at each corner; the design notes keep the results
-model-sweeps: netlists
+model-sweeps: netlists extracted
 	signoff sim tests/cases/model_sweeps.toml model_sweep
 
 # transistor trims beside the code 16 threshold, outside CI
-trim-targets: netlists
+trim-targets: netlists extracted
 	signoff sim signoff/rodlin.toml trim_targets --corner tt_027C_1v80
 
-ladder: netlists
+ladder: netlists extracted
 	signoff sim signoff/rodlin.toml ladder --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
 # each block's shortest bench at the crossings of the specification's ranges,
@@ -72,7 +86,7 @@ ladder: netlists
 CROSSINGS := ss_n20C_1v95,ff_085C_1v65,ss_n20C_1v65_rc_high,ff_085C_1v95_rc_low
 CROSSING_BENCHES := timing comparator divider_step code_step trimrange ladder regulation startup
 
-crossings: netlists
+crossings: netlists extracted
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tests/cases/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; exit $$status
@@ -88,7 +102,9 @@ plots:
 # every configuration in signoff/, each judged on its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: netlists core layout
+check: netlists core layout extracted
+	python3 tests/bench/test_tub_junctions.py
+	python3 tests/bench/test_startup_tubs.py
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py
 	python3 tests/bench/test_model.py

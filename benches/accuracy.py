@@ -5,8 +5,8 @@ import argparse
 import re
 import subprocess
 
-from ngspice_run import (BenchError, expand, instance_parts, instances_of, models_only, number,
-                         read_file, run_bench, run_ngspice, signoff_run, subcircuit_body)
+from ngspice_run import (BenchError, expand, flat_devices, instances_of, models_only, number, read_file,
+                         run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 TARGET_V = 5.5
 TRIM_TEMP = 27.0
@@ -33,38 +33,26 @@ REGULATION_END = WINDOW_TO + 0.6e-6
 STATE_FILES = ("benches/precharge.inc", "benches/macro_state.inc")
 
 
-def output_device_gate(text, cell):
-    """Gate node of the transfer device that drives the ladder cell's VOUT port."""
-    ladder = subcircuit_body(text, cell)
-    ports = [port.lower() for port in ladder[0]]
-    if "vout" not in ports:
-        raise BenchError(f"subcircuit {cell} has no VOUT port")
-    gate = None
-    for line in ladder[1:]:
-        if line[0].lower() not in "xm":
-            continue
-        name, nodes, model = instance_parts(line)
-        if "nfet_g5v0d10v5" in model.lower() and nodes[2].lower() == "vout":
-            gate = nodes[1].lower()
-    if gate is None:
-        raise BenchError(f"no output device found in subcircuit {cell}")
-    return gate
-
-
 def output_gates(leaves, macro):
-    """Find the gate node of the last transfer device of every ladder branch."""
+    """Gate node of each output device, the transfer device that drives VOUT in each ladder branch.
+
+    The core is read through its hierarchy, so its schematic and its flat extraction give the same
+    nets, those that the core names."""
     text = leaves + "\n" + macro
     rodlin = subcircuit_body(macro, "rodlin")
     cores = instances_of(rodlin, "core")
     if len(cores) != 1:
         raise BenchError(f"subcircuit rodlin holds {len(cores)} instances of core")
-    core = subcircuit_body(macro, "core")
-    branches = [parts for parts in (instance_parts(line) for line in core[1:] if line[0].lower() == "x")
-                if parts[2].lower().startswith("ladder")]
-    if not branches:
-        raise BenchError("subcircuit core holds no ladder")
-    return [f"xdut.{cores[0][0]}.{name}.{output_device_gate(text, cell.lower())}".lower()
-            for name, nodes, cell in branches]
+    gates = set()
+    for name, nodes, model, line in flat_devices(text, "core"):
+        if "nfet_g5v0d10v5" not in model or len(nodes) != 4:
+            continue
+        drain, gate, source, body = nodes
+        if "vout" in (drain, source) and gate != "vout":
+            gates.add(gate)
+    if not gates:
+        raise BenchError("no output device found in subcircuit core")
+    return [f"xdut.{cores[0][0]}.{gate}".lower() for gate in sorted(gates)]
 
 
 def code_buffers(drive):

@@ -1,6 +1,6 @@
 Rodlin pump core rising into the sensor load
 
-.include cells/core.spice
+* The core, extracted or schematic, comes with the cells of the run.
 
 * supply
 vsupply vsupply_source 0 {vdd}

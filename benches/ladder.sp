@@ -1,6 +1,6 @@
 Rodlin pump core at two load points for each strength
 
-.include cells/core.spice
+* The core, extracted or schematic, comes with the cells of the run.
 
 * branch enables and the forced output
 .param on_a=1 on_b=1 vforce=5.3
@@ -25,16 +25,16 @@ cload vout 0 2p
 
 * pump nodes started on a straight line from VDD to VOUT to shorten settling
 .ic v(vout)={vforce}
-+ v(xcore.xladdera.n1)={vdd + 1 * (vforce - vdd) / 11} v(xcore.xladderb.n1)={vdd + 1 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n2)={vdd + 2 * (vforce - vdd) / 11} v(xcore.xladderb.n2)={vdd + 2 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n3)={vdd + 3 * (vforce - vdd) / 11} v(xcore.xladderb.n3)={vdd + 3 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n4)={vdd + 4 * (vforce - vdd) / 11} v(xcore.xladderb.n4)={vdd + 4 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n5)={vdd + 5 * (vforce - vdd) / 11} v(xcore.xladderb.n5)={vdd + 5 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n6)={vdd + 6 * (vforce - vdd) / 11} v(xcore.xladderb.n6)={vdd + 6 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n7)={vdd + 7 * (vforce - vdd) / 11} v(xcore.xladderb.n7)={vdd + 7 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n8)={vdd + 8 * (vforce - vdd) / 11} v(xcore.xladderb.n8)={vdd + 8 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n9)={vdd + 9 * (vforce - vdd) / 11} v(xcore.xladderb.n9)={vdd + 9 * (vforce - vdd) / 11}
-+ v(xcore.xladdera.n10)={vdd + 10 * (vforce - vdd) / 11} v(xcore.xladderb.n10)={vdd + 10 * (vforce - vdd) / 11}
++ v(xcore.na1)={vdd + 1 * (vforce - vdd) / 11} v(xcore.nb1)={vdd + 1 * (vforce - vdd) / 11}
++ v(xcore.na2)={vdd + 2 * (vforce - vdd) / 11} v(xcore.nb2)={vdd + 2 * (vforce - vdd) / 11}
++ v(xcore.na3)={vdd + 3 * (vforce - vdd) / 11} v(xcore.nb3)={vdd + 3 * (vforce - vdd) / 11}
++ v(xcore.na4)={vdd + 4 * (vforce - vdd) / 11} v(xcore.nb4)={vdd + 4 * (vforce - vdd) / 11}
++ v(xcore.na5)={vdd + 5 * (vforce - vdd) / 11} v(xcore.nb5)={vdd + 5 * (vforce - vdd) / 11}
++ v(xcore.na6)={vdd + 6 * (vforce - vdd) / 11} v(xcore.nb6)={vdd + 6 * (vforce - vdd) / 11}
++ v(xcore.na7)={vdd + 7 * (vforce - vdd) / 11} v(xcore.nb7)={vdd + 7 * (vforce - vdd) / 11}
++ v(xcore.na8)={vdd + 8 * (vforce - vdd) / 11} v(xcore.nb8)={vdd + 8 * (vforce - vdd) / 11}
++ v(xcore.na9)={vdd + 9 * (vforce - vdd) / 11} v(xcore.nb9)={vdd + 9 * (vforce - vdd) / 11}
++ v(xcore.na10)={vdd + 10 * (vforce - vdd) / 11} v(xcore.nb10)={vdd + 10 * (vforce - vdd) / 11}
 
 .control
 set num_threads=1

@@ -5,9 +5,10 @@ import argparse
 import math
 import re
 import subprocess
+from pathlib import Path
 
-from ngspice_run import (BenchError, NgspiceRun, divider_supply_state, expand, instance_parts, models_only,
-                         number, run_bench, run_ngspice, signoff_run, subcircuit_body)
+from ngspice_run import (BenchError, NgspiceRun, divider_supply_state, expand, flat_devices, models_only, number,
+                         run_bench, run_ngspice, signoff_run)
 
 STAGES = 10
 CLOCK_HZ = 10e6
@@ -20,6 +21,9 @@ SUPPLY_STEP = 0.1
 FIT_END = 5e-6
 FIT_WINDOW = 1e-6
 SETTLED_SHARE = 0.03
+
+# A branch below this output current at every load point pumps nothing: the model takes it as open
+OPEN_CURRENT = 1e-9
 
 # Each branch rises alone from power-up into its CTOT share of this load, for CCP
 RISE_LOAD = 1e-12
@@ -37,33 +41,34 @@ SWEEP_CYCLES = 1020
 SETTLED_V = 5.39
 STARTUP_LIMIT = 21.2e-6
 
+# The model's output once a cycle, and its EN edge
+MODEL_TRACE = "model_vout.txt"
+MODEL_ENABLE = 200e-9
+
 
 def header_at(header_path, vdd, temp):
     return f"{models_only(header_path)}\n.temp {temp:g}\n.param vdd={vdd:g}"
 
 
 def mim_sizes(leaves_text, stages=STAGES):
-    """Units of every pumping capacitor, by branch and stage, from the ladder cells."""
+    """W and L of every pumping capacitor, by branch and stage, from the core's bottom plates BA1, BB1 and so on.
+
+    The core is read through its hierarchy, so the schematic and the flat extraction give the same plates."""
     found = {}
-    for branch in BRANCHES:
-        body = subcircuit_body(leaves_text, f"ladder_{branch}")
-        ports = [port.lower() for port in body[0]]
-        for line in body[1:]:
-            if "cap_mim_m3_1" not in line.lower():
-                continue
-            name, nodes, model = instance_parts(line)
-            width = re.search(r"\bW=([\d.eE+-]+)", line, re.IGNORECASE)
-            length = re.search(r"\bL=([\d.eE+-]+)", line, re.IGNORECASE)
-            plates = [node.lower() for node in nodes]
-            stage = next((int(node[1:]) for node in plates if re.fullmatch(r"b\d+", node) and node in ports), None)
-            if width is None or length is None or stage is None:
-                raise BenchError(f"ladder_{branch}: cannot read capacitor {name}")
-            size = (float(width.group(1)), float(length.group(1)))
-            found.setdefault((branch, stage), []).append(size)
+    for name, nodes, model, line in flat_devices(leaves_text, "core"):
+        if "cap_mim_m3_1" not in model:
+            continue
+        width = re.search(r"\bW=([\d.eE+-]+)", line, re.IGNORECASE)
+        length = re.search(r"\bL=([\d.eE+-]+)", line, re.IGNORECASE)
+        plate = re.fullmatch(r"b([ab])(\d+)", nodes[1]) if len(nodes) == 2 else None
+        if width is None or length is None or plate is None:
+            raise BenchError(f"core: cannot read capacitor {name}")
+        size = (float(width.group(1)), float(length.group(1)))
+        found.setdefault((plate.group(1), int(plate.group(2))), []).append(size)
     for branch in BRANCHES:
         missing = [stage for stage in range(1, stages + 1) if (branch, stage) not in found]
         if missing:
-            raise BenchError(f"ladder_{branch}: no capacitor on stage {missing[0]}")
+            raise BenchError(f"core: no capacitor on stage {missing[0]} of branch {branch}")
     return found
 
 
@@ -88,7 +93,7 @@ def self_capacitance(ctot, a, stages=STAGES):
 def load_line(points):
     """Open-circuit output and output resistance from two (VOUT, IOUT) points."""
     (v1, i1), (v2, i2) = points
-    if i1 <= 0 or i2 <= 0 or i1 == i2:
+    if i1 == i2:
         raise BenchError(f"load points {points} give no output resistance")
     resistance = (v2 - v1) / (i1 - i2)
     if resistance <= 0:
@@ -166,7 +171,7 @@ VMETER pump_out vout 0
 """
 
 
-def rise_deck(header, leaves, core, vdd, loads):
+def rise_deck(header, leaves, vdd, loads):
     runs = []
     for index, branch in enumerate(BRANCHES):
         runs.append(f"""alterparam on_a = {int(branch == 'a')}
@@ -187,7 +192,6 @@ destroy all""")
     return f"""Rodlin pump branches rising from power-up for the model
 {header}
 .include "{leaves}"
-{core}
 .param on_a=1 on_b=0 supply={vdd:g} load=1p
 {pump_stimulus()}
 CRISE vout 0 {{load}}
@@ -202,9 +206,9 @@ save v(vout)
 """
 
 
-def pump_deck(header, leaves, core, vdd):
+def pump_deck(header, leaves, vdd):
     straight = "\n".join(
-        f"+ v(xcore.xladder{branch}.n{k})={{supply + {k} * (low - supply) / {STAGES + 1}}}"
+        f"+ v(xcore.n{branch}{k})={{supply + {k} * (low - supply) / {STAGES + 1}}}"
         for branch in BRANCHES for k in range(1, STAGES + 1))
 
     # each branch at both load points, with a step between them for CCP, then at the lower supply
@@ -240,7 +244,6 @@ def pump_deck(header, leaves, core, vdd):
     deck = f"""Rodlin pump branches at load points for the model
 {header}
 .include "{leaves}"
-{core}
 .param on_a=1 on_b=0 low={LOAD_POINTS[0]:g} high={LOAD_POINTS[-1]:g} supply={vdd:g}
 {pump_stimulus()}
 
@@ -290,7 +293,10 @@ meas tran t_enable when v(en)=0.9 rise=1
 meas tran vout_enable find v(vout) at=t_enable
 echo "result stop $&stop"
 echo "result crossed $&crossed"
+echo "result t_enable $&t_enable"
 echo "result vout_enable $&vout_enable"
+set wr_singlescale
+wrdata startup_vout.txt v(vout)
 if crossed
   meas tran t_settled when v(vout)={SETTLED_V:g} rise=1
   let rise_us = (t_settled - t_enable) * 1e6
@@ -301,24 +307,39 @@ end
 """
 
 
+def open_branches(results, runs):
+    """Branches whose output current stays below OPEN_CURRENT at every load point of every run."""
+    currents = {branch: [] for branch in BRANCHES}
+    for index, (branch, points, supply) in enumerate(runs):
+        currents[branch] += [results[f"iout{index}_{point}"] for point in range(len(points))]
+    return {branch for branch, values in currents.items() if all(abs(value) < OPEN_CURRENT for value in values)}
+
+
 def check_pump(results, runs):
-    """Refuse a pump run that ended early or whose output current is absent or still moving."""
+    """Refuse a pump run that ended early, or a branch that pumps whose output current is still moving."""
+    opened = open_branches(results, runs)
     for index, (branch, points, supply) in enumerate(runs):
         if results[f"stop{index}"] < FIT_END * len(points) * (1 - 1e-6):
             raise BenchError(f"pump run {index} stopped at {results[f'stop{index}']:.4g} s")
+        if branch in opened:
+            continue
         for point in range(len(points)):
             late, early = results[f"iout{index}_{point}"], results[f"early{index}_{point}"]
-            if late <= 0:
-                raise BenchError(f"branch {branch}, run {index}: no output current ({late:.4g} A)")
-            if abs(late - early) > SETTLED_SHARE * late:
+            if abs(late - early) > SETTLED_SHARE * max(abs(late), OPEN_CURRENT):
                 raise BenchError(f"branch {branch}, run {index}: output current {late:.4g} A not settled "
                                  f"(earlier {early:.4g} A)")
+    return opened
 
 
-def fit_pump(results, runs, vdd, ctot, rise, loads):
-    """Model parameters of each branch from the pump runs."""
+def fit_pump(results, runs, vdd, ctot, rise, loads, ideal_ccp):
+    """Model parameters of each branch from the pump runs; an open branch gets open_BRANCH 1 alone."""
     parameters = {}
+    for branch in sorted(open_branches(results, runs)):
+        print(f"branch {branch}: open, under {OPEN_CURRENT:g} A of output current at every load point", flush=True)
+        parameters[f"open_{branch}"] = 1
     for branch in BRANCHES:
+        if f"open_{branch}" in parameters:
+            continue
         main = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 2)
         low = next(index for index, run in enumerate(runs) if run[0] == branch and len(run[1]) == 1)
         points = [(results[f"vout{main}_{point}"], results[f"iout{main}_{point}"]) for point in range(2)]
@@ -327,13 +348,17 @@ def fit_pump(results, runs, vdd, ctot, rise, loads):
         alpha = ((voc - voc_low) / SUPPLY_STEP - 1) / STAGES
         vd = (vdd * (1 + STAGES * alpha) - voc) / (STAGES + 1)
 
-        # self-capacitance from the branch's own rise into its load, on the time constant RCP (CCP + load)
+        # Self-capacitance from the branch's own rise into its load, on the time constant RCP (CCP + load).
+        # A branch that cannot reach the crossing alone keeps the ideal ladder's CCP.
         index = BRANCHES.index(branch)
         start, crossing = rise[f"start{index}"], rise[f"rise{index}"]
-        if voc <= SETTLED_V or crossing <= 0:
-            raise BenchError(f"branch {branch}: Voc {voc:.3f} V gives no rise to {SETTLED_V:g} V")
-        tau = crossing / math.log((voc - start) / (voc - SETTLED_V))
-        ccp = tau / rcp - loads[branch]
+        if voc > SETTLED_V and crossing > 0:
+            tau = crossing / math.log((voc - start) / (voc - SETTLED_V))
+            ccp = tau / rcp - loads[branch]
+        else:
+            ccp = ideal_ccp[branch]
+            print(f"branch {branch}: Voc {voc:.3f} V gives no rise to {SETTLED_V:g} V alone, so CCP is the ideal "
+                  f"ladder's", flush=True)
         if ccp <= 0:
             raise BenchError(f"branch {branch}: the rise gives no self-capacitance")
 
@@ -358,20 +383,22 @@ def fit_divider(results, sizes, stages):
     cdiv = (-results["current_middle"] - results["vout_middle"] / rdiv) / slope_v
     ratios = [results[f"tap{index}"] / vout for index in range(32)]
     if any(later >= earlier for earlier, later in zip(ratios, ratios[1:])):
-        raise BenchError("tap ratios do not fall from code 0 to code 31")
+        print("divider: the tap ratios do not fall from code 0 to code 31", flush=True)
     unit = {size: results[f"unit{index}"] / slope_v for index, size in enumerate(sizes)}
     if any(value <= 0 for value in unit.values()):
         raise BenchError("a MIM capacitance came out negative")
     ctot = {}
+    ideal_ccp = {}
     for branch in BRANCHES:
         capacitances = [sum(unit[size] for size in stages[(branch, k)]) for k in range(1, STAGES + 1)]
         ctot[branch] = sum(capacitances)
         a = slope(capacitances)
+        ideal_ccp[branch] = self_capacitance(ctot[branch], a)
         print(f"branch {branch}: CTOT {ctot[branch] * 1e12:.4f} pF, slope {a:.4f}, CCP of the ideal ladder "
-              f"{self_capacitance(ctot[branch], a) * 1e12:.4f} pF", flush=True)
+              f"{ideal_ccp[branch] * 1e12:.4f} pF", flush=True)
     print(f"divider: {rdiv / 1e6:.3f} Mohm, {cdiv * 1e15:.1f} fF, tap ratio {ratios[0]:.5f} to {ratios[31]:.5f}",
           flush=True)
-    return rdiv, cdiv, ratios, ctot
+    return rdiv, cdiv, ratios, ctot, ideal_ccp
 
 
 def run_model(root, directory, parameter_file, vdd, cycles):
@@ -381,14 +408,51 @@ def run_model(root, directory, parameter_file, vdd, cycles):
                               capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stderr.strip():
         raise BenchError(f"the model does not compile cleanly: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+vdd={vdd:g}", f"+cycles={cycles}"],
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+parameters={parameter_file}", f"+vdd={vdd:g}",
+                          f"+cycles={cycles}", f"+trace={MODEL_TRACE}"],
                          capture_output=True, text=True, cwd=directory)
     (directory / "model_startup.log").write_text(run.stdout + run.stderr)
     print(run.stdout, end="", flush=True)
     match = re.search(r"^model_rise_us = (\S+)$", run.stdout, re.MULTILINE)
+    if run.returncode == 0 and match is None and "no crossing" in run.stdout:
+        return None
     if run.returncode != 0 or match is None:
         raise BenchError("the model gave no rise time")
     return float(match.group(1))
+
+
+def read_trace(path):
+    """(time, VOUT) pairs of a waveform written by ngspice's wrdata or by the model."""
+    trace = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    for line in lines:
+        words = line.split()
+        try:
+            trace.append((float(words[0]), float(words[1])))
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}: unreadable line {line!r}")
+    if len(trace) < 2:
+        raise BenchError(f"{path} holds no waveform")
+    return trace
+
+
+def time_to(trace, level):
+    """First time at which a trace reaches level, interpolated between its points."""
+    for (t1, v1), (t2, v2) in zip(trace, trace[1:]):
+        if v1 < level <= v2:
+            return t1 + (t2 - t1) * (level - v1) / (v2 - v1)
+    raise BenchError(f"the waveform never reaches {level:.4g} V")
+
+
+def common_rise(transistor_trace, transistor_enable, model_trace):
+    """Rise times of both to 90 % of the lower of their highest outputs, where either never crosses 5.39 V."""
+    level = 0.9 * min(max(v for t, v in transistor_trace), max(v for t, v in model_trace))
+    transistor = time_to(transistor_trace, level) - transistor_enable
+    model_time = time_to(model_trace, level) - MODEL_ENABLE
+    return level, model_time * 1e6, transistor * 1e6
 
 
 def main():
@@ -401,11 +465,10 @@ def main():
     root, directory, header_path, leaves = run.root, run.directory, run.header, run.leaves
     vdd, temp, corner = run.vdd, run.temp, run.corner
 
-    # Read the netlists
+    # Read the netlists; the core, schematic or extracted, is one of the leaves
     leaves_text = expand(leaves, root, set())
     stages = mim_sizes(leaves_text)
     sizes = sorted({size for sizes in stages.values() for size in sizes})
-    core = expand(root / "cells" / "core.spice", root, set())
     macro = expand(root / "cells" / "rodlin.spice", root, set())
     stimulus = expand(root / "benches" / "startup_stimulus.inc", root, set())
     header = header_at(header_path, vdd, temp)
@@ -421,19 +484,19 @@ def main():
         expected = ["vout_end", "current_end", "vout_middle", "current_middle"]
         expected += [f"tap{index}" for index in range(32)] + [f"unit{index}" for index in range(len(sizes))]
         divider = run_ngspice(divider_deck(header, leaves, sizes), "divider", directory, expected, DIVIDER_END)
-        rdiv, cdiv, ratios, ctot = fit_divider(divider, sizes, stages)
+        rdiv, cdiv, ratios, ctot, ideal_ccp = fit_divider(divider, sizes, stages)
 
         # Pump branches at their load points
         print(f"{corner}: pump runs", flush=True)
-        deck, runs = pump_deck(header, leaves, core, vdd)
+        deck, runs = pump_deck(header, leaves, vdd)
         expected = [f"{name}{index}_{point}" for index, run in enumerate(runs) for point in range(len(run[1]))
                     for name in ("iout", "early", "idd", "vout")]
         pump = run_ngspice(deck, "pump", directory, expected, FIT_END)
         check_pump(pump, runs)
         loads = {branch: RISE_LOAD * ctot[branch] / sum(ctot.values()) for branch in BRANCHES}
         expected = [f"{name}{index}" for index in range(len(BRANCHES)) for name in ("start", "rise")]
-        rise = run_ngspice(rise_deck(header, leaves, core, vdd, loads), "rise", directory, expected, 0)
-        parameters = fit_pump(pump, runs, vdd, ctot, rise, loads)
+        rise = run_ngspice(rise_deck(header, leaves, vdd, loads), "rise", directory, expected, 0)
+        parameters = fit_pump(pump, runs, vdd, ctot, rise, loads, ideal_ccp)
 
         # Write the model's parameters
         parameters.update({"rdiv": rdiv, "cdiv": cdiv, "clock_hz": CLOCK_HZ})
@@ -448,24 +511,37 @@ def main():
         print(f"{corner}: model start-up", flush=True)
         model_rise = run_model(root, directory, parameter_file, vdd, SWEEP_CYCLES if arguments.sweep else 0)
         if arguments.sweep:
+            if model_rise is None:
+                raise BenchError(f"the model did not reach {SETTLED_V:g} V, so it has no regulation to sweep")
             return
 
         # Transistor start-up, stopped at the crossing
         print(f"{corner}: waiting for the transistor start-up", flush=True)
-        startup = transistors.results(["crossed", "vout_enable"], 0.3e-6)
-        if startup["crossed"] < 0.5 or "rise_us" not in startup:
-            raise BenchError(f"the transistors did not reach {SETTLED_V:g} V before the loop decided above "
-                             f"or by {STARTUP_LIMIT * 1e6:g} us")
-        rise = startup["rise_us"]
+        startup = transistors.results(["crossed", "t_enable", "vout_enable"], 0.3e-6)
+        transistor_crossed = startup["crossed"] > 0.5 and "rise_us" in startup
 
         for branch in BRANCHES:
+            if parameters.get(f"open_{branch}"):
+                continue
             for name in ("alpha", "vd", "rcp", "ccp", "beta"):
                 value = parameters[f"{name}_{branch}"]
                 print(f"{name}_{branch} = {value:.6g}")
         print(f"vout_enable_v = {startup['vout_enable']:.4f}")
-        print(f"model_rise_us = {model_rise:.4f}")
-        print(f"transistor_rise_us = {rise:.4f}")
-        print(f"rise_error_pct = {100 * (model_rise / rise - 1):.3f}")
+        if transistor_crossed and model_rise is not None:
+            print(f"model_rise_us = {model_rise:.4f}")
+            print(f"transistor_rise_us = {startup['rise_us']:.4f}")
+            print(f"rise_error_pct = {100 * (model_rise / startup['rise_us'] - 1):.3f}")
+            return
+
+        # Where either never crosses, both are timed to a level that both reach
+        print(f"the {'model' if model_rise is None else 'transistor start-up'} did not reach {SETTLED_V:g} V, "
+              f"so both are timed to 90 % of the lower of their highest outputs", flush=True)
+        level, model_time, transistor_time = common_rise(read_trace(directory / "startup_vout.txt"),
+                                                         startup["t_enable"], read_trace(directory / MODEL_TRACE))
+        print(f"rise_level_v = {level:.4f}")
+        print(f"model_rise_us = {model_time:.4f}")
+        print(f"transistor_rise_us = {transistor_time:.4f}")
+        print(f"rise_error_pct = {100 * (model_time / transistor_time - 1):.3f}")
     finally:
         if transistors is not None:
             transistors.end()

@@ -105,6 +105,52 @@ def instances_of(body, cell):
             if line[0].lower() == "x" and instance_parts(line)[2].lower() == cell]
 
 
+def flat_devices(text, cell):
+    """Devices of a subcircuit and of the subcircuits below it, as (name, nodes, model, line).
+
+    Nodes are named in the cell's own frame: a port of a child takes the net it is wired to,
+    and an inner net of a child is child.net. The schematic core and its flat extraction
+    therefore give the same names for every net that the core names."""
+    cells = {}
+    name = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells[name] = ([port.lower() for port in words[2:] if "=" not in port], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            cells[name][1].append(line)
+    if cell not in cells:
+        raise BenchError(f"no subcircuit {cell} found")
+
+    def walk(current, nets, prefix, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuit {cell} nests too deeply")
+        ports, body = cells[current]
+        found = []
+        for line in body:
+            if line[0].lower() not in "xcmrd":
+                continue
+            instance, nodes, model = instance_parts(line)
+            nodes = [node.lower() for node in nodes]
+            mapped = [nets.get(node, node if node in ("0", "gnd") else f"{prefix}{node}") for node in nodes]
+            child = model.lower()
+            if line[0].lower() == "x" and child in cells:
+                child_ports = cells[child][0]
+                if len(child_ports) != len(nodes):
+                    raise BenchError(f"{instance} gives {len(nodes)} nodes to {child}, "
+                                     f"which has {len(child_ports)} ports")
+                found += walk(child, dict(zip(child_ports, mapped)), f"{prefix}{instance.lower()}.", depth + 1)
+            else:
+                found.append((f"{prefix}{instance.lower()}", mapped, child, line))
+        return found
+
+    ports = cells[cell][0]
+    return walk(cell, {port: port for port in ports}, "", 0)
+
+
 def divider_supply_state(instance, code):
     """.ic lines for a run from zero (uic): the supply and a divider's select lines at their levels.
 

@@ -7,20 +7,10 @@ Rodlin start-up into the sensor load
 .control
 set num_threads=1
 save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
-+ v(xdut.xcore.xladdera.n1) v(xdut.xcore.xladdera.n2) v(xdut.xcore.xladdera.n3) v(xdut.xcore.xladdera.n4)
-+ v(xdut.xcore.xladdera.n5) v(xdut.xcore.xladdera.n6) v(xdut.xcore.xladdera.n7) v(xdut.xcore.xladdera.n8)
-+ v(xdut.xcore.xladdera.n9) v(xdut.xcore.xladdera.n10)
-+ v(xdut.xcore.xladderb.n1) v(xdut.xcore.xladderb.n2) v(xdut.xcore.xladderb.n3) v(xdut.xcore.xladderb.n4)
-+ v(xdut.xcore.xladderb.n5) v(xdut.xcore.xladderb.n6) v(xdut.xcore.xladderb.n7) v(xdut.xcore.xladderb.n8)
-+ v(xdut.xcore.xladderb.n9) v(xdut.xcore.xladderb.n10)
-
-* deep n-well junction of every tub, its current and its capacitance's
-foreach branch a b
-  foreach tub 0 1 2 3 4 5 6 7 8 9 10
-    save @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-    save @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-  end
-end
++ v(xdut.xcore.na1) v(xdut.xcore.na2) v(xdut.xcore.na3) v(xdut.xcore.na4) v(xdut.xcore.na5)
++ v(xdut.xcore.na6) v(xdut.xcore.na7) v(xdut.xcore.na8) v(xdut.xcore.na9) v(xdut.xcore.na10)
++ v(xdut.xcore.nb1) v(xdut.xcore.nb2) v(xdut.xcore.nb3) v(xdut.xcore.nb4) v(xdut.xcore.nb5)
++ v(xdut.xcore.nb6) v(xdut.xcore.nb7) v(xdut.xcore.nb8) v(xdut.xcore.nb9) v(xdut.xcore.nb10)
 
 * Stop at the first crossing of 5.39 V, then run 6 us more for the settled
 * figure (the mean of its last 4 us), because a fixed length long enough for
@@ -77,38 +67,14 @@ else
 end
 
 * lowest pump node of either branch over the whole run
-let node_min_v = vecmin(v(xdut.xcore.xladdera.n1))
-foreach node n2 n3 n4 n5 n6 n7 n8 n9 n10
-  let lowest = vecmin(v(xdut.xcore.xladdera.$node))
+let node_min_v = vecmin(v(xdut.xcore.na1))
+foreach node na2 na3 na4 na5 na6 na7 na8 na9 na10 nb1 nb2 nb3 nb4 nb5 nb6 nb7 nb8 nb9 nb10
+  let lowest = vecmin(v(xdut.xcore.$node))
   if lowest < node_min_v
     let node_min_v = lowest
   end
 end
-foreach node n1 n2 n3 n4 n5 n6 n7 n8 n9 n10
-  let lowest = vecmin(v(xdut.xcore.xladderb.$node))
-  if lowest < node_min_v
-    let node_min_v = lowest
-  end
-end
-
 echo "node_min_v = $&node_min_v"
-
-* largest forward current of any tub's deep n-well junction, its conduction
-* current alone (the diode's current less its junction capacitance's)
-let tub_peak = -1
-foreach branch a b
-  foreach tub 0 1 2 3 4 5 6 7 8 9 10
-    let current = @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[id]
-    let charging = @d.xdut.xcore.xladder{$branch}.xd{$tub}.dsky130_fd_pr__model__parasitic__diode_ps2dn[capcur]
-    let forward = current - charging
-    let peak = vecmax(forward)
-    if peak > tub_peak
-      let tub_peak = peak
-    end
-  end
-end
-let tub_peak_ua = tub_peak * 1e6
-echo "tub_peak_ua = $&tub_peak_ua"
 
 * Write VOUT and EN on the 5 ns grid for the datasheet plot. linearize fills
 * its vectors up to the tran stop time with values that were never simulated,

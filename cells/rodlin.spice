@@ -1,6 +1,7 @@
 * Rodlin macro
 
-.include cells/core.spice
+* The pump core is a leaf of the sign-off: its extraction, or its schematic
+* (build/core_wired.spice), comes with the cells of each run.
 
 .subckt rodlin VDD VSS CLK EN TRIM_MODE CODE0 CODE1 CODE2 CODE3 CODE4 VREF VOUT CMP
 

@@ -103,32 +103,46 @@ class OutputGates(unittest.TestCase):
     MACRO = """.subckt rodlin VDD VSS
 xcore VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT core
 .ends
-.subckt core VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT
+"""
+    CORE = """.subckt core VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT
 xdriversa PHI1A PHI2A BA1 VDD VSS drivers_a
-xladdera VDD BA1 VOUT VSS ladder_a
-xladderb VDD BB1 VOUT VSS ladder_b
+xladdera VDD BA1 VOUT VSS NA1 ladder_a
+xladderb VDD BB1 VOUT VSS NB1 ladder_b
 .ends
 """
-    LEAVES = """.subckt ladder_a VIN B1 VOUT VSS
+    LEAVES = """.subckt ladder_a VIN B1 VOUT VSS N1
 XM0 N1 VIN VIN VIN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
 XM1 N1 N1 VOUT N1 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1
 .ends
-.subckt ladder_b VIN B1 VOUT VSS
+.subckt ladder_b VIN B1 VOUT VSS N1
 XM0 N1 VIN VIN VIN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
 XM1 N9 N9 VOUT N9 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
+.ends
+.subckt drivers_a PHI1 PHI2 B1 VDD VSS
+.ends
+"""
+    EXTRACTED = """.subckt core VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT
+X0 na1 VDD VDD VDD sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+X1 VOUT xladderb_n9 xladderb_n9 xladderb_n9 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+X2 VOUT na1 na1 na1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 .ends
 """
 
     def test_each_branch_its_own_gate(self):
         print("output_gates: one gate per branch, each from its own cell", flush=True)
-        gates = accuracy.output_gates(self.LEAVES, self.MACRO)
-        self.assertEqual(gates, ["xdut.xcore.xladdera.n1", "xdut.xcore.xladderb.n9"])
+        gates = accuracy.output_gates(self.LEAVES + self.CORE, self.MACRO)
+        self.assertEqual(gates, ["xdut.xcore.na1", "xdut.xcore.xladderb.n9"])
+
+    def test_extraction_gives_the_same(self):
+        print("output_gates: the flat extraction, source and drain swapped, gives the same gates", flush=True)
+        gates = accuracy.output_gates(self.EXTRACTED, self.MACRO)
+        self.assertEqual(gates, ["xdut.xcore.na1", "xdut.xcore.xladderb_n9"])
 
     def test_missing_output_device_fails(self):
-        print("output_gates: a ladder with no output device fails", flush=True)
-        leaves = self.LEAVES.replace("XM1 N9 N9 VOUT", "XM1 N9 N9 N10")
+        print("output_gates: a core with no output device fails", flush=True)
+        leaves = self.LEAVES.replace("XM1 N9 N9 VOUT", "XM1 N9 N9 N10").replace("XM1 N1 N1 VOUT", "XM1 N1 N1 N2")
         with self.assertRaises(accuracy.BenchError):
-            accuracy.output_gates(leaves, self.MACRO)
+            accuracy.output_gates(leaves + self.CORE, self.MACRO)
 
 
 if __name__ == "__main__":

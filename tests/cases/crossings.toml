@@ -44,11 +44,18 @@ temp = 85
 res = "low"
 cap = "low"
 
+# the drawn core as extracted, with its tubs' sidewall junctions (make extracted)
 [library]
-cells = ["ladder_a", "ladder_b", "drivers_a", "drivers_b", "clockgen", "gate", "comparator", "divider"]
+cells = ["core", "clockgen", "gate", "comparator", "divider"]
 schematic = "build/{cell}.spice"
 bench = "startup"
 reason = "analog blocks of the pump macro with no logic function of their own"
+
+[[cell]]
+name = "core"
+layout = "build/core.gds"
+extracted = "build/core_extracted.spice"
+ports = "VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT"
 
 [[bench]]
 name = "startup"

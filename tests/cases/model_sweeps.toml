@@ -81,14 +81,21 @@ temp = 85
 res = "high"
 cap = "high"
 
+# the drawn core as extracted, with its tubs' sidewall junctions (make extracted)
 [library]
-cells = ["ladder_a", "ladder_b", "drivers_a", "drivers_b", "clockgen", "gate", "comparator", "divider"]
+cells = ["core", "clockgen", "gate", "comparator", "divider"]
 schematic = "build/{cell}.spice"
 bench = "model_sweep"
 reason = "analog blocks of the pump macro with no logic function of their own"
 
+[[cell]]
+name = "core"
+layout = "build/core.gds"
+extracted = "build/core_extracted.spice"
+ports = "VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT"
+
 [[bench]]
 name = "model_sweep"
 command = "python3 benches/model.py --sweep"
-cell = ["ladder_a", "ladder_b", "drivers_a", "drivers_b", "clockgen", "gate", "comparator", "divider"]
+cell = ["core", "clockgen", "gate", "comparator", "divider"]
 minutes = 30
