@@ -5,7 +5,9 @@ The plan was reviewed before design work by readers who had only the
 requirements and the plan. They worked concrete cases by hand and reported
 only faults that they could show. A second reading of the plan added rows 10
 to 12, and a cycle-by-cycle reading of the first cut's regulation waveforms
-added the rows from 13 on. Each row gives the failing case, its severity, the
+added the rows from 13 on. A third review read the landed macro, its
+clean-clone CI run and the capacitance-distribution paper against the design,
+and added rows 26 to 35. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. A run marked *not yet run* has
 not been made on the current circuit.
 
@@ -259,3 +261,111 @@ not been made on the current circuit.
        at 22 fF. Every tree node is counted on the taps in the MIM balance.
      - divider step bench at the three corners and the four crossings
        (design notes, Divider step attempts)
+   * - 26
+     - The ladder's slope a = -0.69 was not chosen from CL/CTOT. Eq. (18) of
+       the capacitance-distribution paper (Section III) puts the optimum
+       near a = -0.3 at this design's CL/CTOT of 0.8 to 0.9, where the
+       linear ladder needs about 0.94 of a uniform ladder's CTOT, against
+       about 1.1 at a = -0.69.
+     - misses the specification's slope, stretch row ctot_ratio
+     - Not yet built: the slope from eq. (18), one unit table for the
+       schematic generator and the layout script, and CTOT sized to the rise
+       at ss_n20C_1v65 on the extracted core. Listed in signoff/pending
+       (ladder-slope).
+     - twin bench at tt_027C_1v80: ctot_ratio 1.160 (CI of commit CIREF)
+   * - 27
+     - The rows marked extracted stood on the schematic core, because the
+       kit's Magic rules give deep n-well only an area capacitance: each
+       tub lost its sidewall junction (about 15 fF), and the extracted core
+       alone rose in 11.56 us at ss_n20C_1v65 against 16.16 us on the
+       schematic with tub diodes.
+     - blocks the extracted rows
+     - make extracted adds each drawn tub's sidewall to signoff's extraction
+       (layout/tub_junctions.py, perimeter from the GDS, the kit's ps2dn
+       parameters), and signoff/rodlin.toml and signoff/core.toml simulate
+       that netlist through the extracted key.
+     - core bench: 15.16 us at ss_n20C_1v65 on the extracted core with its
+       tub junctions (signoff sim); every macro bench of the CI of commit
+       CIREF, whose start-up run folders hold the project's extraction with
+       22 tub capacitors in cells.spice
+   * - 28
+     - The rise at ss_n20C_1v65 kept 2.2 % of margin (19.557 us) on the
+       schematic, and the model gave 20.16 us there.
+     - risks rise_time
+     - On the extracted core with its tub junctions the rise is 18.36 us
+       (the drawn tubs are smaller than the schematic's diodes). Sizing for
+       18 us or less comes with the slope of row 26.
+     - start-up bench at ss_n20C_1v65 (CI of commit CIREF)
+   * - 29
+     - A planted fault (branch B's drivers on branch A's phases) stopped the
+       model bench without a figure, which signoff counts as a crash.
+     - costs fault coverage
+     - The model bench gives a figure for any circuit that simulates: a
+       branch with no output current is an open branch of the model, a
+       branch that cannot reach 5.39 V alone keeps the ideal ladder's CCP,
+       and where either start-up never crosses 5.39 V both are timed to
+       90 % of the lower of their highest outputs.
+     - tests/bench/test_model.py (open branch, weak branch, common rise)
+   * - 30
+     - Start-up drives the pump nodes below VSS (-0.26 V at ss_n20C_1v65),
+       and near 0.27 V of forward bias ngspice's ps2dn charge steps, so a
+       run can stop with 'timestep too small'.
+     - risks every macro bench
+     - The extracted core carries each sidewall as a linear capacitor. The
+       schematic start-up with the twin bench's split tub diodes (make
+       startup-tubs) runs through the dip with the kit's physics and
+       reports node_min_v and tub_peak_ua.
+     - make startup-tubs at the three corners, and the CI start-up
+       (node_min_v), in the design notes
+   * - 31
+     - The benches reached into the core's schematic hierarchy
+       (xdut.xcore.xladdera.n1, the tub diodes, ladder_a's MIMs and output
+       gates), which the flat extraction does not have.
+     - blocks every macro row on the extraction
+     - The pump nodes are ports of the ladders, named NA1 to NB10 in the
+       core, so both views share them. The model and accuracy benches read
+       the core through its hierarchy, so both views give the same MIMs and
+       output gates. rodlin.spice no longer includes core.spice, and the
+       twin bench takes the schematic leaves, listed as cells of their own.
+     - tests/bench (both views of the same core) and the CI of commit
+       CIREF
+   * - 32
+     - No tub netlist both passes the match and keeps the junction's
+       physics: the extracted key refuses an added diode, and a linear
+       capacitor at the regulated bias holds 1/1.11 to 1/1.17 of the
+       junction's charge.
+     - risks rise_time by about 1 us at ss
+     - Tried on a copy: a ps2dn diode, a charge-based capacitor and a
+       value with an expression were refused. Each sidewall is a capacitor
+       with the junction's charge from 0 V to its node's level at
+       ss_n20C_1v65, listed under a 'tool:' row (tub-sidewall).
+     - tests/bench/test_tub_junctions.py (the charge against the kit's
+       ps2dn in ngspice within 0.5 %)
+   * - 33
+     - With branch B's drivers on A's phases both start-ups pump both
+       branches, so model_agreement cannot catch that fault; what moves is
+       the ripple, since strength A then pumps the whole ladder.
+     - costs fault coverage
+     - The patch acts on the xcore line of rodlin.spice and names the ripple
+       row.
+     - regulation bench with the patch: 134 mV at ff_085C_1v95 (signoff
+       sim), and the faults check of the CI of commit CIREF
+   * - 34
+     - The precharge of the regulation and accuracy benches came from the
+       schematic ladder, with the even nodes at their levels while PHI2 was
+       high, about 1.6 V above the state with both phases low in which
+       the benches start. On the extracted core the ss_n20C_1v65 window
+       still held the recovery (93.4 mV).
+     - blocks ripple
+     - The precharge is the extracted core's own: each node's mean at the
+       start of a cycle, both phases low, over 10 to 20 us of regulation at
+       tt_027C_1v80 and ss_n20C_1v65. A precharge computed from a unit
+       table, with a check that the window has settled, comes with the
+       slope of row 26.
+     - regulation bench at the three corners (CI of commit CIREF)
+   * - 35
+     - CI time grows once a fault gives a figure: the model bench would run
+       to a figure at three corners after the spec check.
+     - costs time
+     - The branch-B fault names the ripple row, a short bench.
+     - CI time of the clean-clone runs in the design notes
