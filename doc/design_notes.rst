@@ -3,10 +3,13 @@ Design notes
 
 These notes hold the measured figures of the macro, each design failure with
 its cause and fix, and every recorded attempt at a limit that was missed.
-Every figure names the run that made it. Figures come from schematics (leaf
-cells on transistors with junction areas and estimated wire loads) unless
-they say *extracted*, which means the drawn core as signoff extracts it, or
-*model*, which means the real-number model of model/rodlin.sv.
+Every figure names the run that made it and its view. *Schematic* means leaf
+cells on transistors with junction areas and estimated wire loads, the core
+as its schematic too. *Extracted* means the drawn core as signoff extracts
+it, with the tubs' sidewall junctions that make extracted adds, in the macro
+with the other blocks on their schematics; every macro bench of the
+sign-off runs on this view. *Model* means the real-number model of
+model/rodlin.sv.
 
 The pump after the first cut
 ----------------------------
@@ -22,7 +25,8 @@ missed the ripple row at every corner. The macro now holds:
 * a gate with a strength count k (A, B, A and B) held from cycle to cycle: a
   below decision pumps at strength k, an above decision skips and steps k
   down, a run of three below decisions steps k up, and EN low or TRIM_MODE
-  high sets full strength;
+  high sets full strength; the count flops' outputs reach the next-state
+  logic through a hold delay;
 * a comparator with a static preamplifier in front of the StrongARM latch, so
   the strobe's kick stays off the tap and no grounded capacitor sits behind
   the tap tree;
@@ -39,17 +43,21 @@ Ladder and core
 ---------------
 
 The transfer devices are nfet_g5v0d10v5 at L = 0.5 um, W = 0.5 um in branch
-A and 1.0 um in branch B, each in the smallest tub that the rules allow
-(4.68 um x 4.67 um and 4.68 um x 5.17 um of deep n-well on the schematic),
-with a ps2dn diode of that area and perimeter. The drivers give each stage
-0.1 um of NMOS width per unit of its capacitor.
+A and 1.0 um in branch B, each in the smallest tub that the rules allow. The
+drawing has 4.1 um x 4.15 um and 4.1 um x 4.65 um of deep n-well (16.5 um
+and 17.5 um of perimeter); the schematic's ps2dn diodes keep the larger
+4.68 um x 4.67 um and 4.68 um x 5.17 um of the first estimate. The drivers
+give each stage 0.1 um of NMOS width per unit of its capacitor. The pump
+nodes are ports of the ladder cells and are named NA1 to NA10 and NB1 to
+NB10 in the core, so that a bench reaches them by the same name in the
+schematic and in the flat extraction.
 
 The ladder bench (``make ladder``) runs each branch alone and both together
 from bench phases, forces VOUT at two load points and fits the open-circuit
 output Voc and the output resistance RCP. The step column is the plan's
 equation, (Voc - 5.5 V)/(f 2 RCP Cout) with f = 10 MHz and Cout = 2.2 pF.
 
-.. list-table:: Ladder bench, schematic
+.. list-table:: Ladder bench, extracted core with its tub junctions
    :header-rows: 1
 
    * - Corner
@@ -57,17 +65,23 @@ equation, (Voc - 5.5 V)/(f 2 RCP Cout) with f = 10 MHz and Cout = 2.2 pF.
      - B: Voc, RCP, step
      - A and B: Voc, RCP, step
    * - tt_027C_1v80
-     - 10.95 V, 11.10 Mohm, 22.3 mV
-     - 11.35 V, 5.55 Mohm, 47.9 mV
-     - 11.22 V, 3.70 Mohm, 70.2 mV
+     - 10.37 V, 10.46 Mohm, 21.2 mV
+     - 11.04 V, 5.22 Mohm, 48.2 mV
+     - 10.88 V, 3.47 Mohm, 70.4 mV
    * - ss_n20C_1v65
-     - 8.39 V, 14.03 Mohm, 9.4 mV
-     - 9.55 V, 7.82 Mohm, 23.5 mV
-     - 9.14 V, 5.04 Mohm, 32.9 mV
+     - 7.74 V, 12.16 Mohm, 8.4 mV
+     - 9.08 V, 6.86 Mohm, 23.7 mV
+     - 8.72 V, 4.41 Mohm, 33.1 mV
    * - ff_085C_1v95
-     - 12.79 V, 7.91 Mohm, 41.9 mV
-     - 13.16 V, 4.06 Mohm, 85.8 mV
-     - 13.04 V, 2.68 Mohm, 127.7 mV
+     - 12.01 V, 7.36 Mohm, 40.2 mV
+     - 12.73 V, 3.82 Mohm, 86.1 mV
+     - 12.55 V, 2.52 Mohm, 127.3 mV
+
+On the schematic core the same bench gave Voc of 10.95, 8.39 and 12.79 V for
+branch A at the three corners. The extraction's wiring and tub junctions
+lower the gain of the small last stages, most of all at ss_n20C_1v65, where
+the tubs carry the slow corner's junction (see below) and A's open-circuit
+output falls by 0.65 V.
 
 The core bench (benches/core.sp, signoff/core.toml) drives both branches
 from bench phases into 2 pF beside 11 Mohm and times the rise from the first
@@ -84,24 +98,14 @@ clock edge to 5.39 V:
      - 7.26
      - 16.16
      - 4.26
-   * - schematic without them (the LVS view)
-     - not run
-     - 11.36
-     - not run
-   * - extracted (``signoff run signoff/core.toml``)
+   * - extracted by signoff alone, without the tubs' sidewalls
      - 6.26
      - 11.56
      - 3.96
-
-The extracted figure agrees with the schematic that has no tub diodes, not
-with the one that has them. The kit's Magic rules extract the
-sky130_fd_pr__model__parasitic__diode_ps2dn device only under the photo
-marker layer, and the deep n-well's own capacitance only as an area term: a
-tub node carries 4.4 fF to VSS in the extraction, against a ps2dn diode of
-21.9 um2 and 18.7 um whose perimeter term alone is about 15 fF at zero bias.
-The extracted rise is therefore optimistic by about 4.6 us at ss_n20C_1v65,
-and the whole-macro benches keep the schematic core with its tub diodes (see
-signoff/pending).
+   * - extracted with the tubs' sidewalls (make extracted), as signed off
+     - 7.06
+     - 15.16
+     - 4.26
 
 The core is drawn by layout/core.tcl (``make layout``, build/core.gds): the
 195 MIM units as one array of three rows with the stage ratios by unit count,
@@ -113,6 +117,46 @@ and 7 ports), extraction (1037 fF of wiring) and core_rise_time at the three
 corners, and caught the planted missing via2 under the driver outputs by
 LVS. The core covers 14386 um2 (LVS figure of that run). doc/core_layout.png
 is drawn from build/core.gds by doc/core_layout.py.
+
+Tub junctions in the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's Magic rules extract the sky130_fd_pr__model__parasitic__diode_ps2dn
+device only under the photo marker layer, and give deep n-well only an area
+capacitance (120 aF/um2). The sidewall of each tub, 0.82 fF/um at zero bias
+in the kit's ps2dn model (mjsw 0.20, php 0.535 V), is therefore missing from
+signoff's extraction, about 13.5 fF on a 16.5 um tub. ``make extracted``
+takes signoff's extraction (``signoff extract signoff/core.toml core`` with
+no netlist of the project's named) and writes build/core_extracted.spice
+with layout/tub_junctions.py, which signoff/core.toml and
+signoff/rodlin.toml name through their extracted key:
+
+* the tubs are read from the GDS (deep n-well, 64/18), each branch's eleven
+  tubs above or below the MIM array, counted from the VDD end, so tub k sits
+  on node k of its branch (tub 0 on VDD);
+* each tub gets one capacitor to VSS whose charge from 0 V to its node's
+  regulated level, VDD + k (5.5 V + 0.6 V - VDD)/10, equals the kit's
+  sidewall junction's, with the kit's cjsw, mjsw, php and their temperature
+  coefficients, at ss_n20C_1v65;
+* Magic's area term stays as it is.
+
+Signoff's extracted key takes only plain capacitors with numeric values. On
+a copy, an added ps2dn diode was refused as a device that the schematic
+lacks, a charge-based capacitor and a value with a parameter expression
+could not be read, and a {corner} in the path was not expanded. One file
+therefore serves every corner, and it carries the junction of the corner
+that sets the rise time: 11.2 to 14.0 fF a tub, 0.86 to 0.73 of the zero-bias
+sidewall there. The kit's junction holds about 15 % less charge at tt_027C_1v80
+and 30 % less at ff_085C_1v95, so those corners carry too much tub
+capacitance, which slows them and lowers their steps a little; the
+capacitors also carry none of the junction's forward current. This stands
+in signoff/pending as a 'tool:' row (tub-sidewall). The charge-equivalent
+value was checked against the kit's ps2dn in ngspice at ss_n20C_1v65 and
+4.75 V: 11.635 fF from the integrated charge against 11.615 fF from the
+generator (tests/bench/test_tub_junctions.py holds it within 0.5 %). The
+formula's levels lie within 0.8 V of the mean node voltages of a regulation
+run on the schematic core at tt_027C_1v80 (1.6 to 5.9 V), and 0.8 V moves a
+capacitor by less than 4 %.
 
 Clock generator and gate
 ------------------------
@@ -151,6 +195,18 @@ checks every cycle's strength against the table, with a 0.1 ns step.
      - 0, 0
      - 0, 0
      - 0, 0
+
+The gate's six flops are true single-phase clock flops on one sample edge,
+and the next state of the strength count (t1, t2) and of the run counter
+(g0, g1) is computed from their own outputs. A flop's D must therefore hold
+until its dynamic stages have settled after the edge. The flops' outputs
+reach the next-state logic through two slow inverters each, so D changes
+3.1 ns after the sample edge at the earliest at ss_n20C_1v65, where it
+changed after 0.47 ns before (regulation runs with the gate's nodes saved,
+the second with a 0.2 ns step limit). Nothing on the decision's path was
+added, so the setup figures above are those of the timing bench run after
+the change, the same as before it. See ripple attempt 12 for what the short
+hold did.
 
 Comparator and tap
 ------------------
@@ -348,6 +404,42 @@ a few cycles. It costs CPU time: the regulation run at ss_n20C_1v65 took 89 s of
 with trtol 7 and 147 s with trtol 2 on a lightly loaded machine (193 s with
 trtol 1). At ss_n20C_1v65, three of the 59 cycles still pumped A alone after
 an above decision, so a residual double step remains in that run.
+
+On the extracted core with its tub junctions the ripple row was run again:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Ripple (tt / ss / ff, mV)
+   * - 10
+     - The macro on the extracted core, with the precharge measured on the
+       schematic core
+     - 67.7 / 93.4 / 49.6: met, but at ss_n20C_1v65 the strength-3 steps
+       fell from 17 to 8 mV over the window while the ladder lost the
+       precharge's excess charge
+   * - 11
+     - Precharge measured on the extracted core (each node's mean at the
+       start of a cycle, both phases low, over 10 to 20 us of regulation at
+       tt_027C_1v80 and ss_n20C_1v65); the earlier one held the even nodes
+       at their levels with PHI2 high, about 1.6 V above the state in which
+       the benches start
+     - 51.3 / 104.5 / 48.1: missed at ss_n20C_1v65, where one above decision
+       stepped the count from A and B down to A and three A cycles lost
+       17 mV each. The same run with a 0.2 ns step limit gave 60.1 mV and no
+       double step: the t1 flop's D changed 0.47 ns after the sample edge
+   * - 12
+     - The count flops' outputs reach the next-state logic through two slow
+       inverters each (Clock generator and gate), so D holds 3.1 ns past the
+       edge
+     - 51.3 / 60.0 / 47.3: met, with no cycle of A at ss_n20C_1v65
+       (``signoff sim``; the CI figures are under Regulation)
+
+Attempt 12 changes the circuit where attempt 9 changed the simulation: the
+race that the solver resolved wrongly was a short hold at the count flops,
+which the real circuit also depends on, and with the hold delay the coarse
+and the fine step agree.
 
 Start-up
 --------
@@ -629,7 +721,7 @@ ss_n20C_1v65 and ff_085C_1v95, then runs the model alone: its start-up and
 1,020 cycles of regulation after 60 cycles of settling, in windows of 60
 cycles like the regulation bench's.
 
-.. list-table:: Model sweeps (model, parameters from schematic block runs)
+.. list-table:: Model sweeps (model, parameters from block runs on the extracted core)
    :header-rows: 1
 
    * - Corner
@@ -639,88 +731,86 @@ cycles like the regulation bench's.
      - mean VOUT (V)
      - skipped cycles
    * - tt_n20C_1v65
-     - 11.57
-     - 0.640
-     - 56.7 / 56.7 / 57.0
-     - 5.434
-     - 13 %
-   * - tt_027C_1v65
-     - 10.24
-     - 0.595
-     - 49.8 / 49.3 / 50.4
-     - 5.436
+     - 11.34
+     - 0.701
+     - 55.0 / 53.4 / 56.4
+     - 5.432
      - 20 %
+   * - tt_027C_1v65
+     - 10.08
+     - 0.654
+     - 64.5 / 64.4 / 64.6
+     - 5.434
+     - 22 %
    * - tt_085C_1v65
-     - 8.43
-     - 0.543
-     - 43.2 / 43.1 / 43.6
-     - 5.439
-     - 19 %
-   * - tt_n20C_1v8
-     - 8.78
-     - 0.617
-     - 45.6 / 43.3 / 45.8
+     - 8.35
+     - 0.588
+     - 48.5 / 47.4 / 49.7
      - 5.438
      - 18 %
+   * - tt_n20C_1v8
+     - 8.65
+     - 0.674
+     - 48.9 / 48.6 / 50.0
+     - 5.437
+     - 17 %
    * - tt_027C_1v8
-     - 7.93
-     - 0.594
-     - 34.2 / 26.4 / 44.8
-     - 5.440
-     - 20 %
+     - 7.80
+     - 0.640
+     - 46.6 / 45.3 / 47.5
+     - 5.441
+     - 19 %
    * - tt_085C_1v8
-     - 6.79
-     - 0.553
-     - 44.6 / 44.6 / 45.0
-     - 5.444
-     - 28 %
+     - 6.67
+     - 0.598
+     - 48.6 / 38.6 / 52.3
+     - 5.442
+     - 23 %
    * - tt_n20C_1v95
-     - 7.01
-     - 0.617
-     - 39.5 / 39.5 / 39.5
-     - 5.442
-     - 24 %
+     - 6.79
+     - 0.666
+     - 50.6 / 50.2 / 51.4
+     - 5.444
+     - 26 %
    * - tt_027C_1v95
-     - 6.51
-     - 0.602
-     - 54.1 / 53.7 / 54.4
-     - 5.446
-     - 27 %
+     - 6.31
+     - 0.643
+     - 53.8 / 51.2 / 55.4
+     - 5.447
+     - 32 %
    * - tt_085C_1v95
-     - 5.67
-     - 0.566
-     - 30.9 / 30.6 / 32.2
+     - 5.54
+     - 0.614
+     - 30.7 / 30.2 / 31.0
      - 5.442
-     - 29 %
+     - 27 %
    * - ss_n20C_1v65
-     - 20.16
-     - 0.948
-     - 38.3 / 38.3 / 38.5
-     - 5.432
+     - 19.46
+     - 1.028
+     - 37.3 / 37.2 / 37.6
+     - 5.431
      - 10 %
    * - ff_085C_1v95
-     - 4.57
-     - 0.572
-     - 37.4 / 32.5 / 39.4
-     - 5.450
-     - 54 %
+     - 4.55
+     - 0.613
+     - 37.5 / 37.0 / 37.7
+     - 5.448
+     - 48 %
 
-Run: ``make model-sweeps`` after the divider's revision (1,020 regulated
-cycles a corner, 22.0 CPU-minutes, 4.1 minutes on 8 cores). Over supply and
-temperature at tt the start-up energy stays between 0.54 and 0.64 nJ,
-highest when cold, and the rise runs from 5.7 us (1.95 V, 85 C) to 11.6 us
-(1.65 V, -20 C). The ripple windows barely differ at most points because the
-model has no noise and settles on a repeating pattern; at tt_027C_1v8 and
-ff_085C_1v95 the pattern shifts between windows (26 to 45 mV and 33 to
-39 mV). An earlier run, made before the divider run started from zero (see
-Design failures), read the tap ratios 0.7 to 1.3 % low: its rises and
-energies agreed within 0.1 %, its regulated levels sat 1 % higher.
+Run: ``make model-sweeps`` on the extracted core with its tub junctions
+(1,020 regulated cycles a corner, about 7 minutes on 8 cores; its CPU time
+was not measured). Over supply and temperature at tt the start-up energy
+stays between 0.59 and 0.70 nJ, highest when cold, and the rise runs from
+5.5 us (1.95 V, 85 C) to 11.3 us (1.65 V, -20 C). The ripple windows barely
+differ at most points because the model has no noise and settles on a
+repeating pattern; at tt_085C_1v8 the pattern shifts between windows (39 to
+52 mV). The sweeps on the schematic core, before the extraction, gave
+energies 6 % to 10 % lower (0.54 to 0.64 nJ) and rises within 3 %.
 
 The model's ripple comes from average branch currents, so it lacks the
-charge bursts of each transfer and reads below the regulation bench (66.0,
-61.9 and 50.5 mV at the three corners in the CI run of commit 2f05dc1). Its
-regulated level at code 16 (5.43 to 5.45 V) lies near the regulation
-bench's 5.441 V at tt_027C_1v80.
+charge bursts of each transfer and the loop's own patterns, and it is no
+estimate of the regulation bench's figure (see Regulation). Its regulated
+level at code 16 (5.43 to 5.45 V) lies near the regulation bench's.
 
 SAR bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -764,13 +854,16 @@ order, which the model takes over from the divider run (code 8 selects t16,
 and so on). Run on a patched copy after ``make netlists``, the sar bench gave
 sar_code 15 LSB and 38 failures, so both rows fail with a value.
 
-The first fault planted for the model (tests/faults/core_branch_b_phases.patch)
-connects branch B's drivers to branch A's phases in cells/core.spice. The
-model bench's block run of branch B alone then sees no output current
-(-2.5 pA at tt_027C_1v80) and stops without a figure. Signoff's faults check
-counts that as a crash, not a catch, because no item of model_agreement went
-from pass to fail (clean-clone CI run of commit 767c4e9). The fault stays
-planted and listed in signoff/pending.
+The branch-B fault (tests/faults/core_branch_b_phases.patch) connects branch
+B's drivers to branch A's phases on the xcore line of cells/rodlin.spice, so
+it acts on either view of the core. Both start-ups then pump both branches
+together, as they do in a good part, so model_agreement cannot see it: in
+an earlier form on core.spice it stopped the model bench without a figure,
+which signoff counted as a crash rather than a catch. What it moves is
+regulation: strength A pumps the whole ladder and strength B pumps nothing.
+With the patch the regulation bench gave 134.3 mV of ripple at ff_085C_1v95
+and 83.1 mV at tt_027C_1v80 (``signoff sim`` on a patched copy, extracted
+core, before the gate's hold delay), and the fault names the ripple row.
 
 Uniform twin
 ~~~~~~~~~~~~
@@ -783,7 +876,11 @@ At tt_027C_1v80 the linear core (2.536 pF) rose in 7.255 us and the twin
 matched it at 2.187 pF in two runs: ctot_ratio 1.160, so the linear
 distribution needs 16 % more capacitance here, as the design review
 expected with CL/CTOT near 0.8. A check run at ff_085C_1v95 gave 1.166.
-The stretch row ctot_ratio (0.7 at most) is missed.
+The stretch row ctot_ratio (0.7 at most) is missed. The twin's row stands on
+schematics while the macro benches simulate the extracted core, so
+signoff/rodlin.toml lists the core's schematic leaves (ladder_a, ladder_b,
+drivers_a, drivers_b) as cells of their own, and only the twin bench names
+them.
 
 The twin's larger last capacitors pull node 10 to about -0.3 V at start-up,
 and ngspice then stalls on the tub diode: its sidewall charge steps where the
@@ -792,9 +889,10 @@ ps2dn diode into three diodes with the kit's own parameters (one for the
 current, one each for the bottom and sidewall charge). On a single diode the
 split matches the kit's current exactly and its charge to about 1e-5, and
 the bench reruns the linear core with the split diodes and fails if its rise
-moves by more than 0.1 % (7.2554 us against 7.2553 us). The macro's own
-benches keep the kit's diode, since the linear ladder's nodes stay above
--0.27 V.
+moves by more than 0.1 % (7.2554 us against 7.2553 us). The start-up on the
+schematic core with the same split diodes is ``make startup-tubs`` (see
+Start-up); the macro benches simulate the extracted core, whose tubs are
+linear capacitors.
 
 Crossings
 ---------
@@ -804,8 +902,9 @@ the specification's ranges (tests/cases/crossings.toml): slow and cold at the
 highest supply (ss_n20C_1v95), fast and hot at the lowest
 (ff_085C_1v65), and the passives against the transistors
 (ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The figures
-below come from one such run on schematics after the divider's revision
-(Divider step attempts); it took 65 CPU-minutes and 18 minutes on 8 cores.
+below come from one such run on the extracted core with its tub junctions
+and the gate's hold delay (about 40 minutes on 8 cores, shared with other
+runs; its CPU time was not measured).
 
 .. list-table::
    :header-rows: 1
@@ -817,9 +916,9 @@ below come from one such run on schematics after the divider's revision
      - ff_085C_1v95_rc_low
    * - timing: non-overlap (ns), sample after STROBE (ns), table errors
      - 2.91, 5.57, 0
-     - 5.17, 9.64, 0
+     - 5.17, 9.65, 0
      - 5.84, 11.01, 0
-     - 2.84, 5.41, 0
+     - 2.83, 5.41, 0
    * - comparator: wrong decisions, resolve (ns)
      - 0, 1.41
      - 0, 1.69
@@ -836,25 +935,41 @@ below come from one such run on schematics after the divider's revision
      - 24 / 15
      - 13 / 11
    * - trimrange (nominal sample): code 0, code 31 (%)
-     - -11.90, +12.06
-     - -12.29, +10.96
-     - -12.29, +10.96
-     - -11.90, +12.06
+     - -11.90, +12.05
+     - -11.90, +12.05
+     - -11.90, +12.05
+     - -11.90, +12.05
    * - ladder: step of A / B / A and B by the equation (mV)
-     - 18.3 / 40.9 / 59.2
-     - 27.4 / 56.9 / 84.3
-     - 16.0 / 36.5 / 52.5
-     - 28.2 / 58.7 / 86.9
+     - 17.9 / 42.5 / 61.5
+     - 25.3 / 55.8 / 82.0
+     - 15.0 / 36.6 / 52.6
+     - 26.7 / 59.6 / 87.4
    * - regulation: ripple_mv, idd_ua
-     - 76.3, 23.4
-     - 39.6, 21.3
-     - 65.2, 18.6
-     - 71.6, 26.4
+     - 100.2, 26.1
+     - 68.3, 23.5
+     - 63.5, 21.3
+     - 70.3, 29.7
    * - startup: rise_us, final_error_pct, energy_nj, node_min_v
-     - 9.55, -1.31, 0.766, -0.19
-     - 6.36, -1.08, 0.498, -0.11
-     - 9.86, -1.17, 0.638, -0.27
-     - 6.45, -1.04, 0.615, -0.15
+     - 8.95, -1.26, 0.793, -0.13
+     - 6.46, -1.04, 0.552, -0.11
+     - 9.46, -1.36, 0.661, -0.15
+     - 6.35, -1.05, 0.680, -0.14
+
+The regulation bench misses the ripple row by 0.2 mV at ss_n20C_1v95, and
+the miss is listed in signoff/pending (crossing-ripple). There branch A alone
+(18.7 mV gross) cannot carry the divider's 27.1 mV droop a cycle and B
+(43.8 mV) overshoots it, so the loop repeats three B cycles, one cycle of A
+and B (58.6 mV) and two skips, and the second skip steps the count down to
+A for three cycles. The same run with the gate before its hold delay gave
+100.25 mV, and the run on the schematic core with its earlier precharge
+76.3 mV, so the loop lands in this pattern from the extracted core's
+precharge. The ladder's resizing for its slope changes the step of every
+strength, so the strength rule is left alone until then. The trimrange
+bench's nominal thresholds now read alike at all four crossings, within the
+bisection's 0.08 %. The trimrange bench at commit 1dc6072, before the
+extraction, gives the same -11.90 and +12.05 % at ff_085C_1v65, so the
+-12.29 and +10.96 % of the earlier table at the 1.65 V crossings do not come
+from the present divider and bench.
 
 Every bench ran to its figures at every crossing. The MSB code step at
 ss_n20C_1v65_rc_high takes 24 cycles, as many as rodlin_ctrl holds a trial
@@ -985,6 +1100,44 @@ follow.
    * - Failure
      - Cause
      - Fix
+   * - On the extracted core the ripple at ss_n20C_1v65 rose to 93.4 mV,
+       and the steps of full strength fell from 17 to 8 mV over the window.
+     - The precharge came from the schematic core, with the even nodes at
+       their levels while PHI2 was high, about 1.6 V above the state with
+       both phases low in which the benches start, so the window held the
+       ladder's recovery.
+     - The precharge is the extracted core's own, measured with both phases
+       low (ripple attempt 11).
+   * - With that precharge the ripple at ss_n20C_1v65 reached 104.5 mV: one
+       above decision stepped the count from A and B down to A.
+     - The t1 flop's D changed 0.47 ns after the sample edge, as t2 changed,
+       and with the benches' 5 ns step the solver let the flop take the new
+       value. With a 0.2 ns step it did not, so the hold was short rather
+       than absent.
+     - The count flops' outputs reach the next-state logic through two slow
+       inverters, which hold D 3.1 ns past the edge (ripple attempt 12).
+   * - The branch-B fault stopped the model bench without a figure, which
+       signoff counts as a crash.
+     - The bench refused a branch without output current, and with B on A's
+       phases the start-ups do not move anyway.
+     - A branch without output current is an open branch of the model, and
+       the fault acts on rodlin.spice and names the ripple row, which it
+       moves.
+   * - A model test with both branches open never ended.
+     - The model's start-up waited on VOUT and the time together, and a
+       wait wakes only when VOUT changes, which it never did.
+     - The start-up checks VOUT at every model step until its limit.
+   * - ``signoff extract`` refused to run once signoff/core.toml named the
+       project's extracted netlist, before that netlist existed.
+     - The extract command checks the extracted key too.
+     - The key is a variable, and make extracted runs the command with
+       ``-D extracted=`` (no netlist of the project's).
+   * - The twin bench, reading the core's schematic leaves from build/,
+       gave no figure: signoff refuses a command that never reads
+       $SIGNOFF_NETLIST.
+     - Signoff holds a command bench's figures to the netlist that it gives.
+     - The schematic leaves are cells of signoff/rodlin.toml of their own,
+       which only the twin bench names.
    * - The model's divider run read tap ratios 0.7 to 1.3 % low, and the
        first read of the taps through the tree found every string node
        near -0.6 V with VOUT at 5.5 V.

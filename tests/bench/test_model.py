@@ -226,30 +226,26 @@ class CommonRise(unittest.TestCase):
 
 @unittest.skipIf(shutil.which("iverilog") is None or shutil.which("vvp") is None, "Icarus Verilog is needed")
 class ModelRun(unittest.TestCase):
-    def test_single_pole_rise(self):
-        print("run_model: one branch rises as Voc (1 - exp(-t/tau)) to within a cycle", flush=True)
+    BRANCHES = "alpha_a 1\nalpha_b 1\nvd_a 0.6\nvd_b 0.6\nrcp_a 10e6\nrcp_b 10e6\nccp_a 0\nccp_b 0\nrdiv 1e15\ncdiv 0\n"
+    VOC = 1.8 + 10 * (1.8 - 0.6) - 0.6
+
+    def rise(self, extra=""):
         with tempfile.TemporaryDirectory() as folder:
             directory = Path(folder)
             parameters = directory / "parameters.txt"
-            # both branches pump from EN, 5 Mohm together into the bench's 2 pF
-            parameters.write_text("alpha_a 1\nalpha_b 1\nvd_a 0.6\nvd_b 0.6\nrcp_a 10e6\nrcp_b 10e6\n"
-                                  "ccp_a 0\nccp_b 0\nrdiv 1e15\ncdiv 0\n")
-            rise = model.run_model(ROOT, directory, parameters, 1.8, 0)
-            voc = 1.8 + 10 * (1.8 - 0.6) - 0.6
-            expected = 5e6 * 2e-12 * math.log(voc / (voc - model.SETTLED_V)) * 1e6 + 0.1
-            self.assertAlmostEqual(rise, expected, delta=0.1)
+            parameters.write_text(self.BRANCHES + extra)
+            return model.run_model(ROOT, directory, parameters, 1.8, 0)
+
+    def test_single_pole_rise(self):
+        print("run_model: one branch rises as Voc (1 - exp(-t/tau)) to within a cycle", flush=True)
+        # both branches pump from EN, 5 Mohm together into the bench's 2 pF
+        expected = 5e6 * 2e-12 * math.log(self.VOC / (self.VOC - model.SETTLED_V)) * 1e6 + 0.1
+        self.assertAlmostEqual(self.rise(), expected, delta=0.1)
 
     def test_open_branch_halves_the_drive(self):
         print("run_model: with branch B open, branch A alone rises with its own 10 Mohm", flush=True)
-        with tempfile.TemporaryDirectory() as folder:
-            directory = Path(folder)
-            parameters = directory / "parameters.txt"
-            parameters.write_text("alpha_a 1\nalpha_b 1\nvd_a 0.6\nvd_b 0.6\nrcp_a 10e6\nrcp_b 10e6\n"
-                                  "ccp_a 0\nccp_b 0\nrdiv 1e15\ncdiv 0\nopen_b 1\n")
-            rise = model.run_model(ROOT, directory, parameters, 1.8, 0)
-            voc = 1.8 + 10 * (1.8 - 0.6) - 0.6
-            expected = 10e6 * 2e-12 * math.log(voc / (voc - model.SETTLED_V)) * 1e6 + 0.1
-            self.assertAlmostEqual(rise, expected, delta=0.1)
+        expected = 10e6 * 2e-12 * math.log(self.VOC / (self.VOC - model.SETTLED_V)) * 1e6 + 0.1
+        self.assertAlmostEqual(self.rise("open_b 1\n"), expected, delta=0.1)
 
     def test_no_crossing(self):
         print("run_model: a model that never reaches 5.39 V gives no rise time and a trace", flush=True)

@@ -107,22 +107,22 @@ echo "result $&capacitance"
 
 
 class Drawing(unittest.TestCase):
-    def test_tubs_by_branch_and_place(self):
-        print("tubs: A above the array and B below, each from the VDD end, with their perimeters", flush=True)
+    def found(self, heights):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder, "core.gds")
-            drawing(path, heights={"a": 4.15, "b": 4.65})
-            found = tub_junctions.tubs(path)
+            drawing(path, heights=heights)
+            return tub_junctions.tubs(path)
+
+    def test_tubs_by_branch_and_place(self):
+        print("tubs: A above the array and B below, each from the VDD end, with their perimeters", flush=True)
+        found = self.found({"a": 4.15, "b": 4.65})
         self.assertEqual([round(x, 3) for x, perimeter in found["a"]], [10 * k + 2.05 for k in range(11)])
         self.assertAlmostEqual(found["a"][0][1], 16.5, places=6)
         self.assertAlmostEqual(found["b"][0][1], 17.5, places=6)
 
     def test_branches_swapped(self):
         print("tubs: the taller tubs are found in B when drawn below, and in A when drawn above", flush=True)
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder, "core.gds")
-            drawing(path, heights={"a": 4.65, "b": 4.15})
-            found = tub_junctions.tubs(path)
+        found = self.found({"a": 4.65, "b": 4.15})
         self.assertAlmostEqual(found["a"][4][1], 17.5, places=6)
         self.assertAlmostEqual(found["b"][4][1], 16.5, places=6)
 

@@ -57,6 +57,10 @@ layout = "build/core.gds"
 extracted = "build/core_extracted.spice"
 ports = "VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT"
 
+# ngspice's KLU solver, as in signoff/rodlin.toml
+[spice]
+options = "klu"
+
 [[bench]]
 name = "startup"
 deck = "benches/startup.sp"

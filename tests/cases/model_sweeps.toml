@@ -94,6 +94,10 @@ layout = "build/core.gds"
 extracted = "build/core_extracted.spice"
 ports = "VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT"
 
+# ngspice's KLU solver, as in signoff/rodlin.toml
+[spice]
+options = "klu"
+
 [[bench]]
 name = "model_sweep"
 command = "python3 benches/model.py --sweep"

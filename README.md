@@ -18,7 +18,7 @@ TRIM_MODE ----->  | |  --EB-->  (one, with  --PHI1B/PHI2B--> [drivers B] --> [la
                                       +-----> [rodlin_ctrl] (SAR, SystemVerilog) <-- trim_start, fuse[4:0]
 ```
 
-The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
+The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. Every macro bench simulates the core as extracted: signoff's extraction with each tub's deep n-well sidewall junction added by layout/tub_junctions.py (`make extracted`), since the kit's Magic rules leave that junction out. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -61,9 +61,11 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 
 | Command | What it does |
 |---|---|
-| `make startup` | netlists the leaf cells and runs the start-up bench at tt_027C_1v80, printing the rise time, the settled error and the start-up energy |
+| `make startup` | netlists the leaf cells, extracts the core and runs the start-up bench at tt_027C_1v80, printing the rise time, the settled error and the start-up energy |
 | `make model` | the model bench at the three corners: block runs for the model's parameters, the model's start-up and the transistor start-up, printing rise_error_pct |
-| `make check` | everything that CI runs: netlists, the core layout, the trim logic tests in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rodlin.toml` |
+| `make check` | everything that CI runs: netlists, the core layout and its extraction, the tests of the benches' own code, the trim logic tests in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rodlin.toml` |
+| `make extracted` | extracts the drawn core with signoff and adds each tub's sidewall junction, writing build/core_extracted.spice, the core that the benches simulate |
+| `make startup-tubs` | the start-up on the schematic core with the tub diodes split into their current and charge parts, at the three corners, outside CI: the lowest pump node and the tubs' forward current |
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
 | `make layout` | draws the core with layout/core.tcl in Magic into build/core.gds |
 | `make model-sweeps` | the model alone at nine supply and temperature points and the slow and fast corners, outside CI (tests/cases/model_sweeps.toml): start-up energy and 1,000 cycles of regulation |
@@ -111,7 +113,7 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
-| layout/ | `core.tcl`, the Magic script that draws the core |
+| layout/ | `core.tcl`, the Magic script that draws the core, and `tub_junctions.py`, which adds the tubs' sidewall junctions to its extraction |
 | benches/ | ngspice testbenches, the command benches (accuracy, model, twin) and the model's start-up testbench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
 | model/ | `rodlin.sv`, the real-number model of the macro |
