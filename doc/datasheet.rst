@@ -115,16 +115,18 @@ only with the comparator and VREF in place.
 Characteristics
 ---------------
 
-Every figure below names its source: *schematic* is the macro on
-transistors (leaf cells netlisted from xschem with junction areas and
-estimated wire loads, the core as its schematic), *extracted* is the drawn
-core as signoff extracts it, and *model* is the real-number SystemVerilog
-model with parameters from block runs at the corner. The rows and their
-limits are the specification's. The corners are tt_027C_1v80,
-ss_n20C_1v65 (slow, cold, low supply, low MIM capacitance) and ff_085C_1v95
-(fast, hot, high supply, high MIM capacitance). Figures marked *CI* come
-from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run of commit
-2f05dc1, whose table the README reproduces.
+Every figure below names its source: *extracted* is the macro with the
+drawn core as signoff extracts it, each tub's deep n-well sidewall junction
+added (see below), and the other blocks on transistors from their
+schematics; *schematic* is the macro with the core's schematic (leaf cells
+netlisted from xschem with junction areas and estimated wire loads); and
+*model* is the real-number SystemVerilog model with parameters from block
+runs at the corner. The rows and their limits are the specification's. The
+corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
+capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
+capacitance). Figures marked *CI* come from ``signoff run
+signoff/rodlin.toml`` in the clean-clone CI run of commit ef92f4a, whose
+table the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -137,63 +139,73 @@ from ``signoff run signoff/rodlin.toml`` in the clean-clone CI run of commit
      - Source
    * - rise time, EN to 5.39 V, CL 2 pF (us)
      - 20
-     - 7.656
-     - 19.557
+     - 7.555
+     - 18.356
      - 4.555
-     - schematic, CI
+     - extracted, CI
    * - settled VOUT at code 16 against 5.5 V (%)
      - ±2
-     - -1.01
-     - -1.28
-     - -0.91
-     - schematic, CI
+     - -1.17
+     - -1.32
+     - -1.05
+     - extracted, CI
    * - start-up energy from VDD, EN to 5.39 V (nJ)
      - 4 (tt)
-     - 0.598
-     - 0.977
-     - 0.546
-     - schematic, CI (the row at tt, the start-up bench's figure at ss and ff)
+     - 0.644
+     - 1.017
+     - 0.599
+     - extracted, CI (the row at tt, the start-up bench's figure at ss and ff)
    * - ripple once settled (mV peak to peak)
      - 100
-     - 66.0
-     - 61.9
-     - 50.5
-     - schematic, CI
+     - 51.3
+     - 60.0
+     - 47.4
+     - extracted, CI
    * - supply current in regulation (uA)
      - 50 (tt)
-     - 20.9
-     - 22.3
-     - 25.5
-     - schematic, CI (the row at tt, the regulation bench's figure at ss and ff)
+     - 23.6
+     - 25.4
+     - 27.5
+     - extracted, CI (the row at tt, the regulation bench's figure at ss and ff)
    * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
      - ±1.5
-     - -0.15 to -0.53 over all nine points
+     - -0.69 to -0.17 over all nine points
      -
      -
-     - schematic, CI
+     - extracted, CI
    * - model rise time against the transistors (%)
      - ±10
-     - +3.58
-     - +3.08
-     - +0.33
-     - model against schematic, CI
+     - +3.24
+     - +6.01
+     - -0.11
+     - model against extracted, CI
+   * - lowest pump node during start-up (V)
+     -
+     - -0.118
+     - -0.315
+     - -0.129
+     - schematic with split tub diodes, ``make startup-tubs``
    * - largest forward current of a tub junction during start-up (pA)
      -
-     - 0.69
-     - 0.44
-     - 902
-     - schematic, CI
+     - 0.88
+     - 1.8
+     - 910
+     - schematic with split tub diodes, ``make startup-tubs``
    * - rise time of the core alone into 2 pF and 11 Mohm (us)
      - 20
-     - 6.26
-     - 11.56
-     - 3.96
+     - 7.06
+     - 15.16
+     - 4.26
      - extracted, signoff/core.toml
 
-The extracted core leaves out the junctions of its deep n-well tubs, so its
-rise is optimistic (16.16 us at ss_n20C_1v65 on the schematic with tub
-diodes). The macro rows therefore stand on the schematic core; see the
-design notes.
+The kit's extraction rules leave out each tub's sidewall junction to the
+substrate, so the project adds it to signoff's extraction as a capacitor of
+11.2 to 14.0 fF a tub, with the junction's charge from 0 V to the node's
+regulated level at ss_n20C_1v65. The same capacitors serve every corner,
+although the kit's junction holds about 15 % less charge at the typical
+corner and 30 % less at the fast one, and they carry no forward current. The tubs'
+forward current therefore comes from a start-up on the schematic core,
+whose tub diodes are the kit's ps2dn split into its current and its charges.
 
 Trim procedure
 --------------
@@ -211,7 +223,7 @@ Trim procedure
 5. Read code[4:0], fuse it, and lower TRIM_MODE.
 
 The trim at 27 C and 1.8 V chose code 17 at all three corners in the
-accuracy bench (schematic, CI). With VOUT forced a quarter code below and
+accuracy bench (extracted, CI). With VOUT forced a quarter code below and
 above the code 16 threshold (5.4476 V at tt_027C_1v80), the same trim found
 codes 15 and 16 (schematic, trim-targets bench).
 
@@ -249,7 +261,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-the sign-off run of the clean-clone CI run of commit 2f05dc1 (schematic).
+the sign-off run of the clean-clone CI run of commit ef92f4a (extracted).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -271,7 +283,7 @@ mode are in it too. The model bench (benches/model.py) takes every parameter
 from block runs at the corner and then compares the model's start-up with
 the transistors'.
 
-.. list-table:: Model parameters from the block runs (model bench, CI)
+.. list-table:: Model parameters from the block runs on the extracted core (model bench, CI)
    :header-rows: 1
 
    * - Parameter
@@ -279,29 +291,29 @@ the transistors'.
      - ss
      - ff
    * - Voc A / B (V)
-     - 11.15 / 11.53
-     - 8.46 / 9.43
-     - 12.90 / 13.20
+     - 10.45 / 11.24
+     - 7.64 / 8.99
+     - 12.20 / 12.82
    * - RCP A / B (Mohm)
-     - 11.55 / 5.73
-     - 14.40 / 7.60
-     - 8.07 / 4.10
+     - 10.66 / 5.43
+     - 11.64 / 6.71
+     - 7.63 / 3.88
    * - CCP A / B (pF)
-     - 0.201 / 0.367
-     - 0.165 / 0.277
-     - 0.254 / 0.469
+     - 0.184 / 0.356
+     - 0.172 / 0.266
+     - 0.262 / 0.454
    * - alpha A / B
-     - 0.830 / 0.845
-     - 0.842 / 0.860
-     - 0.792 / 0.800
+     - 0.787 / 0.826
+     - 0.708 / 0.818
+     - 0.769 / 0.795
    * - VD A / B (V)
-     - 0.507 / 0.498
-     - 0.644 / 0.582
-     - 0.408 / 0.396
+     - 0.502 / 0.493
+     - 0.518 / 0.559
+     - 0.431 / 0.422
    * - model rise time (us)
-     - 7.930
-     - 20.160
-     - 4.570
+     - 7.800
+     - 19.460
+     - 4.550
 
 Area
 ----
@@ -309,12 +321,12 @@ Area
 The drawn core (both ladders, their tubs, guard rings and drivers) covers
 14386 um2, the figure of signoff's LVS run of signoff/core.toml. The divider,
 comparator, gate and clock generator are not part of the drawn layout. From their device
-areas the macro is estimated at about 22300 um2: the divider's MIM
+areas the macro is estimated at about 22400 um2: the divider's MIM
 capacitors take 2670 um2, its 1490 um of 0.35 um res_xhigh_po about
-2300 um2 with spacing, and the 259 devices of the gate (57), clock generator
+2300 um2 with spacing, the 259 devices of the gate (57), clock generator
 (28), comparator (30) and the divider's tree and code buffers (144) about
-2600 um2 with their wiring. This is an estimate, not a
-drawn figure.
+2600 um2 with their wiring, and the gate's eight hold-delay inverters
+(L = 1.5 um) about 60 um2 more. This is an estimate, not a drawn figure.
 
 .. image:: core_layout.png
    :alt: the drawn core

@@ -311,15 +311,16 @@ Regulation
 ----------
 
 The regulation bench starts from a precharge near the regulated state (VOUT
-at 5.42 V and every ladder node at the mean of its value at the start of a
-pumping cycle in regulation at tt_027C_1v80 and ss_n20C_1v65), runs 8 us and
-measures the window from 2 to 8 us. It sorts cycles 20 to 78 by the branches
-that each pumped and prints the gross step of each strength (the mean rise
-over such cycles less the mean fall over skipped cycles) and the droop of a
-skipped cycle. Run: the sign-off run of the clean-clone CI run of commit
-2f05dc1, with the truncation-error tolerance of 2 described below.
+at 5.42 V and every pump node at the mean of its value at the start of a
+cycle, both phases low, over 10 to 20 us of regulation on the extracted core
+at tt_027C_1v80 and ss_n20C_1v65), runs 8 us and measures the window from 2
+to 8 us. It sorts cycles 20 to 78 by the branches that each pumped and prints
+the gross step of each strength (the mean rise over such cycles less the mean
+fall over skipped cycles) and the droop of a skipped cycle. Run: the sign-off
+run of the clean-clone CI run of commit ef92f4a, extracted core, with the
+truncation-error tolerance of 2 described below.
 
-.. list-table:: Regulation bench (schematic)
+.. list-table:: Regulation bench (extracted)
    :header-rows: 1
 
    * - Figure
@@ -327,38 +328,38 @@ skipped cycle. Run: the sign-off run of the clean-clone CI run of commit
      - ss_n20C_1v65
      - ff_085C_1v95
    * - ripple_mv
-     - 66.0
-     - 61.9
-     - 50.5
+     - 51.3
+     - 60.0
+     - 47.4
    * - mean VOUT (V)
-     - 5.441
-     - 5.431
-     - 5.450
+     - 5.439
+     - 5.428
+     - 5.446
    * - idd_ua
-     - 20.9
-     - 22.3
-     - 25.5
+     - 23.6
+     - 25.4
+     - 27.5
    * - droop_mv (skipped cycle)
-     - 22.7
-     - 26.9
-     - 19.5
+     - 22.8
+     - 27.1
+     - 19.6
    * - cycles skipped / A / B / A and B (of 59)
-     - 15 / 34 / 10 / 0
-     - 9 / 0 / 26 / 24
-     - 32 / 27 / 0 / 0
+     - 12 / 36 / 11 / 0
+     - 8 / 0 / 22 / 29
+     - 30 / 29 / 0 / 0
    * - gross step A / B / A and B (mV)
-     - 23.5 / 54.0 / none
-     - none / 26.0 / 36.7
-     - 42.5 / none / none
-   * - the plan's equation, A / B / A and B (mV)
-     - 22.3 / 47.9 / 70.2
-     - 9.4 / 23.5 / 32.9
-     - 41.9 / 85.8 / 127.7
+     - 21.6 / 48.2 / none
+     - none / 25.5 / 34.6
+     - 39.7 / none / none
+   * - the plan's equation on the ladder bench, A / B / A and B (mV)
+     - 21.2 / 48.2 / 70.4
+     - 8.4 / 23.7 / 33.1
+     - 40.2 / 86.1 / 127.3
 
-The measured steps lie 1 % to 13 % above the equation where a strength
-pumped more than a few cycles. The loop settles where the plan expects: on A at
-tt_027C_1v80 and ff_085C_1v95, and between B and full strength at
-ss_n20C_1v65, where B carries about the divider's droop and A less.
+The measured steps lie within 8 % of the equation where a strength pumped
+five cycles or more. The loop settles on A with some B at tt_027C_1v80,
+on A at ff_085C_1v95, and between B and full strength at ss_n20C_1v65, where
+B carries about the divider's droop and A less.
 
 Ripple attempts
 ~~~~~~~~~~~~~~~
@@ -451,9 +452,11 @@ VOUT crosses 5.39 V, the loop regulates low: the bench then settles from that
 decision and prints the settled error but no rise time, so a low output
 still fails main_function with its figure. A run with neither by 21 us
 after EN ends there. Run: the sign-off run of the clean-clone CI run of
-commit 2f05dc1, with the truncation-error tolerance of 2.
+commit ef92f4a, extracted core with its tub junctions (each run folder's
+cells.spice holds the project's extraction and its 22 tub capacitors), with
+the truncation-error tolerance of 2.
 
-.. list-table:: Start-up bench (schematic)
+.. list-table:: Start-up bench (extracted)
    :header-rows: 1
 
    * - Figure
@@ -461,42 +464,77 @@ commit 2f05dc1, with the truncation-error tolerance of 2.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - rise_us (EN to 5.39 V)
-     - 7.66
-     - 19.56
-     - 4.55
+     - 7.56
+     - 18.36
+     - 4.56
    * - final_error_pct (code 16, untrimmed)
-     - -1.01
-     - -1.28
-     - -0.91
+     - -1.17
+     - -1.32
+     - -1.05
    * - energy_nj (EN to the crossing)
-     - 0.598
-     - 0.977
-     - 0.546
-   * - node_min_v (lowest ladder node)
-     - -0.111
-     - -0.265
+     - 0.644
+     - 1.017
+     - 0.599
+   * - node_min_v (lowest pump node)
+     - -0.126
+     - -0.149
+     - -0.117
+
+The rise at ss_n20C_1v65 keeps 1.64 us of margin to the 20 us row. On the
+schematic core with its tub diodes it took 19.56 us (CI run of commit
+2f05dc1): the drawn tubs are smaller than the schematic's diodes (16.5 um
+against 18.7 um of perimeter in branch A), which the core bench shows too
+(15.16 us against 16.16 us). Against the core bench the macro loses about
+3.2 us at ss_n20C_1v65 to the divider's load and to the clock generator's
+phases, which are shorter than the bench's. With ngspice's default
+truncation-error tolerance the schematic macro rose in 6.56 us at
+tt_027C_1v80 and 18.06 us at ss_n20C_1v65: the coarser steps across the
+clock generator's internal edges overstated the charge that each edge moved.
+
+The extracted core's tubs are linear capacitors, so this bench can show how
+far the pump nodes dip below VSS but not the junctions' forward current.
+``make startup-tubs`` runs the same start-up on the schematic core with
+every ps2dn diode split as in the twin bench, into one diode for the kit's
+current and two for the bottom and sidewall charge, so that ngspice does not
+stall where the kit's sidewall charge steps near 0.27 V of forward bias. It
+prints node_min_v and tub_peak_ua, the largest current of any tub's current
+diode over the run.
+
+.. list-table:: Start-up with split tub diodes (schematic, ``make startup-tubs``)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - rise_us
+     - 7.66
+     - 19.66
+     - 4.56
+   * - final_error_pct
+     - -1.06
+     - -1.33
+     - -0.93
+   * - node_min_v
+     - -0.118
+     - -0.315
      - -0.129
+   * - tub_peak_ua
+     - 8.8e-7 (0.88 pA)
+     - 1.8e-6 (1.8 pA)
+     - 9.1e-4 (0.91 nA)
 
-With ngspice's default truncation-error tolerance the same bench gave
-6.56 us at tt_027C_1v80 and 18.06 us at ss_n20C_1v65: the coarser steps
-across the clock generator's internal edges overstated the charge that each
-edge moved. The rise at ss_n20C_1v65 keeps 0.44 us of margin to the 20 us
-row. Before the divider's revision it was 19.06 us: the divider's
-capacitance seen from VOUT during a ramp rose from 67 fF to 143 fF at
-ss_n20C_1v65 (model bench), by estimate mostly the poly fringe now drawn
-(about 75 fF seen from VOUT). Against the core bench (16.16 us from bench phases, schematic with
-tub diodes) the macro loses about 3.4 us at ss_n20C_1v65 to the divider's
-load and to the clock generator's phases, which are shorter than the
-bench's.
-
-The lowest ladder node dips to -0.26 V at ss_n20C_1v65 in the first cycles,
-which forward-biases the deep n-well of the next tub slightly; the layout's
-p+ guard ring and n-well collector ring surround the ladders for that reason.
-The start-up bench also prints tub_peak_ua, the largest forward current of
-any tub's deep n-well junction over the run: each ps2dn diode's current less
-its junction capacitance's current (the diode's id and capcur). In the
-clean-clone CI run of commit 2f05dc1 it was 0.69 pA at tt_027C_1v80,
-0.44 pA at ss_n20C_1v65 and 0.90 nA at ff_085C_1v95.
+Run: ``make startup-tubs`` after the gate's hold delay, about 13 minutes of
+one thread at ss_n20C_1v65. The lowest node at ss_n20C_1v65 dips 15 mV past
+the -0.3 V at which the design review asked for a precharge of the odd
+nodes, but the tubs' junctions carry at most 1.8 pA there, and 0.91 nA at
+ff_085C_1v95, so no charge worth a precharge is injected into the substrate;
+the layout's p+ guard ring and n-well collector ring surround the ladders
+for it. The split-diode run rose in 19.66 us at ss_n20C_1v65, against
+19.56 us for the schematic core with the kit's diode in the CI run of commit
+2f05dc1 (before the gate's hold delay). On the extracted core the lowest
+node is -0.15 V there, since its sidewall capacitors hold at low bias the
+charge that the junction holds only at the node's regulated level.
 
 Trim
 ----
@@ -504,7 +542,7 @@ Trim
 The trimrange bench runs one transient per mismatch sample: the divider and
 comparator with VOUT forced, a bisection of nine 500 ns trials for each of
 codes 0 and 31, with the forced level changed by alter between trials. Run:
-the sign-off run of the clean-clone CI run of commit 2f05dc1 (90 samples).
+the sign-off run of the clean-clone CI run of commit ef92f4a (90 samples).
 
 .. list-table:: Trimrange bench, 30 mismatch samples a corner (schematic)
    :header-rows: 1
@@ -530,8 +568,12 @@ settled for 8 us and with 2 us trials read +10.57 % against the bench's
 +10.49 %, one step. Every sample gave a
 value, so the false operating point of the first cut's
 sample 21 is gone: the bisection starts from zero (uic) and no trial solves
-an operating point of the string. The 90 samples took 48 CPU-minutes in the
-CI run, 0.4 to 0.9 minutes a sample.
+an operating point of the string. The 90 samples took 32 CPU-minutes in the
+CI run of commit ef92f4a, 17 to 37 s a sample. The divider and comparator
+did not change with the core's extraction: every value equals that of the
+run of commit d415970 (default solver) but two samples at ff_085C_1v95,
+which moved by one bisection step with the KLU solver, and the ranges are
+those of the run of commit 2f05dc1.
 
 The accuracy bench trims once at 27 C and 1.8 V on the corner's devices,
 with gate, divider, comparator and rodlin_ctrl (in d_cosim) acting and VOUT
@@ -539,7 +581,7 @@ forced by the tester, then regulates the whole macro with that code at the
 row's temperature and the corner's supply, and ends in trim mode to read the
 output device's gate voltage.
 
-.. list-table:: Accuracy bench, trim at 27 C and 1.8 V, regulation at the row's temperature (schematic)
+.. list-table:: Accuracy bench, trim at 27 C and 1.8 V, regulation at the row's temperature (extracted core)
    :header-rows: 1
 
    * - Corner
@@ -549,25 +591,25 @@ output device's gate voltage.
      - 85 C (%)
    * - tt_027C_1v80
      - 17
-     - -0.27
-     - -0.25
-     - -0.24
+     - -0.42
+     - -0.39
+     - -0.30
    * - ss_n20C_1v65
      - 17
-     - -0.53
-     - -0.50
-     - -0.51
+     - -0.56
+     - -0.45
+     - -0.69
    * - ff_085C_1v95
      - 17
-     - -0.24
-     - -0.24
-     - -0.15
+     - -0.28
+     - -0.27
+     - -0.17
 
-Run: the sign-off run of the clean-clone CI run of commit 2f05dc1 (24 cycles
+Run: the sign-off run of the clean-clone CI run of commit ef92f4a (24 cycles
 a trial, regulation window 2 to 6 us). The trim picks code 17 at every
 corner, where the first cut picked code 23 at ss_n20C_1v65; every point lies
-within -0.53 % of 5.5 V. In trim mode the output device's gate-source
-voltage stays within 0.61 V.
+between -0.69 % and -0.17 % of 5.5 V. In trim mode the output device's
+gate-source voltage stays within 0.59 V.
 
 Chip-level model
 ----------------
@@ -602,11 +644,17 @@ from block runs at the corner:
 
 It then runs the model's start-up (EN at 0.2 us, code 16, CL 2 pF) and the
 whole macro's start-up on transistors up to the crossing of 5.39 V, and
-prints rise_error_pct. Run: the sign-off run of the clean-clone CI run of
-commit 2f05dc1 (schematic). The transistor start-up runs beside the block
-runs, since it needs none of their results.
+prints rise_error_pct. The bench gives that figure for any circuit that
+simulates: a branch whose output current stays under 1 nA at every load
+point is an open branch of the model, which neither draws nor delivers; a
+branch that cannot reach 5.39 V alone keeps the ideal ladder's CCP; and
+where either start-up never crosses 5.39 V, both are timed to 90 % of the
+lower of their highest outputs and the bench says so. Run: the sign-off
+run of the clean-clone CI run of commit ef92f4a (extracted core). The
+transistor start-up runs beside the block runs, since it needs none of
+their results.
 
-.. list-table:: Model bench (model against schematic)
+.. list-table:: Model bench (model against the extracted core)
    :header-rows: 1
 
    * - Figure
@@ -614,29 +662,29 @@ runs, since it needs none of their results.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - Voc A / B (V)
-     - 11.15 / 11.53
-     - 8.46 / 9.43
-     - 12.90 / 13.20
+     - 10.45 / 11.24
+     - 7.64 / 8.99
+     - 12.20 / 12.82
    * - RCP A / B (Mohm)
-     - 11.55 / 5.73
-     - 14.40 / 7.60
-     - 8.07 / 4.10
+     - 10.66 / 5.43
+     - 11.64 / 6.71
+     - 7.63 / 3.88
    * - CCP A / B (pF)
-     - 0.201 / 0.367
-     - 0.165 / 0.277
-     - 0.254 / 0.469
+     - 0.184 / 0.356
+     - 0.172 / 0.266
+     - 0.262 / 0.454
    * - alpha A / B
-     - 0.830 / 0.845
-     - 0.842 / 0.860
-     - 0.792 / 0.800
+     - 0.787 / 0.826
+     - 0.708 / 0.818
+     - 0.769 / 0.795
    * - VD A / B (V)
-     - 0.507 / 0.498
-     - 0.644 / 0.582
-     - 0.408 / 0.396
+     - 0.502 / 0.493
+     - 0.518 / 0.559
+     - 0.431 / 0.422
    * - beta A / B
-     - 0.57 / 0.31
-     - 0.67 / 0.39
-     - 0.61 / 0.30
+     - 0.69 / 0.38
+     - 0.81 / 0.46
+     - 0.74 / 0.36
    * - CTOT A / B (pF)
      - 0.845 / 1.691
      - 0.697 / 1.395
@@ -646,30 +694,31 @@ runs, since it needs none of their results.
      - 9.33, 143
      - 12.63, 192
    * - model rise (us)
-     - 7.930
-     - 20.160
-     - 4.570
+     - 7.800
+     - 19.460
+     - 4.550
    * - transistor rise (us)
-     - 7.656
-     - 19.557
+     - 7.555
+     - 18.356
      - 4.555
    * - rise_error_pct
-     - +3.58
-     - +3.08
-     - +0.33
+     - +3.24
+     - +6.01
+     - -0.11
    * - model start-up energy (nJ)
-     - 0.594
-     - 0.948
-     - 0.572
+     - 0.640
+     - 1.028
+     - 0.613
 
 beta here holds every supply charge beyond N + 1 per output charge: the
 bottom plates, the drivers' crossover current and the clock generator. It is
 therefore well above the bottom-plate share that the paper assumes. The
-model's start-up energy lies within 3 % of the start-up bench at tt and
-ss and 5 % above it at ff.
+model's start-up energy lies within 3 % of the start-up bench at every
+corner.
 
-With Voc moved by 0.1 V either way (VD of both branches shifted by 0.1 V/11
-in the ss_n20C_1v65 parameter file), the model's rise at ss_n20C_1v65 moved
+On the schematic core, with Voc moved by 0.1 V either way (VD of both
+branches shifted by 0.1 V/11 in the ss_n20C_1v65 parameter file), the
+model's rise at ss_n20C_1v65 moved
 from 19.585 us to 18.745 us (+0.1 V) and 20.545 us (-0.1 V), -4.3 % and
 +4.9 % (parameter file of the ``signoff sim`` run).
 
@@ -861,9 +910,10 @@ together, as they do in a good part, so model_agreement cannot see it: in
 an earlier form on core.spice it stopped the model bench without a figure,
 which signoff counted as a crash rather than a catch. What it moves is
 regulation: strength A pumps the whole ladder and strength B pumps nothing.
-With the patch the regulation bench gave 134.3 mV of ripple at ff_085C_1v95
-and 83.1 mV at tt_027C_1v80 (``signoff sim`` on a patched copy, extracted
-core, before the gate's hold delay), and the fault names the ripple row.
+The fault names the ripple row. In the faults check of the clean-clone CI
+run of commit ef92f4a the patched copy gave 79.8, 133.0 and 118.3 mV of
+ripple at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95 (extracted core), so
+the row fails at two corners.
 
 Uniform twin
 ~~~~~~~~~~~~
@@ -1038,16 +1088,33 @@ model bench, whose row comes last, then runs alone at ss_n20C_1v65 for
 8.7 minutes. Running the model bench's transistor start-up beside its block
 runs took 0.5 minutes off that tail.
 
-The CI therefore stays within the 200 CPU-minutes that a 2-core machine can
-give in 120 minutes, but meets the 30-minute aim on 8 cores in only one of
-the four runs (signoff/pending, ci-time). A shorter trimrange search (trials of
+The CI therefore stayed within the 200 CPU-minutes that a 2-core machine can
+give in 120 minutes, but met the 30-minute aim on 8 cores in only one of
+those four runs. A shorter trimrange search (trials of
 300 ns from 1.2 us in place of 500 ns from 2 us) took 40 % less CPU time but
 moved the thresholds of 56 of 60 values at tt_027C_1v80 by up to -0.8 % at
 code 31. Tried again with the string's start-up kick removed (see Design
 failures), it still moved 127 of the 180 values by up to -1.6 %, so the
 bench keeps its trial length.
 
-Time of each bench in the CI run of commit 2f05dc1, from its run folders.
+With the macro on the extracted core, the gate's hold delay and the
+branch-B fault on the ripple row, the clean-clone run of commit d415970
+(empty HOME) was green, core and rodlin both SIGNOFF PASS, but took
+44.1 minutes and 248.7 CPU-minutes (spec check 35.2 minutes, faults
+7.8 minutes), over both budgets. The trimrange samples, whose circuit had
+not changed, took a third longer than in the run of commit 2f05dc1, so part
+of that is this machine's speed, as in the spread above. ngspice's KLU
+solver then replaced its default sparse solver in every run (the [spice]
+options of each configuration): on one regulation run at tt_027C_1v80 it
+took 174 s of CPU against 240 s, and a trimrange sample 27 s against 39 s,
+with the same figures to four digits. The clean-clone run of commit ef92f4a
+with KLU was green in 26.5 minutes and 150.4 CPU-minutes (spec check
+20.8 minutes, faults 4.9 minutes). Of its 212 sign-off values 192 equal the
+run before; two trimrange samples moved by one bisection step (0.08 %),
+model_agreement at ss_n20C_1v65 by 0.03 points, the start-up energy at
+ff_085C_1v95 by 0.5 % (0.599 against 0.596 nJ), and the rest by less.
+
+Time of each bench in the CI run of commit ef92f4a, from its run folders.
 Each run is one ngspice thread, so its wall time under the CI's load is
 about its CPU time, a little high because eight runs share the machine.
 
@@ -1059,34 +1126,36 @@ about its CPU time, a little high because eight runs share the machine.
      - Time
    * - startup
      - three corners, to the crossing and 6 us more
-     - 25.5 min, ss_n20C_1v65 12.6 min of it
+     - 20.6 min, ss_n20C_1v65 9.8 min of it
    * - accuracy
      - nine points, trim then 6.6 us of regulation
-     - 57.5 min, 5.9 to 7.6 min a point (trim about 3.4 min)
+     - 50.5 min, 4.8 to 6.5 min a point
    * - regulation
      - three corners
-     - 10.8 min
+     - 8.9 min
    * - trimrange
      - 90 mismatch samples
-     - 48.0 min, 0.4 to 0.9 min a sample
+     - 32.1 min, 17 to 37 s a sample
    * - model
      - three corners, the transistor start-up beside the block runs
-     - 15.3 min of wall time, ss_n20C_1v65 8.7 min
+     - 11.8 min of wall time, ss_n20C_1v65 6.8 min
    * - sar, flow, twin
      - one run each
-     - 1.5, 2.1 and 0.8 min
+     - 1.4, 2.2 and 0.7 min
    * - faults
      - reversed code bus (start-up at tt_027C_1v80), branch-B phases
-       (model bench, three corners), divider select and logic faults
-     - 5.3, 3.0, 1.5 and 1.5 min of wall time
+       (regulation, three corners), divider select and logic faults
+     - 4.6, 4.9, 1.6 and 1.3 min of wall time
    * - core (signoff/core.toml)
-     - three corners, schematic with tub diodes, and the layout checks
+     - three corners of the extracted core, and the layout checks
      - about 1 min
 
 Outside CI, ``signoff sim`` took 54 s for the divider step bench at one
 corner, 65 to 76 s for the timing bench and about 85 s for the ladder
-bench. ``make crossings`` took 65 CPU-minutes (18 minutes on 8 cores), and
-``make model-sweeps`` 22.0 CPU-minutes (4.1 minutes on 8 cores).
+bench (default solver). ``make crossings`` took about 40 minutes on 8
+cores shared with other runs and ``make model-sweeps`` about 7 minutes,
+both before KLU; ``make startup-tubs`` takes about 13 minutes, the length
+of its run at ss_n20C_1v65.
 
 Design failures
 ---------------
@@ -1318,8 +1387,9 @@ follow.
        ss_n20C_1v65.
      - The extraction leaves out the deep n-well junctions (Ladder and
        core).
-     - None in the layout; the macro benches keep the schematic core, and
-       signoff/pending says why.
+     - make extracted adds each tub's sidewall to signoff's extraction
+       (Tub junctions in the extraction), and the macro benches simulate
+       that netlist; signoff/pending (tub-sidewall) keeps the approximation.
 
 First cut (two half branches)
 -----------------------------

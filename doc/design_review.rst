@@ -153,8 +153,8 @@ not been made on the current circuit.
      - divider step bench, comparator bench and regulation bench at the
        three corners: the tap reads -0.06 to -0.21 LSB from its DC ratio
        20 ns after a 100 mV step at ss_n20C_1v65 (row 25), and the
-       regulation run there gave 61.9 mV with 9 skipped cycles in 59 (CI of
-       commit 2f05dc1)
+       regulation run there gave 60.0 mV with 8 skipped cycles in 59 (CI of
+       commit ef92f4a, extracted core)
    * - 15
      - At tt_027C_1v80 a rare two-branch cycle lifted VOUT by 65 mV, and
        decisions of above with the tap 0.7 to 2.3 mV below VREF gave double
@@ -163,8 +163,8 @@ not been made on the current circuit.
      - The strength count replaces the fixed escalation. The comparator
        must decide rightly 1 mV from VREF.
      - comparator bench (1 mV either side, no wrong decision at the three
-       corners) and regulation bench at tt_027C_1v80 (66.0 mV, no cycle
-       with both branches, CI of commit 2f05dc1)
+       corners) and regulation bench at tt_027C_1v80 (51.3 mV, no cycle
+       with both branches, CI of commit ef92f4a, extracted core)
    * - 16
      - The trim at 27 C and 1.8 V on ss devices picked code 23 where 17 or
        18 regulates at 5.5 V (3.1 to 4.0 % high), from the same slow tap.
@@ -209,9 +209,9 @@ not been made on the current circuit.
        the rise at ss_n20C_1v65 would pass 20 us.
      - blocks rise_time
      - Two branches of one third and two thirds, three strengths.
-     - core bench and start-up bench at ss_n20C_1v65: 16.16 us (core,
-       schematic with tub diodes) and 19.56 us (whole macro, CI of commit
-       2f05dc1)
+     - core bench and start-up bench at ss_n20C_1v65: 15.16 us (core,
+       extracted with its tub junctions) and 18.36 us (whole macro,
+       extracted core, CI of commit ef92f4a)
    * - 21
      - Eight-cycle SAR trials would leave 0.38 LSB of the MSB step's
        recovery, one-sided.
@@ -272,7 +272,7 @@ not been made on the current circuit.
        schematic generator and the layout script, and CTOT sized to the rise
        at ss_n20C_1v65 on the extracted core. Listed in signoff/pending
        (ladder-slope).
-     - twin bench at tt_027C_1v80: ctot_ratio 1.160 (CI of commit CIREF)
+     - twin bench at tt_027C_1v80: ctot_ratio 1.160 (CI of commit ef92f4a)
    * - 27
      - The rows marked extracted stood on the schematic core, because the
        kit's Magic rules give deep n-well only an area capacitance: each
@@ -286,7 +286,7 @@ not been made on the current circuit.
        that netlist through the extracted key.
      - core bench: 15.16 us at ss_n20C_1v65 on the extracted core with its
        tub junctions (signoff sim); every macro bench of the CI of commit
-       CIREF, whose start-up run folders hold the project's extraction with
+       ef92f4a, whose start-up run folders hold the project's extraction with
        22 tub capacitors in cells.spice
    * - 28
      - The rise at ss_n20C_1v65 kept 2.2 % of margin (19.557 us) on the
@@ -295,7 +295,7 @@ not been made on the current circuit.
      - On the extracted core with its tub junctions the rise is 18.36 us
        (the drawn tubs are smaller than the schematic's diodes). Sizing for
        18 us or less comes with the slope of row 26.
-     - start-up bench at ss_n20C_1v65 (CI of commit CIREF)
+     - start-up bench at ss_n20C_1v65 (CI of commit ef92f4a)
    * - 29
      - A planted fault (branch B's drivers on branch A's phases) stopped the
        model bench without a figure, which signoff counts as a crash.
@@ -328,7 +328,7 @@ not been made on the current circuit.
        output gates. rodlin.spice no longer includes core.spice, and the
        twin bench takes the schematic leaves, listed as cells of their own.
      - tests/bench (both views of the same core) and the CI of commit
-       CIREF
+       ef92f4a
    * - 32
      - No tub netlist both passes the match and keeps the junction's
        physics: the extracted key refuses an added diode, and a linear
@@ -349,7 +349,7 @@ not been made on the current circuit.
      - The patch acts on the xcore line of rodlin.spice and names the ripple
        row.
      - regulation bench with the patch: 134 mV at ff_085C_1v95 (signoff
-       sim), and the faults check of the CI of commit CIREF
+       sim), and the faults check of the CI of commit ef92f4a
    * - 34
      - The precharge of the regulation and accuracy benches came from the
        schematic ladder, with the even nodes at their levels while PHI2 was
@@ -362,7 +362,7 @@ not been made on the current circuit.
        tt_027C_1v80 and ss_n20C_1v65. A precharge computed from a unit
        table, with a check that the window has settled, comes with the
        slope of row 26.
-     - regulation bench at the three corners (CI of commit CIREF)
+     - regulation bench at the three corners (CI of commit ef92f4a)
    * - 35
      - CI time grows once a fault gives a figure: the model bench would run
        to a figure at three corners after the spec check.

@@ -24,17 +24,17 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit 2f05dc1 (`.ci/run`, build/signoff/rodlin/spec/table.md); the runs of commits c8551b9, ef58ae0 and 0729fd1 gave the same table. Every transistor figure in it comes from schematic simulation: the leaf cells on transistors with junction areas and estimated wire loads, with the core's schematic rather than its extraction (signoff/pending, core-in-macro says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. Items that are missed or not built are listed in signoff/pending: in that run the only open sign-off item was the planted branch-B fault, which stops the model bench without a figure instead of failing its row. The list also keeps the macro benches on the schematic core (core-in-macro) and the CI time of 28.0 to 33.7 minutes on 8 cores against the plan's 30 (ci-time).
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit ef92f4a (`.ci/run`, build/signoff/rodlin/spec/table.md), which ended in SIGNOFF PASS. The macro's transistor figures come from the drawn core as extracted, with each tub's sidewall junction added by `make extracted`, and the gate, clock generator, comparator and divider on transistors from their schematics with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic; the start-up run folders' cells.spice hold the project's extraction of the core. The tub sidewalls are one capacitor each at the slow corner's junction (signoff/pending, tub-sidewall, says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. signoff/pending also lists the ladder's slope, which is not yet chosen from CL/CTOT, and the ripple at the slow, cold, high-supply crossing, outside CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 19.557 | us | ss_n20C_1v65 | 4.5549 | 19.557 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0144 | % | tt_027C_1v80 | -1.0144 | -1.0144 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.28 | % | ss_n20C_1v65 | -1.28 | -0.90507 | met on the schematic |
-| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.53 | % | ss_n20C_1v65 temp=-20 | -0.53 | -0.1515 | met on the schematic |
-| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 66.037 | mV | tt_027C_1v80 | 50.482 | 66.037 | met on the schematic |
-| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.598 | nJ | tt_027C_1v80 | 0.598 | 0.598 | met on the schematic |
-| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 20.911 | uA | tt_027C_1v80 | 20.911 | 20.911 | met on the schematic |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 18.356 | us | ss_n20C_1v65 | 4.555 | 18.356 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.1718 | % | tt_027C_1v80 | -1.1718 | -1.1718 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.3167 | % | ss_n20C_1v65 | -1.3167 | -1.0524 | met on the schematic |
+| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.6882 | % | ss_n20C_1v65 temp=85 | -0.6882 | -0.1651 | met on the schematic |
+| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 59.98 | mV | ss_n20C_1v65 | 47.37 | 59.98 | met on the schematic |
+| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.64393 | nJ | tt_027C_1v80 | 0.64393 | 0.64393 | met on the schematic |
+| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 23.642 | uA | tt_027C_1v80 | 23.642 | 23.642 | met on the schematic |
 | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 10 | -12.758 | -11.039 | met on the schematic |
 | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.492 | % | ss_n20C_1v65 sample 30 | 10.492 | 13.07 | met on the schematic |
 | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
@@ -43,17 +43,17 @@ The table below was written by `signoff run signoff/rodlin.toml` in a clean-clon
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 3.583 | % | tt_027C_1v80 | 0.331 | 3.583 | met on the schematic |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 6.012 | % | ss_n20C_1v65 | -0.111 | 6.012 | met on the schematic |
 | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.1598 |  | tt_027C_1v80 | 1.1598 | 1.1598 | missed on the schematic (stretch) |
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.6557 | us | tt_027C_1v80 | 7.6557 | 7.6557 | met on the schematic (stretch) |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.5551 | us | tt_027C_1v80 | 7.5551 | 7.5551 | met on the schematic (stretch) |
 
-The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted layout; DRC and LVS passed, and the planted layout fault was caught):
+The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted with its tub sidewalls; DRC and LVS passed, and the planted layout fault was caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| both branches from bench phases into 2 pF and 11 Mohm, from the first clock edge to 5.39 V (extracted) | at most 20 | 11.556 | us | ss_n20C_1v65 | 3.9554 | 11.556 | met |
+| both branches from bench phases into 2 pF and 11 Mohm, from the first clock edge to 5.39 V (extracted) | at most 20 | 15.156 | us | ss_n20C_1v65 | 4.2554 | 15.156 | met |
 
-The extraction leaves out the deep n-well junctions of the tubs, so the extracted core rise is optimistic: the schematic core with its tub diodes rises in 16.16 us at ss_n20C_1v65 (core bench, `-D netlist=core_wired`). The design notes (doc/design_notes.rst) give every block's figures, the ripple attempts, the crossings and the CPU time of each bench.
+The design notes (doc/design_notes.rst) give every block's figures, the ripple attempts, the crossings, the start-up through the split tub diodes on the schematic core (`make startup-tubs`) and the CPU time of each bench.
 
 ## Using it
 
