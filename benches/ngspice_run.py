@@ -195,11 +195,18 @@ def run_ngspice(deck_text, name, directory, expected, stop):
     return NgspiceRun(deck_text, name, directory).results(expected, stop)
 
 
+FATAL = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
+                   r"|unable to open input file|ic on non-existent node)", re.IGNORECASE)
+
+
+def fatal_lines(text):
+    """Lines of an ngspice log that void its run, warnings that ngspice itself lets pass among them."""
+    return [line.strip() for line in text.splitlines() if FATAL.match(line)]
+
+
 def parse_log(text, name, status, expected, stop):
     """Results that a deck echoed as 'result NAME VALUE', after checking the run."""
-    fatal = re.compile(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted|mismatched xspice/co-simulator"
-                       r"|unable to open input file|ic on non-existent node)", re.IGNORECASE)
-    errors = [line.strip() for line in text.splitlines() if fatal.match(line)]
+    errors = fatal_lines(text)
     if status != 0 or errors:
         first = errors[0] if errors else "no error line"
         raise BenchError(f"{name}: ngspice exited with status {status} and reported: {first}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from ngspice_run import BenchError, expand, read_file, run_bench, signoff_run  # noqa: E402
+from ngspice_run import BenchError, expand, fatal_lines, read_file, run_bench, signoff_run  # noqa: E402
 from twin import KIT_TUB, TUB, subcircuit_text, subcircuits, tub_model, with_tubs  # noqa: E402
 
 LADDERS = {"a": "ladder_a", "b": "ladder_b"}
@@ -68,8 +68,7 @@ def main():
         status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if re.match(r"\s*error\b|.*(timestep too small|simulation\(s\) aborted)", line, re.IGNORECASE)]
+    errors = fatal_lines(text)
     if status != 0 or errors:
         raise BenchError(f"ngspice exited with status {status}: {errors[0] if errors else 'no error line'}")
     found = {}
