@@ -1201,6 +1201,11 @@ follow.
      - The extract command checks the extracted key too.
      - The key is a variable, and make extracted runs the command with
        ``-D extracted=`` (no netlist of the project's).
+   * - The start-up bench through the split tub diodes would have passed a
+       run whose .ic named a node that does not exist.
+     - It kept its own, shorter list of the ngspice lines that void a run,
+       without the warning that ngspice gives for such an .ic.
+     - It uses the command benches' shared list (ngspice_run.fatal_lines).
    * - The twin bench, reading the core's schematic leaves from build/,
        gave no figure: signoff refuses a command that never reads
        $SIGNOFF_NETLIST.
