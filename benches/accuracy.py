@@ -177,10 +177,9 @@ echo "result enable_peak_b $&enable_peak_b"
 """
 
 
-def regulation_deck(header, leaves, macro, code, vdd, temp, gates, state):
+def regulation_deck(header, leaves, macro, code, vdd, temp, gates, state, steps):
     levels = "\n".join(f"VCODE{bit} level{bit} 0 {{vdd}}" if code >> bit & 1 else f"VCODE{bit} level{bit} 0 0"
                        for bit in range(5))
-    middle = 0.5 * (WINDOW_FROM + WINDOW_TO)
     differences = "\n".join(f"let vgs{index} = v({gate}) - v(vout)" for index, gate in enumerate(gates))
     extremes = "\n".join(
         f"meas tran vgs{index}_low min vgs{index} from={number(TAIL_MODE_AT)} to={number(REGULATION_END)}\n"
@@ -219,18 +218,21 @@ VRELAY relay 0 PWL(0 0 {number(TAIL_FORCE_AT)} 0 {number(TAIL_FORCE_AT + 10e-9)}
 
 .control
 set num_threads=1
-save vout {saved}
+save vout xdut.ea xdut.eb {saved}
 tran 5n {number(REGULATION_END)}
 meas tran vout_mean avg v(vout) from={number(WINDOW_FROM)} to={number(WINDOW_TO)}
-meas tran vout_early avg v(vout) from={number(WINDOW_FROM)} to={number(middle)}
-meas tran vout_late avg v(vout) from={number(middle)} to={number(WINDOW_TO)}
 {differences}
 let stop = time[length(time) - 1]
 echo "result stop $&stop"
 echo "result vout_mean $&vout_mean"
-echo "result vout_early $&vout_early"
-echo "result vout_late $&vout_late"
 {extremes}
+
+* droop, steps and settling of the window
+let window_start = {number(WINDOW_FROM)}
+let window_end = {number(WINDOW_TO)}
+.include "{steps}"
+echo "result window_drift_mv $&drift_mv"
+echo "result step_max_mv $&step_max_mv"
 .endc
 .end
 """
@@ -304,20 +306,19 @@ def main():
 
     # Regulate with that code at the corner, then enter trim mode
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
-    expected = ["vout_mean", "vout_early", "vout_late"]
+    expected = ["vout_mean", "window_drift_mv", "step_max_mv"]
     expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
     state = "\n".join(read_file(root / name) for name in STATE_FILES)
-    regulation = run_ngspice(regulation_deck(header, leaves, macro, code, vdd, temp, gates, state), "regulation",
-                             directory,
-                             expected, REGULATION_END)
+    deck = regulation_deck(header, leaves, macro, code, vdd, temp, gates, state, root / "benches" / "window_steps.inc")
+    regulation = run_ngspice(deck, "regulation", directory, expected, REGULATION_END)
     mean_error = error_pct(regulation["vout_mean"])
-    drift = 1e3 * (regulation["vout_late"] - regulation["vout_early"])
     vgs_trim = max(abs(regulation[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
 
     print(f"code = {code}")
     print(f"vgs_trim_max_v = {vgs_trim:.4f}")
     print(f"vout_mean_v = {regulation['vout_mean']:.5f}")
-    print(f"window_drift_mv = {drift:.2f}")
+    print(f"window_drift_mv = {regulation['window_drift_mv']:.2f}")
+    print(f"step_max_mv = {regulation['step_max_mv']:.2f}")
     print(f"mean_error_pct = {mean_error:.4f}")
 
 

@@ -7,6 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from precharge import NODE_PARASITIC_FF, read_table, terms
 from ngspice_run import (BenchError, NgspiceRun, divider_supply_state, expand, flat_devices, models_only, number,
                          run_bench, run_ngspice, signoff_run)
 
@@ -207,9 +208,11 @@ save v(vout)
 
 
 def pump_deck(header, leaves, vdd):
-    straight = "\n".join(
-        f"+ v(xcore.n{branch}{k})={{supply + {k} * (low - supply) / {STAGES + 1}}}"
-        for branch in BRANCHES for k in range(1, STAGES + 1))
+    table = read_table()
+    loaded = "\n".join(
+        f"+ v(xcore.n{branch}{k})={{{p:.4f}*supply{c:+.4f}+{share:.4f}*low}}"
+        for branch in BRANCHES
+        for k, (p, c, share) in enumerate(terms(table[branch], NODE_PARASITIC_FF[branch]), 1))
 
     # each branch at both load points, with a step between them for CCP, then at the lower supply
     runs = [(branch, LOAD_POINTS, vdd) for branch in BRANCHES]
@@ -252,9 +255,9 @@ VLOAD vload_source 0 PWL(0 {{low}} {number(FIT_END)} {{low}} {number(FIT_END + 1
 RLOAD vload_source vout 1k
 CLOAD vout 0 2p
 
-* pump nodes on a line from VDD to VOUT
+* pump nodes at their loaded levels from the unit table
 .ic v(vout)={{low}} v(pump_out)={{low}}
-{straight}
+{loaded}
 
 .control
 set num_threads=1

@@ -61,54 +61,7 @@ echo "ripple_mv = $&ripple_mv"
 echo "idd_ua = $&idd_ua"
 echo "vout_mean_v = $&vout_mean"
 
-* Sort cycles 20 to 78 by the branches that each pumped (the last cycle of the
-* window has no next edge on the grid). Samples come from a 5 ns grid: VOUT
-* just after each rising CLK edge, the enables in PHI1.
-linearize v(vout) v(xdut.ea) v(xdut.eb)
-let half = 0.8
-let count = vector(4) * 0
-let total = vector(4) * 0
-let cycle = 20
-while cycle lt 79
-  let first = 20 * cycle + 1
-  let change = v(vout)[first + 20] - v(vout)[first]
-  let strength = (v(xdut.ea)[first + 7] gt half) + 2 * (v(xdut.eb)[first + 7] gt half)
-  let change_mv = change * 1e3
-  echo "cycle $&cycle: strength $&strength, change $&change_mv mV"
-  let count[strength] = count[strength] + 1
-  let total[strength] = total[strength] + change
-  let cycle = cycle + 1
-end
-if count[0] eq 0
-  echo "regulation: no skipped cycle in the window, so no droop or step figure"
-  quit 1
-end
-let droop = total[0] / count[0]
-let droop_mv = -droop * 1e3
-
-echo "droop_mv = $&droop_mv"
-let cycles_skipped = count[0]
-let cycles_a = count[1]
-let cycles_b = count[2]
-let cycles_ab = count[3]
-echo "cycles_skipped = $&cycles_skipped"
-echo "cycles_a = $&cycles_a"
-echo "cycles_b = $&cycles_b"
-echo "cycles_ab = $&cycles_ab"
-
-* gross step of each strength that pumped in the window
-if count[1] gt 0
-  let step_a_mv = (total[1] / count[1] - droop) * 1e3
-  echo "step_a_mv = $&step_a_mv"
-end
-if count[2] gt 0
-  let step_b_mv = (total[2] / count[2] - droop) * 1e3
-  echo "step_b_mv = $&step_b_mv"
-end
-if count[3] gt 0
-  let step_ab_mv = (total[3] / count[3] - droop) * 1e3
-  echo "step_ab_mv = $&step_ab_mv"
-end
+.include benches/window_steps.inc
 
 * write VOUT on the 5 ns grid for the datasheet plot
 set wr_singlescale wr_vecnames numdgt=5

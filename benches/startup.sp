@@ -18,7 +18,8 @@ save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
 * An above decision before the crossing means that the loop regulates below
 * 5.39 V: the run then settles 6 us from that decision and reports the
 * settled error, but no rise time or energy. A run with neither by 21 us
-* after EN has missed the 20 us rise time already and ends there.
+* after EN has missed the 20 us rise time already and ends there, with its
+* length as the rise time, a lower bound, and the figures of its last 4 us.
 * CMP may start high from the operating point, so the stops are set after
 * the first decisions, 0.3 us into the run.
 stop when time > 0.3u
@@ -32,18 +33,21 @@ let last = length(time) - 1
 let t_cross = time[last]
 let crossed = v(vout)[last] gt 5.39
 let regulating = v(cmp)[last] gt 0.8
-if crossed = 0 & regulating = 0
-  echo "startup: VOUT did not reach 5.39 V by $&t_cross s"
-  quit 1
-end
-let t_end = t_cross + 6u
-delete all
-stop when time > $&t_end
-resume
-let t_stop = time[length(time) - 1]
-if t_stop < t_end - 10n
-  echo "startup: the run ended at $&t_stop s, short of the settled window"
-  quit 1
+let reached = crossed + regulating
+if reached = 0
+  echo "startup: VOUT did not reach 5.39 V by $&t_cross s, so the rise time is a lower bound"
+  let t_end = t_cross
+  let t_stop = t_cross
+else
+  let t_end = t_cross + 6u
+  delete all
+  stop when time > $&t_end
+  resume
+  let t_stop = time[length(time) - 1]
+  if t_stop < t_end - 10n
+    echo "startup: the run ended at $&t_stop s, short of the settled window"
+    quit 1
+  end
 end
 
 * settled output over the last 4 us
@@ -53,9 +57,13 @@ let final_error_pct = (vout_mean / 5.5 - 1) * 100
 echo "final_error_pct = $&final_error_pct"
 
 * rise from EN to within 2 % of 5.5 V, and the supply energy up to it
-if crossed
+if regulating = 0
   meas tran t_enable when v(en)=0.9 rise=1
-  meas tran t_settled when v(vout)=5.39 rise=1
+  if crossed
+    meas tran t_settled when v(vout)=5.39 rise=1
+  else
+    let t_settled = t_end
+  end
   let rise_us = (t_settled - t_enable) * 1e6
   let supply_power = -v(vsupply_source) * i(vsupply)
   meas tran energy integ supply_power from=t_enable to=t_settled

@@ -3,6 +3,8 @@
 
 from pathlib import Path
 
+from gen_units import TABLE, read_table
+
 STAGES = 10
 
 # unit MIM capacitor, 13.1 fF at typical (2.0 fF/um2 and 0.19 fF/um on 2.375 um drawn less 0.025 um)
@@ -41,8 +43,11 @@ S {}
 E {}"""
 
 
+UNITS = read_table(TABLE)
+
+
 def units(branch, stage):
-    return BRANCHES[branch] * (12 - stage)
+    return UNITS[branch][stage - 1]
 
 
 def junctions(width, extension):
@@ -158,8 +163,8 @@ def ladder(branch):
         sheet.wire_load(f"CB{stage}", x0 + 240, -250, f"B{stage}", PLATE_WIRE[branch])
         top = -300 - 160 * (len(rows) - 1) - 80
         sheet.text(x0 - 20, top - 20, f"C{stage}: {count} units, linear distribution")
-    sheet.text(pitch, 280, f"units of {UNIT_W} x {UNIT_L} um, 13.1 fF at typical; stage k holds "
-               f"{BRANCHES[branch]} x (12 - k) units")
+    sheet.text(pitch, 280, f"units of {UNIT_W} x {UNIT_L} um, 13.1 fF at typical; stage units from "
+               "cells/ladder_units.txt (linear distribution, slope from cells/gen_units.py)")
     sheet.text(pitch, 310, f"CW, CB: wire estimates of pump node ({PUMP_WIRE}) and bottom plate "
                f"({PLATE_WIRE[branch]}) in the unit array")
 

@@ -18,8 +18,10 @@ The first cut (two identical half branches and a fixed selection table)
 missed the ripple row at every corner. The macro now holds:
 
 * two unequal ladder branches from one MIM unit of 2.4 um x 2.4 um (13.1 fF
-  at tt): stage k of branch A holds 12 - k units and branch B twice as many,
-  65 and 130 units, 195 in all (about 2.56 pF);
+  at tt), with the slope a = -0.28 of least CTOT at the design's CL/CTOT
+  (see Slope and size): branch A holds 57 units from 7 in stage 1 to 4 in
+  stage 10, and branch B twice as many in every stage, 171 units in all
+  (2.224 pF);
 * one non-overlap clock generator with a latch per branch that loads the
   branch enable only while both phases are low;
 * a gate with a strength count k (A, B, A and B) held from cycle to cycle: a
@@ -51,6 +53,165 @@ give each stage 0.1 um of NMOS width per unit of its capacitor. The pump
 nodes are ports of the ladder cells and are named NA1 to NA10 and NB1 to
 NB10 in the core, so that a bench reaches them by the same name in the
 schematic and in the flat extraction.
+
+Slope and size
+~~~~~~~~~~~~~~
+
+The ladder's stage capacitors follow Ck = CTOT/N [1 + a(2k - (N+1))/(N-1)]
+of "Capacitance Distribution in Charge Pumps With Capacitive Load to Reduce
+Area and Input Energy" (Section II), and the slope a comes from its eq. (18)
+(Section III), the CTOT that a linear ladder needs as a share of a uniform
+ladder's for the same rise. cells/gen_units.py evaluates it for N = 10, with
+B(N, a) from the exact sum of eq. (3), at the design's own load: CL is the
+2 pF sensor, 167 fF of divider (the model bench's fit at tt_027C_1v80) and
+about 10 fF of output devices, 2.177 pF in all. CTOT in the ratio is the
+uniform twin's. For 57 columns (171 units, 2.240 pF at 13.1 fF a unit) the
+twin needs 2.346 pF by eq. (18), so CL/CTOT is 0.93:
+
+.. list-table:: Eq. (18) at CL/CTOT = 0.93, N = 10 (cells/gen_units.py --table)
+   :header-rows: 1
+
+   * - a
+     - CTOT share at equal rise
+     - time constant at equal CTOT
+   * - 0
+     - 1.000
+     - 1.000
+   * - -0.1
+     - 0.974
+     - 0.980
+   * - -0.2
+     - 0.959
+     - 0.968
+   * - -0.28 (least CTOT)
+     - 0.955
+     - 0.964
+   * - -0.4
+     - 0.964
+     - 0.970
+   * - -0.5
+     - 0.987
+     - 0.989
+   * - -0.6
+     - 1.032
+     - 1.028
+   * - -0.69 (the first ladder)
+     - 1.106
+     - 1.093
+   * - -0.8
+     - 1.278
+     - 1.249
+
+The optimum is flat, within 0.5 % from a = -0.2 to -0.35, and moves little
+with the load (-0.31 at CL/CTOT 0.80, -0.26 at 1.07). The generator takes
+a = -0.28 and rounds eq. (1) to whole units by largest remainder, so that
+branch A keeps exactly the column count. The table is cells/ladder_units.txt,
+the one file that holds the unit counts:
+
+.. list-table:: Units per stage (cells/ladder_units.txt)
+   :header-rows: 1
+
+   * - Stage
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - branch A
+     - 7
+     - 7
+     - 7
+     - 6
+     - 6
+     - 6
+     - 5
+     - 5
+     - 4
+     - 4
+   * - branch B
+     - 14
+     - 14
+     - 14
+     - 12
+     - 12
+     - 12
+     - 10
+     - 10
+     - 8
+     - 8
+
+A least-squares fit of the rounded table gives a = -0.292. cells/gen_ladder.py
+draws the ladder and driver schematics from it, with each driver sized by its
+0.1 um of NMOS per unit. layout/core.tcl reads the same file and gives each
+stage one column of the array per unit of A, with B in the two rows below.
+benches/precharge.py writes the regulation precharge from it, and the model
+bench starts its pump runs from the same levels. tests/bench/test_units.py
+checks that the committed table, schematics and precharge are what the
+generators give.
+
+CTOT is the fewest columns for which the whole macro rises in 18 us or less
+at ss_n20C_1v65 on the extracted core with its tub junctions. Each attempt
+below was one start-up bench (``signoff sim signoff/rodlin.toml startup
+--corner ss_n20C_1v65``) on a copy of the tree with the table, schematics and
+layout rebuilt for that column count (make netlists core layout extracted),
+6 to 7 minutes of one thread each. CTOT is counted at the 13.005 fF a unit
+that the twin bench measures at tt_027C_1v80.
+
+.. list-table:: Sizing attempts, start-up at ss_n20C_1v65 (extracted), a = -0.28 to -0.31
+   :header-rows: 1
+
+   * - Columns (units)
+     - Branch A units
+     - CTOT (pF)
+     - rise_us
+     - energy_nj
+   * - 65 (195)
+     - 9,8,8,7,7,6,6,5,5,4
+     - 2.536
+     - 13.76
+     - 0.827
+   * - 60 (180)
+     - 8,7,7,7,6,6,5,5,5,4
+     - 2.341
+     - 15.66
+     - 0.898
+   * - 57 (171)
+     - 7,7,7,6,6,6,5,5,4,4
+     - 2.224
+     - 17.36
+     - 0.966
+   * - 56 (168)
+     - 7,7,7,6,6,5,5,5,4,4
+     - 2.185
+     - 18.06
+     - 0.987
+   * - 55 (165)
+     - 7,7,6,6,6,5,5,5,4,4
+     - 2.146
+     - 18.76
+     - 1.010
+   * - 50 (150)
+     - 6,6,6,5,5,5,5,4,4,4
+     - 1.951
+     - none by 21 us (-7.05 % at the end)
+     - 1.070 to the end
+
+57 columns is the fewest that keeps the rise at 18 us or less: 171 units, a
+CTOT of 2.224 pF against the 2.536 pF of the a = -0.69 ladder (12.3 % less),
+which rose in 18.36 us there. With the same 195 units, the slope alone took
+the rise at ss_n20C_1v65 from 18.36 us to 13.76 us. A flatter ladder spends
+less of its charge on the fixed capacitance of each node (about 20 fF of tub,
+devices and wire), which the small last stages of the first ladder felt
+most. The three rows of the loop at ff_085C_1v95 stayed met at 57 columns:
+see Regulation for the ripple, the large-side check of the size.
+
+Ladder and core benches
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The ladder bench (``make ladder``) runs each branch alone and both together
 from bench phases, forces VOUT at two load points and fits the open-circuit
@@ -1169,6 +1330,38 @@ follow.
    * - Failure
      - Cause
      - Fix
+   * - A ladder of 50 columns stopped the start-up bench at
+       ss_n20C_1v65 with no figure at all, which signoff counts as a crash
+       rather than a miss.
+     - The bench quit when VOUT had neither crossed 5.39 V nor met an above
+       decision by 21 us after EN.
+     - Such a run now ends there with its length as the rise time, a lower
+       bound already past the 20 us row, and its last 4 us as the settled
+       error: 21.0 us and -7.05 % for that ladder.
+   * - The model bench at ss_n20C_1v65 stopped on the flatter ladder:
+       branch A's output current still moved by 3.5 % between the last two
+       1 us windows of its 5 us run at 5.3 V.
+     - The pump runs started every node on a straight line from VDD to
+       VOUT, far from the loaded levels of a ladder whose small stages now
+       sit at the input.
+     - The pump runs start each node from its loaded level for the run's
+       VOUT, computed from the unit table as the regulation precharge is.
+   * - The twin bench ran 7 minutes on the linear core at a = -0.28 without
+       finishing, against 26 s for the whole bench afterwards.
+     - It timed the linear core with the kit's ps2dn diode, whose sidewall
+       charge steps near 0.27 V of forward bias, and the larger last stages
+       now swing their nodes that far below VSS at the first PHI2 edge.
+     - The linear core is timed with the split tub diode, as the twin is.
+       The bench's check that the split diode leaves the linear rise within
+       0.1 % of the kit diode's can no longer run on this ladder and is
+       gone; its last result was 7.2554 us against 7.2553 us on the
+       a = -0.69 core.
+   * - The regulation bench's first run of its settling check stopped with
+       'RHS invalid' at every vector of the window.
+     - ``linearize`` makes a new current plot, and the vectors of the
+       transient plot are not seen from it.
+     - benches/window_steps.inc carries the window bounds and the drift
+       across in variables.
    * - On the extracted core the ripple at ss_n20C_1v65 rose to 93.4 mV,
        and the steps of full strength fell from 17 to 8 mV over the window.
      - The precharge came from the schematic core, with the even nodes at

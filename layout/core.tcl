@@ -5,7 +5,22 @@ set unit 2.4
 set pitch 3.88
 set enclosure 0.14
 set stages 10
-set columns 65
+
+# units of every stage, one column of the array per unit of A; B takes two rows of the same columns
+set table [file join [file dirname [file normalize [info script]]] .. cells ladder_units.txt]
+set file [open $table]
+foreach line [split [read $file] "\n"] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    lassign $line stage count_a count_b
+    if {$count_b != 2 * $count_a} {
+        error "$table: stage $stage has $count_b units in B, not twice the $count_a of A"
+    }
+    set units_a($stage) $count_a
+}
+close $file
+if {[array size units_a] != $stages} {
+    error "$table: [array size units_a] stages, not $stages"
+}
 
 # transfer devices and their tubs
 array set transfer_w {a 0.5 b 1.0}
@@ -57,19 +72,19 @@ proc tag {name layer x y {port 1}} {
 }
 
 proc units {branch stage} {
-    expr {($branch eq "a" ? 1 : 2) * (12 - $stage)}
+    expr {($branch eq "a" ? 1 : 2) * $::units_a($stage)}
 }
 
 proc first_column {stage} {
     set column 0
-    for {set k 1} {$k < $stage} {incr k} {incr column [expr {12 - $k}]}
+    for {set k 1} {$k < $stage} {incr k} {incr column $::units_a($k)}
     return $column
 }
 
 # x span of the plates of one stage
 proc group {stage} {
     set start [first_column $stage]
-    set count [expr {12 - $stage}]
+    set count $::units_a($stage)
     list [expr {$start * $::pitch}] [expr {($start + $count) * $::pitch - $::pitch + $::unit + 2 * $::enclosure}]
 }
 
@@ -316,8 +331,9 @@ foreach branch {a b} origin [list $top_edge 0] sign {1 -1} {
         driver $stage $branch [expr {round(($x1 + $x2) * 100) / 200.0}] $row [expr {$rail_vdd + 0.2}] [expr {$rail_vss + 0.2}]
     }
 
-    # phase lines
-    set end [expr {[lindex [group $stages] 0] + 2}]
+    # phase lines, up to the last stage's first inverter
+    lassign [group $stages] x1 x2
+    set end [expr {($x1 + $x2) / 2 - 1.0}]
     rect metal2 $phase_start [expr {$row + 0.05}] $end [expr {$row + 0.35}]
     rect metal2 $phase_start [expr {$row + $gap - 0.35}] $end [expr {$row + $gap - 0.05}]
     tag [string toupper "PHI1$branch"] metal2 [expr {$phase_start + 0.3}] [expr {$row + 0.2}]
