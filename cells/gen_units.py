@@ -16,7 +16,7 @@ COLUMNS = 57
 UNIT_FF = 13.1
 LOAD_FF = 2000 + 167 + 10
 
-SLOPES = [round(-0.05 * step, 2) for step in range(0, 19)]
+SLOPES = [round(-0.05 * step, 2) + 0.0 for step in range(0, 19)]
 
 TABLE = Path(__file__).with_name("ladder_units.txt")
 

@@ -6,10 +6,11 @@ hard macro on SKY130. A ten-stage Dickson ladder pumps the 1.65 V to 1.95 V
 supply up to the sensor bias. The pumping capacitors are cap_mim_m3_1 in the
 linear distribution of "Capacitance Distribution in Charge Pumps With
 Capacitive Load to Reduce Area and Input Energy" (Section II), largest at
-the first stage, and the transfer devices
-are diode-connected nfet_g5v0d10v5, each in its own p-well in deep n-well.
-The ladder is built as two branches from one 13 fF unit: branch A holds one
-third and branch B two thirds of every capacitor.
+the first stage, with the slope a = -0.28 that its eq. (18) gives the least
+total capacitance at this load. The transfer devices are diode-connected
+nfet_g5v0d10v5, each in its own p-well in deep n-well. The ladder is built
+as two branches from one 13 fF unit: branch A holds one third and branch B
+two thirds of every capacitor, 171 units and 2.22 pF in all.
 
 A StrongARM comparator with a static preamplifier compares a trimmed tap of a
 res_xhigh_po divider with VREF once per clock cycle. Its decision gates the
@@ -108,7 +109,7 @@ Operating conditions
      - 2 pF (sensor)
 
 With CMP stuck below (an open loop), VOUT rises towards the open-circuit
-output of the ladder, about 13 V at the fast corner, and the divider taps
+output of the ladder, about 15 V at the fast corner, and the divider taps
 then exceed the 1.8 V gate rating. This is a fault condition. Use the part
 only with the comparator and VREF in place.
 
@@ -125,7 +126,7 @@ runs at the corner. The rows and their limits are the specification's. The
 corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
 capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
 capacitance). Figures marked *CI* come from ``signoff run
-signoff/rodlin.toml`` in the clean-clone CI run of commit ef92f4a, whose
+signoff/rodlin.toml`` in the clean-clone CI run of commit f42b280, whose
 table the README reproduces.
 
 .. list-table::
@@ -140,63 +141,63 @@ table the README reproduces.
    * - rise time, EN to 5.39 V, CL 2 pF (us)
      - 20
      - 7.555
-     - 18.356
+     - 17.357
      - 4.555
      - extracted, CI
    * - settled VOUT at code 16 against 5.5 V (%)
      - ±2
-     - -1.17
-     - -1.32
-     - -1.05
+     - -1.09
+     - -1.26
+     - -0.95
      - extracted, CI
    * - start-up energy from VDD, EN to 5.39 V (nJ)
      - 4 (tt)
-     - 0.644
-     - 1.017
-     - 0.599
+     - 0.632
+     - 0.966
+     - 0.575
      - extracted, CI (the row at tt, the start-up bench's figure at ss and ff)
    * - ripple once settled (mV peak to peak)
      - 100
-     - 51.3
-     - 60.0
-     - 47.4
+     - 66.6
+     - 55.2
+     - 54.5
      - extracted, CI
    * - supply current in regulation (uA)
      - 50 (tt)
-     - 23.6
-     - 25.4
-     - 27.5
+     - 23.1
+     - 24.7
+     - 27.4
      - extracted, CI (the row at tt, the regulation bench's figure at ss and ff)
    * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
      - ±1.5
-     - -0.69 to -0.17 over all nine points
+     - -0.66 to -0.16 over all nine points
      -
      -
      - extracted, CI
    * - model rise time against the transistors (%)
      - ±10
-     - +3.24
-     - +6.01
-     - -0.11
+     - -3.64
+     - +2.24
+     - -2.21
      - model against extracted, CI
    * - lowest pump node during start-up (V)
      -
-     - -0.118
-     - -0.315
-     - -0.129
+     - -0.304
+     - -0.456
+     - -0.294
      - schematic with split tub diodes, ``make startup-tubs``
-   * - largest forward current of a tub junction during start-up (pA)
+   * - largest forward current of a tub junction during start-up (nA)
      -
-     - 0.88
-     - 1.8
-     - 910
+     - 0.60
+     - 0.58
+     - 130
      - schematic with split tub diodes, ``make startup-tubs``
    * - rise time of the core alone into 2 pF and 11 Mohm (us)
      - 20
      - 7.06
-     - 15.16
+     - 14.66
      - 4.26
-     - extracted, signoff/core.toml
+     - extracted, signoff/core.toml, CI
 
 The kit's extraction rules leave out each tub's sidewall junction to the
 substrate, so the project adds it to signoff's extraction as a capacitor of
@@ -261,7 +262,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-the sign-off run of the clean-clone CI run of commit ef92f4a (extracted).
+the sign-off run of the clean-clone CI run of commit f42b280 (extracted).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -291,37 +292,44 @@ the transistors'.
      - ss
      - ff
    * - Voc A / B (V)
-     - 10.45 / 11.24
-     - 7.64 / 8.99
-     - 12.20 / 12.82
+     - 10.39 / 11.63
+     - 7.77 / 9.27
+     - 13.58 / 14.99
    * - RCP A / B (Mohm)
-     - 10.66 / 5.43
-     - 11.64 / 6.71
-     - 7.63 / 3.88
+     - 9.96 / 5.40
+     - 11.55 / 6.67
+     - 9.06 / 4.96
    * - CCP A / B (pF)
-     - 0.184 / 0.356
-     - 0.172 / 0.266
-     - 0.262 / 0.454
+     - 0.197 / 0.334
+     - 0.196 / 0.322
+     - 0.189 / 0.357
    * - alpha A / B
-     - 0.787 / 0.826
-     - 0.708 / 0.818
-     - 0.769 / 0.795
+     - 0.753 / 0.846
+     - 0.744 / 0.872
+     - 0.822 / 0.919
    * - VD A / B (V)
-     - 0.502 / 0.493
-     - 0.518 / 0.559
-     - 0.431 / 0.422
+     - 0.452 / 0.491
+     - 0.560 / 0.616
+     - 0.400 / 0.445
    * - model rise time (us)
-     - 7.800
-     - 19.460
-     - 4.550
+     - 7.280
+     - 17.745
+     - 4.455
 
 Area
 ----
 
+The ladder holds 171 MIM units, a CTOT of 2.224 pF at tt_027C_1v80 (the
+twin bench's measured unit), 12 % less than the 2.536 pF of the first ladder
+with the slope a = -0.69. The slope and the unit count are chosen as the
+design notes describe (Slope and size): the least CTOT that rises in 18 us
+or less at ss_n20C_1v65 on the extracted core.
+
 The drawn core (both ladders, their tubs, guard rings and drivers) covers
-14386 um2, the figure of signoff's LVS run of signoff/core.toml. The divider,
+11602 um2, the figure of signoff's LVS run of signoff/core.toml in the CI run
+of commit f42b280. The divider,
 comparator, gate and clock generator are not part of the drawn layout. From their device
-areas the macro is estimated at about 22400 um2: the divider's MIM
+areas the macro is estimated at about 19600 um2: the divider's MIM
 capacitors take 2670 um2, its 1490 um of 0.35 um res_xhigh_po about
 2300 um2 with spacing, the 259 devices of the gate (57), clock generator
 (28), comparator (30) and the divider's tree and code buffers (144) about

@@ -207,8 +207,11 @@ which rose in 18.36 us there. With the same 195 units, the slope alone took
 the rise at ss_n20C_1v65 from 18.36 us to 13.76 us. A flatter ladder spends
 less of its charge on the fixed capacitance of each node (about 20 fF of tub,
 devices and wire), which the small last stages of the first ladder felt
-most. The three rows of the loop at ff_085C_1v95 stayed met at 57 columns:
-see Regulation for the ripple, the large-side check of the size.
+most. In the clean-clone CI run of commit f42b280 the macro rose in 7.56,
+17.36 and 4.56 us at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95, with
+0.632, 0.966 and 0.575 nJ of start-up energy (0.644, 1.017 and 0.599 nJ on
+the a = -0.69 ladder). Every other row stayed met. The ripple at
+ff_085C_1v95, the check on the large side, is 54.5 mV (see Regulation).
 
 Ladder and core benches
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -226,23 +229,24 @@ equation, (Voc - 5.5 V)/(f 2 RCP Cout) with f = 10 MHz and Cout = 2.2 pF.
      - B: Voc, RCP, step
      - A and B: Voc, RCP, step
    * - tt_027C_1v80
-     - 10.37 V, 10.46 Mohm, 21.2 mV
-     - 11.04 V, 5.22 Mohm, 48.2 mV
-     - 10.88 V, 3.47 Mohm, 70.4 mV
+     - 10.55 V, 10.23 Mohm, 22.4 mV
+     - 11.88 V, 5.61 Mohm, 51.7 mV
+     - 11.54 V, 3.66 Mohm, 75.0 mV
    * - ss_n20C_1v65
-     - 7.74 V, 12.16 Mohm, 8.4 mV
-     - 9.08 V, 6.86 Mohm, 23.7 mV
-     - 8.72 V, 4.41 Mohm, 33.1 mV
+     - 7.83 V, 11.79 Mohm, 9.0 mV
+     - 9.20 V, 6.53 Mohm, 25.8 mV
+     - 8.84 V, 4.24 Mohm, 35.8 mV
    * - ff_085C_1v95
-     - 12.01 V, 7.36 Mohm, 40.2 mV
-     - 12.73 V, 3.82 Mohm, 86.1 mV
-     - 12.55 V, 2.52 Mohm, 127.3 mV
+     - 13.54 V, 8.97 Mohm, 40.7 mV
+     - 14.79 V, 4.84 Mohm, 87.2 mV
+     - 14.47 V, 3.17 Mohm, 128.8 mV
 
-On the schematic core the same bench gave Voc of 10.95, 8.39 and 12.79 V for
-branch A at the three corners. The extraction's wiring and tub junctions
-lower the gain of the small last stages, most of all at ss_n20C_1v65, where
-the tubs carry the slow corner's junction (see below) and A's open-circuit
-output falls by 0.65 V.
+Run: ``make ladder`` on the 57-column ladder (extracted core). On the
+a = -0.69 ladder the same bench gave 10.37, 7.74 and 12.01 V for branch A
+and 3.47, 4.41 and 2.52 Mohm for both branches together. The flatter ladder
+keeps more of each plate's swing in its last stages, so Voc rises by 0.1 to
+1.5 V with 12 % less capacitance, and RCP of both branches together rises by
+5 % at tt_027C_1v80 and 26 % at ff_085C_1v95.
 
 The core bench (benches/core.sp, signoff/core.toml) drives both branches
 from bench phases into 2 pF beside 11 Mohm and times the rise from the first
@@ -255,29 +259,48 @@ clock edge to 5.39 V:
      - tt_027C_1v80
      - ss_n20C_1v65
      - ff_085C_1v95
-   * - schematic with tub diodes and wire estimates (``-D netlist=core_wired``)
+   * - a = -0.69: schematic with tub diodes and wire estimates
+       (``-D netlist=core_wired``)
      - 7.26
      - 16.16
      - 4.26
-   * - extracted by signoff alone, without the tubs' sidewalls
+   * - a = -0.69: extracted by signoff alone, without the tubs' sidewalls
      - 6.26
      - 11.56
      - 3.96
-   * - extracted with the tubs' sidewalls (make extracted), as signed off
+   * - a = -0.69: extracted with the tubs' sidewalls (make extracted)
      - 7.06
      - 15.16
      - 4.26
+   * - 57 columns: schematic with tub diodes and wire estimates
+     - not finished in 4 minutes
+     - 'timestep too small' at 0.10 us
+     - 4.36
+   * - 57 columns: extracted with the tubs' sidewalls, as signed off (CI of
+       commit f42b280)
+     - 7.06
+     - 14.66
+     - 4.26
+
+On the 57-column ladder the schematic core with the kit's ps2dn diodes no
+longer runs through the first PHI2 edge at tt_027C_1v80 and ss_n20C_1v65:
+the nodes that the edge pushes below VSS reach the bias where the kit's
+sidewall charge steps (design review, row 30). That view is outside CI, and
+``make startup-tubs`` runs the macro on the schematic core with the split
+tub diodes instead.
 
 The core is drawn by layout/core.tcl (``make layout``, build/core.gds): the
-195 MIM units as one array of three rows with the stage ratios by unit count,
+171 MIM units as one array of three rows with the stage ratios by unit count,
 each transfer device in its own deep n-well tub (4.1 um wide in the drawing,
 because the p-well hole only has to be 2 um across), a p+ guard ring to VSS
 and an n-well collector ring to VDD around both ladders, and the drivers
-outside the rings. signoff run signoff/core.toml passed DRC, LVS (297 devices
-and 7 ports), extraction (1037 fF of wiring) and core_rise_time at the three
-corners, and caught the planted missing via2 under the driver outputs by
-LVS. The core covers 14386 um2 (LVS figure of that run). doc/core_layout.png
-is drawn from build/core.gds by doc/core_layout.py.
+outside the rings. In the clean-clone CI run of commit f42b280, signoff run
+signoff/core.toml passed DRC, LVS (273 devices and 7 ports), extraction
+(1119 fF of wiring) and core_rise_time at the three corners, and caught the
+planted missing via2 under the driver outputs by LVS. The core covers
+11602 um2 (LVS figure of that run), against 14386 um2 for the 195 units of
+the a = -0.69 ladder. doc/core_layout.png is drawn from build/core.gds by
+doc/core_layout.py.
 
 Tub junctions in the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -471,15 +494,22 @@ wrong for 24 cycles after every code change.
 Regulation
 ----------
 
-The regulation bench starts from a precharge near the regulated state (VOUT
-at 5.42 V and every pump node at the mean of its value at the start of a
-cycle, both phases low, over 10 to 20 us of regulation on the extracted core
-at tt_027C_1v80 and ss_n20C_1v65), runs 8 us and measures the window from 2
-to 8 us. It sorts cycles 20 to 78 by the branches that each pumped and prints
-the gross step of each strength (the mean rise over such cycles less the mean
-fall over skipped cycles) and the droop of a skipped cycle. Run: the sign-off
-run of the clean-clone CI run of commit ef92f4a, extracted core, with the
-truncation-error tolerance of 2 described below.
+The regulation bench starts from a precharge near the regulated state, runs
+8 us and measures the window from 2 to 8 us. VOUT starts at 5.42 V and every
+pump node at its level with both phases low, computed from the unit table by
+benches/precharge.py: the node's open-circuit level (VDD plus the swing of
+the stages below it, each plate's swing being VDD C/(C + 20 to 24 fF of node
+capacitance), less a 0.55 V drop per transfer device) less (Voc - VOUT)
+times the node's share of the ladder's 1/C. The divider's string gets a
+nodeset at its ratios of VOUT (see Crossings). benches/window_steps.inc
+sorts the window's cycles by the branches that each pumped and prints the
+gross step of each strength (the mean rise over such cycles less the mean
+fall over skipped cycles) and the droop of a skipped cycle. It fails the
+bench when VOUT's mean over the window's first 2 us and its last 2 us
+differ by more than the largest gross step, since such a window still holds
+the precharge's error. The accuracy bench's regulation decks include the
+same file. Every run uses the truncation-error tolerance of 2 described
+below.
 
 .. list-table:: Regulation bench (extracted)
    :header-rows: 1
@@ -489,38 +519,48 @@ truncation-error tolerance of 2 described below.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - ripple_mv
-     - 51.3
-     - 60.0
-     - 47.4
+     - 66.6
+     - 55.2
+     - 54.5
    * - mean VOUT (V)
-     - 5.439
-     - 5.428
-     - 5.446
+     - 5.441
+     - 5.431
+     - 5.448
    * - idd_ua
-     - 23.6
-     - 25.4
-     - 27.5
+     - 23.1
+     - 24.7
+     - 27.4
+   * - window_drift_mv (last 2 us less first 2 us)
+     - -0.35
+     - -2.37
+     - -3.46
    * - droop_mv (skipped cycle)
      - 22.8
      - 27.1
      - 19.6
    * - cycles skipped / A / B / A and B (of 59)
-     - 12 / 36 / 11 / 0
-     - 8 / 0 / 22 / 29
-     - 30 / 29 / 0 / 0
+     - 15 / 33 / 11 / 0
+     - 8 / 0 / 26 / 25
+     - 31 / 28 / 0 / 0
    * - gross step A / B / A and B (mV)
-     - 21.6 / 48.2 / none
-     - none / 25.5 / 34.6
-     - 39.7 / none / none
+     - 22.9 / 50.8 / none
+     - none / 27.3 / 36.6
+     - 40.5 / none / none
    * - the plan's equation on the ladder bench, A / B / A and B (mV)
-     - 21.2 / 48.2 / 70.4
-     - 8.4 / 23.7 / 33.1
-     - 40.2 / 86.1 / 127.3
+     - 22.4 / 51.7 / 75.0
+     - 9.0 / 25.8 / 35.8
+     - 40.7 / 87.2 / 128.8
 
-The measured steps lie within 8 % of the equation where a strength pumped
-five cycles or more. The loop settles on A with some B at tt_027C_1v80,
-on A at ff_085C_1v95, and between B and full strength at ss_n20C_1v65, where
-B carries about the divider's droop and A less.
+Run: the sign-off run of the clean-clone CI run of commit f42b280, extracted
+core on the 57-column ladder. The measured steps lie within 6 % of the
+equation where a strength pumped five cycles or more. The loop settles on A
+with some B at tt_027C_1v80, on A at ff_085C_1v95, and between B and full
+strength at ss_n20C_1v65, where B carries about the divider's droop and A
+less. Against the a = -0.69 ladder (51.3, 60.0 and 47.4 mV in the CI run of
+commit ef92f4a) the ripple rose at tt_027C_1v80, where B's step grew from
+48.2 to 50.8 mV, and at ff_085C_1v95, where A's grew from 39.7 to 40.5 mV,
+and fell at ss_n20C_1v65. Every window's drift is well inside its largest
+step, so no window failed the settling check.
 
 Ripple attempts
 ~~~~~~~~~~~~~~~
@@ -612,10 +652,12 @@ figure (the mean of the last 4 us). If the comparator decides above before
 VOUT crosses 5.39 V, the loop regulates low: the bench then settles from that
 decision and prints the settled error but no rise time, so a low output
 still fails main_function with its figure. A run with neither by 21 us
-after EN ends there. Run: the sign-off run of the clean-clone CI run of
-commit ef92f4a, extracted core with its tub junctions (each run folder's
-cells.spice holds the project's extraction and its 22 tub capacitors), with
-the truncation-error tolerance of 2.
+after EN ends there and prints its length as the rise time, a lower bound
+that already fails the row, with the mean of its last 4 us as the settled
+error. Run: the sign-off run of the clean-clone CI run of commit f42b280,
+extracted core with its tub junctions (each run folder's cells.spice holds
+the project's extraction and its 22 tub capacitors), with the
+truncation-error tolerance of 2.
 
 .. list-table:: Start-up bench (extracted)
    :header-rows: 1
@@ -626,31 +668,32 @@ the truncation-error tolerance of 2.
      - ff_085C_1v95
    * - rise_us (EN to 5.39 V)
      - 7.56
-     - 18.36
+     - 17.36
      - 4.56
    * - final_error_pct (code 16, untrimmed)
-     - -1.17
-     - -1.32
-     - -1.05
+     - -1.09
+     - -1.26
+     - -0.95
    * - energy_nj (EN to the crossing)
-     - 0.644
-     - 1.017
-     - 0.599
+     - 0.632
+     - 0.966
+     - 0.575
    * - node_min_v (lowest pump node)
-     - -0.126
-     - -0.149
-     - -0.117
+     - -0.310
+     - -0.312
+     - -0.290
 
-The rise at ss_n20C_1v65 keeps 1.64 us of margin to the 20 us row. On the
-schematic core with its tub diodes it took 19.56 us (CI run of commit
-2f05dc1): the drawn tubs are smaller than the schematic's diodes (16.5 um
-against 18.7 um of perimeter in branch A), which the core bench shows too
-(15.16 us against 16.16 us). Against the core bench the macro loses about
-3.2 us at ss_n20C_1v65 to the divider's load and to the clock generator's
-phases, which are shorter than the bench's. With ngspice's default
-truncation-error tolerance the schematic macro rose in 6.56 us at
-tt_027C_1v80 and 18.06 us at ss_n20C_1v65: the coarser steps across the
-clock generator's internal edges overstated the charge that each edge moved.
+The rise at ss_n20C_1v65 keeps 2.64 us of margin to the 20 us row, as the
+ladder was sized for 18 us or less there (Slope and size). The a = -0.69
+ladder rose in 7.56, 18.36 and 4.56 us with 2.536 pF, so the slope gave
+1.0 us at ss_n20C_1v65 and 12 % of the capacitance, and the start-up energy
+fell by 2 to 5 % (0.644, 1.017 and 0.599 nJ before). Against the core bench
+the macro loses about 2.7 us at ss_n20C_1v65 to the divider's load and to
+the clock generator's phases, which are shorter than the bench's. With
+ngspice's default truncation-error tolerance the schematic macro of the
+a = -0.69 ladder rose in 6.56 us at tt_027C_1v80 and 18.06 us at
+ss_n20C_1v65: the coarser steps across the clock generator's internal edges
+overstated the charge that each edge moved.
 
 The extracted core's tubs are linear capacitors, so this bench can show how
 far the pump nodes dip below VSS but not the junctions' forward current.
@@ -669,33 +712,37 @@ diode over the run.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - rise_us
-     - 7.66
-     - 19.66
-     - 4.56
+     - 7.75
+     - 18.76
+     - 4.66
    * - final_error_pct
-     - -1.06
-     - -1.33
-     - -0.93
+     - -1.09
+     - -1.27
+     - -0.94
    * - node_min_v
-     - -0.118
-     - -0.315
-     - -0.129
+     - -0.304
+     - -0.456
+     - -0.294
    * - tub_peak_ua
-     - 8.8e-7 (0.88 pA)
-     - 1.8e-6 (1.8 pA)
-     - 9.1e-4 (0.91 nA)
+     - 6.0e-4 (0.60 nA)
+     - 5.8e-4 (0.58 nA)
+     - 0.130 (130 nA)
 
-Run: ``make startup-tubs`` after the gate's hold delay, about 13 minutes of
-one thread at ss_n20C_1v65. The lowest node at ss_n20C_1v65 dips 15 mV past
-the -0.3 V at which the design review asked for a precharge of the odd
-nodes, but the tubs' junctions carry at most 1.8 pA there, and 0.91 nA at
-ff_085C_1v95, so no charge worth a precharge is injected into the substrate;
-the layout's p+ guard ring and n-well collector ring surround the ladders
-for it. The split-diode run rose in 19.66 us at ss_n20C_1v65, against
-19.56 us for the schematic core with the kit's diode in the CI run of commit
-2f05dc1 (before the gate's hold delay). On the extracted core the lowest
-node is -0.15 V there, since its sidewall capacitors hold at low bias the
-charge that the junction holds only at the node's regulated level.
+Run: ``make startup-tubs`` on the 57-column ladder, 1415 s of CPU for the
+three corners on a machine shared with other runs. The flatter ladder puts
+more capacitance in its last stages, and their first PHI2 edge pushes the
+even nodes further below VSS than the a = -0.69 ladder did (-0.315 V at
+ss_n20C_1v65 there, with 1.8 pA of tub current). The tubs' junctions now
+carry at most 0.6 nA at the slow and typical corners and 130 nA at
+ff_085C_1v95, into the substrate under the p+ guard ring and the n-well
+collector ring that surround the ladders. The bench reports the peak
+current, not its charge or duration. No precharge of the even nodes was
+added for it. The schematic core rises in 18.76 us at
+ss_n20C_1v65, against 17.36 us on the extracted core, because its tub diodes
+are larger than the drawn tubs (18.7 um against 16.5 um of perimeter in
+branch A). On the extracted core the lowest node is about -0.3 V (start-up
+bench), since its sidewall capacitors hold at low bias the charge that the
+junction holds only at the node's regulated level.
 
 Trim
 ----
@@ -703,7 +750,8 @@ Trim
 The trimrange bench runs one transient per mismatch sample: the divider and
 comparator with VOUT forced, a bisection of nine 500 ns trials for each of
 codes 0 and 31, with the forced level changed by alter between trials. Run:
-the sign-off run of the clean-clone CI run of commit ef92f4a (90 samples).
+the sign-off run of the clean-clone CI run of commit ef92f4a (90 samples);
+the run of commit f42b280, with the 57-column ladder, gave the same ranges.
 
 .. list-table:: Trimrange bench, 30 mismatch samples a corner (schematic)
    :header-rows: 1
@@ -753,24 +801,26 @@ output device's gate voltage.
    * - tt_027C_1v80
      - 17
      - -0.42
-     - -0.39
-     - -0.30
+     - -0.33
+     - -0.34
    * - ss_n20C_1v65
      - 17
-     - -0.56
-     - -0.45
-     - -0.69
+     - -0.51
+     - -0.44
+     - -0.66
    * - ff_085C_1v95
      - 17
-     - -0.28
+     - -0.31
      - -0.27
-     - -0.17
+     - -0.16
 
-Run: the sign-off run of the clean-clone CI run of commit ef92f4a (24 cycles
-a trial, regulation window 2 to 6 us). The trim picks code 17 at every
-corner, where the first cut picked code 23 at ss_n20C_1v65; every point lies
-between -0.69 % and -0.17 % of 5.5 V. In trim mode the output device's
-gate-source voltage stays within 0.59 V.
+Run: the sign-off run of the clean-clone CI run of commit f42b280 (24 cycles
+a trial, regulation window 2 to 6 us, 57-column ladder). The trim picks code
+17 at every corner, where the first cut picked code 23 at ss_n20C_1v65;
+every point lies between -0.66 % and -0.16 % of 5.5 V. Each regulation
+window's mean moved by 5.2 mV or less from its first to its last 2 us,
+against a largest gross step of 34 to 56 mV. In trim mode the output
+device's gate-source voltage stays within 1.0 V.
 
 Chip-level model
 ----------------
@@ -811,7 +861,7 @@ point is an open branch of the model, which neither draws nor delivers; a
 branch that cannot reach 5.39 V alone keeps the ideal ladder's CCP; and
 where either start-up never crosses 5.39 V, both are timed to 90 % of the
 lower of their highest outputs and the bench says so. Run: the sign-off
-run of the clean-clone CI run of commit ef92f4a (extracted core). The
+run of the clean-clone CI run of commit f42b280 (extracted core). The
 transistor start-up runs beside the block runs, since it needs none of
 their results.
 
@@ -823,59 +873,61 @@ their results.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - Voc A / B (V)
-     - 10.45 / 11.24
-     - 7.64 / 8.99
-     - 12.20 / 12.82
+     - 10.39 / 11.63
+     - 7.77 / 9.27
+     - 13.58 / 14.99
    * - RCP A / B (Mohm)
-     - 10.66 / 5.43
-     - 11.64 / 6.71
-     - 7.63 / 3.88
+     - 9.96 / 5.40
+     - 11.55 / 6.67
+     - 9.06 / 4.96
    * - CCP A / B (pF)
-     - 0.184 / 0.356
-     - 0.172 / 0.266
-     - 0.262 / 0.454
+     - 0.197 / 0.334
+     - 0.196 / 0.322
+     - 0.189 / 0.357
    * - alpha A / B
-     - 0.787 / 0.826
-     - 0.708 / 0.818
-     - 0.769 / 0.795
+     - 0.753 / 0.846
+     - 0.744 / 0.872
+     - 0.822 / 0.919
    * - VD A / B (V)
-     - 0.502 / 0.493
-     - 0.518 / 0.559
-     - 0.431 / 0.422
+     - 0.452 / 0.491
+     - 0.560 / 0.616
+     - 0.400 / 0.445
    * - beta A / B
-     - 0.69 / 0.38
-     - 0.81 / 0.46
-     - 0.74 / 0.36
+     - 0.76 / 0.42
+     - 0.88 / 0.50
+     - 0.84 / 0.42
    * - CTOT A / B (pF)
-     - 0.845 / 1.691
-     - 0.697 / 1.395
-     - 1.014 / 2.028
+     - 0.741 / 1.483
+     - 0.612 / 1.223
+     - 0.889 / 1.779
    * - divider (Mohm, fF)
      - 10.98, 167
      - 9.33, 143
      - 12.63, 192
    * - model rise (us)
-     - 7.800
-     - 19.460
-     - 4.550
+     - 7.280
+     - 17.745
+     - 4.455
    * - transistor rise (us)
      - 7.555
-     - 18.356
+     - 17.357
      - 4.555
    * - rise_error_pct
-     - +3.24
-     - +6.01
-     - -0.11
+     - -3.64
+     - +2.24
+     - -2.21
    * - model start-up energy (nJ)
-     - 0.640
-     - 1.028
-     - 0.613
+     - 0.607
+     - 0.940
+     - 0.590
 
 beta here holds every supply charge beyond N + 1 per output charge: the
 bottom plates, the drivers' crossover current and the clock generator. It is
 therefore well above the bottom-plate share that the paper assumes. The
-model's start-up energy lies within 3 % of the start-up bench at every
-corner.
+model's start-up energy lies within 4 % of the start-up bench at every
+corner. On the a = -0.69 ladder (CI of commit ef92f4a) rise_error_pct was
++3.24, +6.01 and -0.11 %; the pump runs now start from the loaded levels of
+the unit table (see Design failures).
 
 On the schematic core, with Voc moved by 0.1 V either way (VD of both
 branches shifted by 0.1 V/11 in the ss_n20C_1v65 parameter file), the
@@ -1072,9 +1124,11 @@ an earlier form on core.spice it stopped the model bench without a figure,
 which signoff counted as a crash rather than a catch. What it moves is
 regulation: strength A pumps the whole ladder and strength B pumps nothing.
 The fault names the ripple row. In the faults check of the clean-clone CI
-run of commit ef92f4a the patched copy gave 79.8, 133.0 and 118.3 mV of
-ripple at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95 (extracted core), so
-the row fails at two corners.
+run of commit f42b280 the patched copy gave 87.0, 135.2 and 131.3 mV of
+ripple at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95 (extracted core,
+57-column ladder), so the row fails at two corners. Its windows' drift
+stayed within 4.6 mV, so the settling check let every run give its figure;
+it takes the largest gross step because strength B pumps nothing here.
 
 Uniform twin
 ~~~~~~~~~~~~
@@ -1083,24 +1137,58 @@ benches/twin.py runs the core from bench phases into 2 pF beside 11 Mohm
 (the core bench's stimulus), then a twin core with every stage's capacitor
 equal (CTOT/10, split 1:2 between the branches, drivers sized by the same
 0.1 um per unit), and searches the twin's CTOT for the same rise within 1 %.
-At tt_027C_1v80 the linear core (2.536 pF) rose in 7.255 us and the twin
-matched it at 2.187 pF in two runs: ctot_ratio 1.160, so the linear
-distribution needs 16 % more capacitance here, as the design review
-expected with CL/CTOT near 0.8. A check run at ff_085C_1v95 gave 1.166.
-The stretch row ctot_ratio (0.7 at most) is missed. The twin's row stands on
-schematics while the macro benches simulate the extracted core, so
-signoff/rodlin.toml lists the core's schematic leaves (ladder_a, ladder_b,
-drivers_a, drivers_b) as cells of their own, and only the twin bench names
-them.
+Both cores are schematics with the split tub diode described below. The
+stretch row ctot_ratio (0.7 at most) stays missed. Three slopes were timed at
+tt_027C_1v80 (``signoff sim signoff/rodlin.toml twin``), each against eq. (18)
+at the CL/CTOT that its own twin gives:
+
+.. list-table:: ctot_ratio attempts (schematic, tt_027C_1v80)
+   :header-rows: 1
+
+   * - Ladder
+     - Linear CTOT, rise
+     - Twin CTOT
+     - ctot_ratio
+     - Eq. (18)
+   * - a = -0.69, 65 columns (the first ladder, CI of commit ef92f4a)
+     - 2.536 pF, 7.255 us
+     - 2.187 pF
+     - 1.160
+     - 1.118 at CL/CTOT 1.00
+   * - a = -0.28 (-0.292 as rounded), 57 columns, as built
+     - 2.224 pF, 7.256 us
+     - 2.193 pF
+     - 1.014
+     - 0.960 at CL/CTOT 0.99
+   * - a = -0.5 (-0.531 as rounded), 57 columns, on a copy
+     - 2.224 pF, 7.756 us
+     - 2.075 pF
+     - 1.072
+     - 1.014 at CL/CTOT 1.05
+
+The measured ratios follow eq. (18)'s order and lie 4 to 6 % above it.
+Eq. (18) takes the slow-switching limit with no transfer drop and no
+capacitance at the pump nodes, while every node here carries about 20 fF of
+tub, devices and wire, and a transfer drop near 0.55 V. Both weigh most on
+the smallest capacitors, which a steeper slope puts at the output. A ratio of
+0.7 needs CL/CTOT near 0.2 and a slope near -0.56 by eq. (18), a pump about
+four times larger than the rise at ss_n20C_1v65 asks, which would cost the
+smallest CTOT that the specification asks for. The a = -0.5 copy ran the
+bench before its linear core took the split diode, with the kit's diode,
+which agreed with the split diode within 0.1 % there.
 
 The twin's larger last capacitors pull node 10 to about -0.3 V at start-up,
 and ngspice then stalls on the tub diode: its sidewall charge steps where the
 junction is forward-biased by 0.27 V. The twin bench therefore splits each
 ps2dn diode into three diodes with the kit's own parameters (one for the
 current, one each for the bottom and sidewall charge). On a single diode the
-split matches the kit's current exactly and its charge to about 1e-5, and
-the bench reruns the linear core with the split diodes and fails if its rise
-moves by more than 0.1 % (7.2554 us against 7.2553 us). The start-up on the
+split matches the kit's current exactly and its charge to about 1e-5. Up to
+the a = -0.5 copy the bench also timed the linear core with the kit's diode
+and failed if the split moved its rise by more than 0.1 % (7.2554 us against
+7.2553 us at a = -0.69). The 57-column ladder at a = -0.28 swings its last
+nodes that far below VSS too, and the kit-diode run did not finish in
+7 minutes, so the linear core is now timed with the split diode alone and
+that check no longer runs. The start-up on the
 schematic core with the same split diodes is ``make startup-tubs`` (see
 Start-up); the macro benches simulate the extracted core, whose tubs are
 linear capacitors.
@@ -1112,10 +1200,14 @@ Crossings
 the specification's ranges (tests/cases/crossings.toml): slow and cold at the
 highest supply (ss_n20C_1v95), fast and hot at the lowest
 (ff_085C_1v65), and the passives against the transistors
-(ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The figures
-below come from one such run on the extracted core with its tub junctions
-and the gate's hold delay (about 40 minutes on 8 cores, shared with other
-runs; its CPU time was not measured).
+(ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The rows of
+the timing, comparator, divider step, code step and trimrange benches come
+from one such run on the extracted core with the gate's hold delay (about 40
+minutes on 8 cores, shared with other runs; its CPU time was not measured).
+None of those benches holds the ladder. The ladder, regulation and start-up
+rows were run again on the 57-column ladder, one ``signoff sim
+tests/cases/crossings.toml BENCH --corner ... --samples 0`` each, the
+regulation at ff_085C_1v95_rc_low after the divider's nodeset below.
 
 .. list-table::
    :header-rows: 1
@@ -1151,31 +1243,35 @@ runs; its CPU time was not measured).
      - -11.90, +12.05
      - -11.90, +12.05
    * - ladder: step of A / B / A and B by the equation (mV)
-     - 17.9 / 42.5 / 61.5
-     - 25.3 / 55.8 / 82.0
-     - 15.0 / 36.6 / 52.6
-     - 26.7 / 59.6 / 87.4
+     - 18.9 / 45.5 / 65.3
+     - 26.9 / 59.5 / 87.2
+     - 16.2 / 39.9 / 57.1
+     - 27.1 / 60.3 / 88.2
    * - regulation: ripple_mv, idd_ua
-     - 100.2, 26.1
-     - 68.3, 23.5
-     - 63.5, 21.3
-     - 70.3, 29.7
+     - 86.3, 25.2
+     - 40.5, 23.3
+     - 55.9, 21.4
+     - 77.0, 29.0
    * - startup: rise_us, final_error_pct, energy_nj, node_min_v
-     - 8.95, -1.26, 0.793, -0.13
-     - 6.46, -1.04, 0.552, -0.11
-     - 9.46, -1.36, 0.661, -0.15
-     - 6.35, -1.05, 0.680, -0.14
+     - 8.85, -1.32, 0.769, -0.34
+     - 6.46, -1.12, 0.540, -0.27
+     - 9.36, -1.17, 0.649, -0.31
+     - 6.55, -1.10, 0.672, -0.32
 
-The regulation bench misses the ripple row by 0.2 mV at ss_n20C_1v95, and
-the miss is listed in signoff/pending (crossing-ripple). There branch A alone
-(18.7 mV gross) cannot carry the divider's 27.1 mV droop a cycle and B
-(43.8 mV) overshoots it, so the loop repeats three B cycles, one cycle of A
-and B (58.6 mV) and two skips, and the second skip steps the count down to
-A for three cycles. The same run with the gate before its hold delay gave
-100.25 mV, and the run on the schematic core with its earlier precharge
-76.3 mV, so the loop lands in this pattern from the extracted core's
-precharge. The ladder's resizing for its slope changes the step of every
-strength, so the strength rule is left alone until then. The trimrange
+On the a = -0.69 ladder the regulation bench missed the ripple row by 0.2 mV
+at ss_n20C_1v95 (100.2 mV): branch A alone (18.7 mV gross) could not carry
+the divider's 27.1 mV droop a cycle and B (43.8 mV) overshot it, so the loop
+repeated three B cycles, one cycle of A and B and two skips. On the
+57-column ladder the same crossing gives 86.3 mV, with A at 19.7 mV and B at
+46.5 mV, and the loop settles between A and B with 13 skips in 59 cycles.
+
+The first regulation run at ff_085C_1v95_rc_low on the new ladder gave no
+figure: its operating point put the divider's string at 0.15 V below u3 and
+four tree nodes at 2.6 to 2.8 V, whose junctions pulled VDD to 2.03 V, so
+the comparator never decided and VOUT ran to 7.9 V. Outside signoff, without
+its ngspice compatibility mode (hsa), the same deck found the right point.
+The precharge now carries a nodeset of the string's nodes at their ratios of
+VOUT (benches/precharge.py), and the crossing regulates at 77.0 mV. The trimrange
 bench's nominal thresholds now read alike at all four crossings, within the
 bisection's 0.08 %. The trimrange bench at commit 1dc6072, before the
 extraction, gives the same -11.90 and +12.05 % at ff_085C_1v65, so the
@@ -1275,7 +1371,14 @@ run before; two trimrange samples moved by one bisection step (0.08 %),
 model_agreement at ss_n20C_1v65 by 0.03 points, the start-up energy at
 ff_085C_1v95 by 0.5 % (0.599 against 0.596 nJ), and the rest by less.
 
-Time of each bench in the CI run of commit ef92f4a, from its run folders.
+With the 57-column ladder, the clean-clone run of commit f42b280 (empty
+HOME) was green, core and rodlin both SIGNOFF PASS, in 27.1 minutes and
+154.9 CPU-minutes (spec check 21.4 minutes, faults 4.9 minutes). The
+smaller ladder took 0.8 minutes off the start-up at ss_n20C_1v65, and the
+trimrange samples, whose circuit did not change, took 5 minutes more than
+in the run of commit ef92f4a.
+
+Time of each bench in the CI run of commit f42b280, from its run folders.
 Each run is one ngspice thread, so its wall time under the CI's load is
 about its CPU time, a little high because eight runs share the machine.
 
@@ -1287,26 +1390,26 @@ about its CPU time, a little high because eight runs share the machine.
      - Time
    * - startup
      - three corners, to the crossing and 6 us more
-     - 20.6 min, ss_n20C_1v65 9.8 min of it
+     - 19.6 min, ss_n20C_1v65 9.0 min of it
    * - accuracy
      - nine points, trim then 6.6 us of regulation
-     - 50.5 min, 4.8 to 6.5 min a point
+     - 51.2 min, 5.1 to 6.6 min a point
    * - regulation
      - three corners
-     - 8.9 min
+     - 10.2 min
    * - trimrange
      - 90 mismatch samples
-     - 32.1 min, 17 to 37 s a sample
+     - 37.2 min, 18 to 34 s a sample
    * - model
      - three corners, the transistor start-up beside the block runs
-     - 11.8 min of wall time, ss_n20C_1v65 6.8 min
+     - 11.8 min of wall time, ss_n20C_1v65 6.7 min
    * - sar, flow, twin
      - one run each
-     - 1.4, 2.2 and 0.7 min
+     - 1.3, 1.9 and 0.5 min
    * - faults
      - reversed code bus (start-up at tt_027C_1v80), branch-B phases
        (regulation, three corners), divider select and logic faults
-     - 4.6, 4.9, 1.6 and 1.3 min of wall time
+     - 4.4, 4.9, 1.2 and 1.2 min of wall time
    * - core (signoff/core.toml)
      - three corners of the extracted core, and the layout checks
      - about 1 min
@@ -1315,8 +1418,10 @@ Outside CI, ``signoff sim`` took 54 s for the divider step bench at one
 corner, 65 to 76 s for the timing bench and about 85 s for the ladder
 bench (default solver). ``make crossings`` took about 40 minutes on 8
 cores shared with other runs and ``make model-sweeps`` about 7 minutes,
-both before KLU; ``make startup-tubs`` takes about 13 minutes, the length
-of its run at ss_n20C_1v65.
+both before KLU. On the 57-column ladder ``make startup-tubs`` took
+1415 s of CPU for its three corners, and the sizing attempts of Slope and
+size 6 to 7 minutes of one thread each, all on a machine shared with other
+runs.
 
 Design failures
 ---------------
@@ -1356,6 +1461,15 @@ follow.
        0.1 % of the kit diode's can no longer run on this ladder and is
        gone; its last result was 7.2554 us against 7.2553 us on the
        a = -0.69 core.
+   * - On the 57-column ladder the regulation bench gave no figure at the
+       ff_085C_1v95_rc_low crossing: VOUT ran to 7.9 V with both branches
+       pumping every cycle.
+     - The operating point under the precharge's .ic put the divider's
+       string and tree on a false solution (tap at 0.04 V, tree nodes at
+       2.6 to 2.8 V), whose junctions pulled VDD to 2.03 V.
+     - The precharge sets a nodeset on every node of the string at its
+       ratio of VOUT, from the divider's design; the crossing regulates at
+       77.0 mV.
    * - The regulation bench's first run of its settling check stopped with
        'RHS invalid' at every vector of the window.
      - ``linearize`` makes a new current plot, and the vectors of the

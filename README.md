@@ -1,8 +1,8 @@
 # Rodlin
 
-Rodlin is a trimmed 5.5 V bias generator hard macro for a capacitive MEMS microphone, on SKY130. A ten-stage Dickson ladder pumps the 1.65 to 1.95 V supply up to the sensor bias. Its cap_mim_m3_1 pumping capacitors follow a linear distribution, largest at the first stage, and its transfer devices are diode-connected nfet_g5v0d10v5, each in its own isolated p-well in deep n-well. A StrongARM comparator with a static preamplifier compares a trimmed tap of a res_xhigh_po divider with the 1.2 V reference once per 10 MHz clock cycle, and its decision gates the pump clock (pulse-skip regulation). A SystemVerilog successive-approximation state machine finds the tap code in production trim.
+Rodlin is a trimmed 5.5 V bias generator hard macro for a capacitive MEMS microphone, on SKY130. A ten-stage Dickson ladder pumps the 1.65 to 1.95 V supply up to the sensor bias. Its cap_mim_m3_1 pumping capacitors follow a linear distribution, largest at the first stage, with the slope that gives the least total capacitance at this load (a = -0.28), and its transfer devices are diode-connected nfet_g5v0d10v5, each in its own isolated p-well in deep n-well. A StrongARM comparator with a static preamplifier compares a trimmed tap of a res_xhigh_po divider with the 1.2 V reference once per 10 MHz clock cycle, and its decision gates the pump clock (pulse-skip regulation). A SystemVerilog successive-approximation state machine finds the tap code in production trim.
 
-The ladder is built as two unequal branches from one 13 fF MIM unit: branch A holds one third of every capacitor and branch B two thirds. The gate holds a strength count (A, B, or both): a below decision pumps at that strength, an above decision skips the cycle and steps the count down, and a run of three below decisions steps it up. EN rising sets full strength, so both branches pump during the rise, while in regulation the loop settles on the smallest strength that carries the load at the corner.
+The ladder is built as two unequal branches from one 13 fF MIM unit: branch A holds one third of every capacitor and branch B two thirds, 171 units in all. cells/ladder_units.txt holds every stage's unit count, and the schematic generator, the layout script and the benches' precharge all read it. The gate holds a strength count (A, B, or both): a below decision pumps at that strength, an above decision skips the cycle and steps the count down, and a run of three below decisions steps it up. EN rising sets full strength, so both branches pump during the rise, while in regulation the loop settles on the smallest strength that carries the load at the corner.
 
 ```
                 CLK (10 MHz)                                          VREF (1.2 V)
@@ -24,17 +24,17 @@ The ladders and drivers of both branches form the cell core, which is drawn in M
 
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit ef92f4a (`.ci/run`, build/signoff/rodlin/spec/table.md), which ended in SIGNOFF PASS. The macro's transistor figures come from the drawn core as extracted, with each tub's sidewall junction added by `make extracted`, and the gate, clock generator, comparator and divider on transistors from their schematics with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic; the start-up run folders' cells.spice hold the project's extraction of the core. The tub sidewalls are one capacitor each at the slow corner's junction (signoff/pending, tub-sidewall, says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. signoff/pending also lists the ladder's slope, which is not yet chosen from CL/CTOT, and the ripple at the slow, cold, high-supply crossing, outside CI.
+The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit f42b280 (`.ci/run`, build/signoff/rodlin/spec/table.md), which ended in SIGNOFF PASS. The macro's transistor figures come from the drawn core as extracted, with each tub's sidewall junction added by `make extracted`, and the gate, clock generator, comparator and divider on transistors from their schematics with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic; the start-up run folders' cells.spice hold the project's extraction of the core. The tub sidewalls are one capacitor each at the slow corner's junction (signoff/pending, tub-sidewall, says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 18.356 | us | ss_n20C_1v65 | 4.555 | 18.356 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.1718 | % | tt_027C_1v80 | -1.1718 | -1.1718 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.3167 | % | ss_n20C_1v65 | -1.3167 | -1.0524 | met on the schematic |
-| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.6882 | % | ss_n20C_1v65 temp=85 | -0.6882 | -0.1651 | met on the schematic |
-| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 59.98 | mV | ss_n20C_1v65 | 47.37 | 59.98 | met on the schematic |
-| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.64393 | nJ | tt_027C_1v80 | 0.64393 | 0.64393 | met on the schematic |
-| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 23.642 | uA | tt_027C_1v80 | 23.642 | 23.642 | met on the schematic |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 17.357 | us | ss_n20C_1v65 | 4.5555 | 17.357 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0915 | % | tt_027C_1v80 | -1.0915 | -1.0915 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.2622 | % | ss_n20C_1v65 | -1.2622 | -0.94736 | met on the schematic |
+| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.6607 | % | ss_n20C_1v65 temp=85 | -0.6607 | -0.1551 | met on the schematic |
+| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 66.601 | mV | tt_027C_1v80 | 54.519 | 66.601 | met on the schematic |
+| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.63153 | nJ | tt_027C_1v80 | 0.63153 | 0.63153 | met on the schematic |
+| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 23.076 | uA | tt_027C_1v80 | 23.076 | 23.076 | met on the schematic |
 | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 10 | -12.758 | -11.039 | met on the schematic |
 | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.492 | % | ss_n20C_1v65 sample 30 | 10.492 | 13.07 | met on the schematic |
 | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
@@ -43,15 +43,15 @@ The table below was written by `signoff run signoff/rodlin.toml` in a clean-clon
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 6.012 | % | ss_n20C_1v65 | -0.111 | 6.012 | met on the schematic |
-| CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.1598 |  | tt_027C_1v80 | 1.1598 | 1.1598 | missed on the schematic (stretch) |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | -3.641 | % | tt_027C_1v80 | -3.641 | 2.237 | met on the schematic |
+| CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.0139 |  | tt_027C_1v80 | 1.0139 | 1.0139 | missed on the schematic (stretch) |
 | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.5551 | us | tt_027C_1v80 | 7.5551 | 7.5551 | met on the schematic (stretch) |
 
 The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted with its tub sidewalls; DRC and LVS passed, and the planted layout fault was caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| both branches from bench phases into 2 pF and 11 Mohm, from the first clock edge to 5.39 V (extracted) | at most 20 | 15.156 | us | ss_n20C_1v65 | 4.2554 | 15.156 | met |
+| both branches from bench phases into 2 pF and 11 Mohm, from the first clock edge to 5.39 V (extracted) | at most 20 | 14.66 | us | ss_n20C_1v65 | 4.2602 | 14.66 | met |
 
 The design notes (doc/design_notes.rst) give every block's figures, the ripple attempts, the crossings, the start-up through the split tub diodes on the schematic core (`make startup-tubs`) and the CPU time of each bench.
 
@@ -72,6 +72,8 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | `make trim-targets` | transistor trims at tt_027C_1v80 with VOUT forced a quarter code below and above the code 16 threshold, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
 | `make plots` | draws doc/startup.png, doc/ripple.png and doc/trim_spread.png from the output of a sign-off run; it simulates nothing (see below) |
+
+To resize the ladder, set the column count in cells/gen_units.py and run `python3 cells/gen_units.py --table` (it prints eq. (18) against the slope and writes cells/ladder_units.txt), then `python3 cells/gen_ladder.py` and `python3 benches/precharge.py`. `make layout` reads the new table by itself, and tests/bench/test_units.py fails until the committed schematics and precharge follow it.
 
 `.ci/run` installs what is missing, runs `make check`, prints `signoff/pending` and fails unless every configuration ends in SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -112,7 +114,7 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
+| cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_units.py` writes the unit table `ladder_units.txt` from the slope of least capacitance, and `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
 | layout/ | `core.tcl`, the Magic script that draws the core, and `tub_junctions.py`, which adds the tubs' sidewall junctions to its extraction |
 | benches/ | ngspice testbenches, the command benches (accuracy, model, twin) and the model's start-up testbench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
