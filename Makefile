@@ -104,6 +104,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: netlists core layout extracted
 	python3 tests/bench/test_units.py
+	python3 tests/bench/test_window_steps.py
 	python3 tests/bench/test_tub_junctions.py
 	python3 tests/bench/test_startup_tubs.py
 	python3 tests/bench/test_accuracy.py

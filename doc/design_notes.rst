@@ -508,7 +508,10 @@ fall over skipped cycles) and the droop of a skipped cycle. It fails the
 bench when VOUT's mean over the window's first 2 us and its last 2 us
 differ by more than the largest gross step, since such a window still holds
 the precharge's error. The accuracy bench's regulation decks include the
-same file. Every run uses the truncation-error tolerance of 2 described
+same file. tests/bench/test_window_steps.py runs it in ngspice on typed VOUT
+and enable patterns with known droop and steps, with the larger step in
+either branch, and checks that a drifting window, a window without a
+skipped cycle and a deck without the enables fail. Every run uses the truncation-error tolerance of 2 described
 below.
 
 .. list-table:: Regulation bench (extracted)
@@ -685,9 +688,9 @@ truncation-error tolerance of 2.
 
 The rise at ss_n20C_1v65 keeps 2.64 us of margin to the 20 us row, as the
 ladder was sized for 18 us or less there (Slope and size). The a = -0.69
-ladder rose in 7.56, 18.36 and 4.56 us with 2.536 pF, so the slope gave
-1.0 us at ss_n20C_1v65 and 12 % of the capacitance, and the start-up energy
-fell by 2 to 5 % (0.644, 1.017 and 0.599 nJ before). Against the core bench
+ladder rose in 7.56, 18.36 and 4.56 us with 2.536 pF, so the new ladder
+rises 1.0 us sooner at ss_n20C_1v65 with 12 % less capacitance, and its
+start-up energy is 2 to 5 % lower (0.644, 1.017 and 0.599 nJ before). Against the core bench
 the macro loses about 2.7 us at ss_n20C_1v65 to the divider's load and to
 the clock generator's phases, which are shorter than the bench's. With
 ngspice's default truncation-error tolerance the schematic macro of the
@@ -993,81 +996,81 @@ cycles like the regulation bench's.
      - mean VOUT (V)
      - skipped cycles
    * - tt_n20C_1v65
-     - 11.34
-     - 0.701
-     - 55.0 / 53.4 / 56.4
-     - 5.432
-     - 20 %
+     - 10.80
+     - 0.677
+     - 56.7 / 56.4 / 58.5
+     - 5.430
+     - 40 %
    * - tt_027C_1v65
-     - 10.08
-     - 0.654
-     - 64.5 / 64.4 / 64.6
-     - 5.434
+     - 9.48
+     - 0.627
+     - 49.8 / 47.4 / 53.6
+     - 5.436
      - 22 %
    * - tt_085C_1v65
-     - 8.35
-     - 0.588
-     - 48.5 / 47.4 / 49.7
-     - 5.438
-     - 18 %
+     - 8.07
+     - 0.572
+     - 48.3 / 47.3 / 48.8
+     - 5.441
+     - 20 %
    * - tt_n20C_1v8
-     - 8.65
-     - 0.674
-     - 48.9 / 48.6 / 50.0
-     - 5.437
-     - 17 %
-   * - tt_027C_1v8
-     - 7.80
-     - 0.640
-     - 46.6 / 45.3 / 47.5
+     - 7.99
+     - 0.638
+     - 45.5 / 44.1 / 50.1
      - 5.441
      - 19 %
+   * - tt_027C_1v8
+     - 7.28
+     - 0.607
+     - 46.4 / 45.8 / 48.5
+     - 5.443
+     - 22 %
    * - tt_085C_1v8
-     - 6.67
-     - 0.598
-     - 48.6 / 38.6 / 52.3
-     - 5.442
-     - 23 %
-   * - tt_n20C_1v95
-     - 6.79
-     - 0.666
-     - 50.6 / 50.2 / 51.4
+     - 6.59
+     - 0.583
+     - 47.0 / 47.0 / 47.1
      - 5.444
-     - 26 %
+     - 31 %
+   * - tt_n20C_1v95
+     - 6.48
+     - 0.639
+     - 42.4 / 42.4 / 42.5
+     - 5.444
+     - 29 %
    * - tt_027C_1v95
-     - 6.31
-     - 0.643
-     - 53.8 / 51.2 / 55.4
+     - 6.02
+     - 0.610
+     - 57.8 / 57.5 / 59.1
      - 5.447
-     - 32 %
+     - 31 %
    * - tt_085C_1v95
-     - 5.54
-     - 0.614
-     - 30.7 / 30.2 / 31.0
-     - 5.442
-     - 27 %
+     - 5.45
+     - 0.585
+     - 30.8 / 29.3 / 31.8
+     - 5.443
+     - 29 %
    * - ss_n20C_1v65
-     - 19.46
-     - 1.028
-     - 37.3 / 37.2 / 37.6
-     - 5.431
-     - 10 %
+     - 17.75
+     - 0.940
+     - 33.9 / 33.8 / 33.9
+     - 5.434
+     - 13 %
    * - ff_085C_1v95
-     - 4.55
-     - 0.613
-     - 37.5 / 37.0 / 37.7
-     - 5.448
-     - 48 %
+     - 4.46
+     - 0.590
+     - 23.6 / 20.0 / 39.1
+     - 5.444
+     - 45 %
 
-Run: ``make model-sweeps`` on the extracted core with its tub junctions
-(1,020 regulated cycles a corner, about 7 minutes on 8 cores; its CPU time
+Run: ``make model-sweeps`` on the extracted core of the 57-column ladder
+(1,020 regulated cycles a corner, about 2 minutes on 8 cores; its CPU time
 was not measured). Over supply and temperature at tt the start-up energy
-stays between 0.59 and 0.70 nJ, highest when cold, and the rise runs from
-5.5 us (1.95 V, 85 C) to 11.3 us (1.65 V, -20 C). The ripple windows barely
-differ at most points because the model has no noise and settles on a
-repeating pattern; at tt_085C_1v8 the pattern shifts between windows (39 to
-52 mV). The sweeps on the schematic core, before the extraction, gave
-energies 6 % to 10 % lower (0.54 to 0.64 nJ) and rises within 3 %.
+stays between 0.57 and 0.68 nJ, highest when cold, and the rise runs from
+5.45 us (1.95 V, 85 C) to 10.8 us (1.65 V, -20 C). The ripple windows
+barely differ at most points because the model has no noise and settles on
+a repeating pattern; at ff_085C_1v95 the pattern shifts between windows (20
+to 39 mV). On the a = -0.69 ladder the same sweeps gave 0.59 to 0.70 nJ and
+5.5 to 11.3 us.
 
 The model's ripple comes from average branch currents, so it lacks the
 charge bursts of each transfer and the loop's own patterns, and it is no
@@ -1376,7 +1379,9 @@ HOME) was green, core and rodlin both SIGNOFF PASS, in 27.1 minutes and
 154.9 CPU-minutes (spec check 21.4 minutes, faults 4.9 minutes). The
 smaller ladder took 0.8 minutes off the start-up at ss_n20C_1v65, and the
 trimrange samples, whose circuit did not change, took 5 minutes more than
-in the run of commit ef92f4a.
+in the run of commit ef92f4a. The run of commit d7c05fc, which changed only
+documents, gave the same 212 values in 22.9 minutes and 130.5 CPU-minutes
+(spec check 17.3 minutes, faults 4.7 minutes).
 
 Time of each bench in the CI run of commit f42b280, from its run folders.
 Each run is one ngspice thread, so its wall time under the CI's load is
