@@ -19,7 +19,7 @@ save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
 * 5.39 V: the run then settles 6 us from that decision and reports the
 * settled error, but no rise time or energy. A run with neither by 21 us
 * after EN has missed the 20 us rise time already and ends there, with its
-* length as the rise time, a lower bound, and the figures of its last 4 us.
+* length as the rise time, a lower bound, and the mean of its last 4 us.
 * CMP may start high from the operating point, so the stops are set after
 * the first decisions, 0.3 us into the run.
 stop when time > 0.3u
@@ -56,20 +56,23 @@ meas tran vout_mean avg v(vout) from=$&window_start to=$&t_end
 let final_error_pct = (vout_mean / 5.5 - 1) * 100
 echo "final_error_pct = $&final_error_pct"
 
-* rise from EN to within 2 % of 5.5 V, and the supply energy up to it
+* Rise from EN to within 2 % of 5.5 V, and the supply energy up to it. A
+* run that never rose gives its length as a lower bound of the rise, but no
+* energy, since the energy to a rise that never came is not known.
 if regulating = 0
   meas tran t_enable when v(en)=0.9 rise=1
   if crossed
     meas tran t_settled when v(vout)=5.39 rise=1
+    let supply_power = -v(vsupply_source) * i(vsupply)
+    meas tran energy integ supply_power from=t_enable to=t_settled
+    let energy_nj = energy * 1e9
+    echo "energy_nj = $&energy_nj"
   else
     let t_settled = t_end
+    echo "startup: no start-up energy, since VOUT never rose"
   end
   let rise_us = (t_settled - t_enable) * 1e6
-  let supply_power = -v(vsupply_source) * i(vsupply)
-  meas tran energy integ supply_power from=t_enable to=t_settled
-  let energy_nj = energy * 1e9
   echo "rise_us = $&rise_us"
-  echo "energy_nj = $&energy_nj"
 else
   echo "startup: the loop regulates below 5.39 V, so there is no rise time"
 end

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from gen_ladder import DRIVE_W_PER_UNIT, MIN_W, PMOS_RATIO, TAPER  # noqa: E402
 from ngspice_run import BenchError, environment, logical_lines, number, read_file, run_bench  # noqa: E402
 from ngspice_run import parse_log as shared_parse_log  # noqa: E402
+from ngspice_run import run_ngspice as shared_run_ngspice  # noqa: E402
 
 CORE_BENCH = ROOT / "benches" / "core.sp"
 CORE_NETLIST = ROOT / "cells" / "core.spice"
@@ -28,6 +29,9 @@ TUB = "tub_ps2dn"
 RUNS = 6
 TOLERANCE = 0.01
 LARGEST_STEP = 2.0
+
+# Largest difference of the split tub diode from the kit's, in charge and in forward current
+TUB_AGREEMENT = 1e-3
 
 
 # Netlist reading
@@ -203,6 +207,63 @@ def with_tubs(body):
             line = instance_line(name, nodes, TUB, parameters)
         rewritten.append(line)
     return rewritten
+
+
+def kit_tub_size(body):
+    """Area and perimeter parameters of the first kit tub diode of a ladder body."""
+    for line in body:
+        if line[0] in "xX" and instance(line)[2] == KIT_TUB:
+            parameters = instance(line)[3]
+            if "area" in parameters and "perim" in parameters:
+                return f"area={parameters['area']} perim={parameters['perim']}"
+    raise BenchError(f"the ladder holds no {KIT_TUB} with an area and a perimeter")
+
+
+def tub_check_deck(header, tub, size):
+    """One tub as the kit's diode and as the split one, from the same source."""
+    return f"""Split tub diode against the kit's
+.include "{header}"
+{tub}
+
+* The ramp stops at 0.25 V of forward bias, short of the kit's charge step
+VDRIVE drive 0 DC 0 PWL(0 0 1u 6 3u -0.25 4u -0.25)
+VKIT drive kit 0
+VSPLIT drive split 0
+XKIT 0 kit {KIT_TUB} {size}
+XSPLIT 0 split {TUB} {size}
+
+.control
+set num_threads=1
+tran 1n 4u
+meas tran charge_kit integ i(vkit) from=1u to=3u
+meas tran charge_split integ i(vsplit) from=1u to=3u
+let stop = time[length(time) - 1]
+echo "result stop $&stop"
+echo "result charge_kit $&charge_kit"
+echo "result charge_split $&charge_split"
+alter vdrive dc=-0.4
+op
+let current_kit = i(vkit)
+let current_split = i(vsplit)
+echo "result current_kit $&current_kit"
+echo "result current_split $&current_split"
+.endc
+.end
+"""
+
+
+def tub_agreement(results):
+    """Relative differences of the split diode's charge and forward current from the kit's."""
+    errors = []
+    for figure in ("charge", "current"):
+        kit, split = results[f"{figure}_kit"], results[f"{figure}_split"]
+        if kit == 0:
+            raise BenchError(f"the kit's tub diode gives no {figure}")
+        errors.append(abs(split / kit - 1))
+    if max(errors) > TUB_AGREEMENT:
+        raise BenchError(f"the split tub diode differs from the kit's by {errors[0]:.2e} in charge "
+                         f"and {errors[1]:.2e} in forward current")
+    return errors
 
 
 # Twin cells
@@ -441,6 +502,14 @@ def main():
     total_parts = sum(parts.values())
     stimulus, tran = core_stimulus(CORE_BENCH)
     tub = tub_model(header)
+
+    # Check the split tub diode against the kit's on one tub
+    size = kit_tub_size(cells[LEAVES["a"][0]][1])
+    check = shared_run_ngspice(tub_check_deck(header, tub, size), "tub_check", directory,
+                               ["charge_kit", "charge_split", "current_kit", "current_split"], 4e-6)
+    charge_error, current_error = tub_agreement(check)
+    print(f"split tub diode ({size}): charge {charge_error:.1e} and forward current {current_error:.1e} "
+          f"from the kit's", flush=True)
 
     # Time the linear core as drawn, with the MIM fit at the corner. Its tubs
     # take the split diode too: at this slope the kit's own diode stalls the

@@ -1190,8 +1190,11 @@ the a = -0.5 copy the bench also timed the linear core with the kit's diode
 and failed if the split moved its rise by more than 0.1 % (7.2554 us against
 7.2553 us at a = -0.69). The 57-column ladder at a = -0.28 swings its last
 nodes that far below VSS too, and the kit-diode run did not finish in
-7 minutes, so the linear core is now timed with the split diode alone and
-that check no longer runs. The start-up on the
+7 minutes, so the linear core is now timed with the split diode alone.
+In place of that check the bench first drives one tub, as the kit's diode
+and as the split one, from the same source: its charge from 6 V of reverse
+bias to 0.25 V forward, short of the kit's step, and its current at 0.4 V
+forward must agree within 0.1 %. The start-up on the
 schematic core with the same split diodes is ``make startup-tubs`` (see
 Start-up); the macro benches simulate the extracted core, whose tubs are
 linear capacitors.
@@ -1448,6 +1451,12 @@ follow.
      - Such a run now ends there with its length as the rise time, a lower
        bound already past the 20 us row, and its last 4 us as the settled
        error: 21.0 us and -7.05 % for that ladder.
+   * - That first lower-bound version also printed the supply energy up to
+       the end of a run that never rose (1.070 nJ for 50 columns), a figure
+       that could meet the energy row for a pump that never starts.
+     - The energy was integrated to the run's end in place of the crossing.
+     - A run that never rose prints no energy, so the energy row has no
+       value at that corner and fails.
    * - The model bench at ss_n20C_1v65 stopped on the flatter ladder:
        branch A's output current still moved by 3.5 % between the last two
        1 us windows of its 5 us run at 5.3 V.
@@ -1463,9 +1472,11 @@ follow.
        now swing their nodes that far below VSS at the first PHI2 edge.
      - The linear core is timed with the split tub diode, as the twin is.
        The bench's check that the split diode leaves the linear rise within
-       0.1 % of the kit diode's can no longer run on this ladder and is
-       gone; its last result was 7.2554 us against 7.2553 us on the
-       a = -0.69 core.
+       0.1 % of the kit diode's can no longer run on this ladder (its last
+       result was 7.2554 us against 7.2553 us on the a = -0.69 core). In
+       its place the bench compares one tub as the kit's diode and as the
+       split one, and fails beyond 0.1 % in charge (6 V of reverse bias to
+       0.25 V forward) or in forward current (0.4 V).
    * - On the 57-column ladder the regulation bench gave no figure at the
        ff_085C_1v95_rc_low crossing: VOUT ran to 7.9 V with both branches
        pumping every cycle.

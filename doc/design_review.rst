@@ -386,9 +386,11 @@ not been made on the current circuit.
      - blocks ctot_ratio
      - The linear core is timed with the split tub diode, as the twin is.
        The bench's check of the split against the kit's diode on the whole
-       core (0.1 %) cannot run on this ladder and was removed; it last
-       passed on the a = -0.69 and a = -0.5 ladders.
-     - twin bench (CI of commit f42b280)
+       core (0.1 %) cannot run on this ladder; it last passed on the
+       a = -0.69 and a = -0.5 ladders. The bench now checks one tub instead:
+       charge and forward current of the split diode within 0.1 % of the
+       kit's.
+     - twin bench (its tub check), tests/bench/test_twin.py
    * - 37
      - At ff_085C_1v95_rc_low the regulation bench's operating point put
        the divider's string and tree on a false solution whose junctions

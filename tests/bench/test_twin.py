@@ -213,6 +213,33 @@ Dsky130_fd_pr__model__parasitic__diode_ps2dn a c sky130_fd_pr__model__parasitic_
                 twin.tub_model(header)
 
 
+class TubCheck(unittest.TestCase):
+    def test_agreement(self):
+        print("tub_agreement: differences in charge and current, either way", flush=True)
+        close = {"charge_kit": 7.4467e-14, "charge_split": 7.4456e-14, "current_kit": -1.75412e-8,
+                 "current_split": -1.75420e-8}
+        charge, current = twin.tub_agreement(close)
+        self.assertAlmostEqual(charge, 1.477e-4, delta=1e-6)
+        self.assertAlmostEqual(current, 4.56e-5, delta=1e-7)
+        for key, factor in (("charge_split", 1.002), ("charge_split", 0.998), ("current_split", 1.002),
+                            ("current_kit", 1.002)):
+            with self.assertRaises(twin.BenchError):
+                twin.tub_agreement(dict(close, **{key: close[key] * factor}))
+        with self.assertRaises(twin.BenchError):
+            twin.tub_agreement(dict(close, charge_kit=0.0))
+
+    def test_size(self):
+        print("kit_tub_size: the first kit tub's area and perimeter", flush=True)
+        body = ["XM0 VIN VIN N1 VIN sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.5",
+                f"XD0 VSS VIN {twin.KIT_TUB} area=21.856 perim=18.7",
+                f"XD1 VSS N1 {twin.KIT_TUB} area=1 perim=4"]
+        self.assertEqual(twin.kit_tub_size(body), "area=21.856 perim=18.7")
+        with self.assertRaises(twin.BenchError):
+            twin.kit_tub_size(body[:1])
+        with self.assertRaises(twin.BenchError):
+            twin.kit_tub_size([f"XD0 VSS VIN {twin.KIT_TUB} area=21.856"])
+
+
 class Search(unittest.TestCase):
     @staticmethod
     def counted(function):
