@@ -67,6 +67,7 @@ class Table(unittest.TestCase):
 
     def test_committed_table_is_the_generator_output(self):
         table = gen_units.read_table()
+        self.assertEqual(sum(table["a"]), gen_units.COLUMNS)
         slope, _, _, _ = gen_units.design_point(sum(table["a"]))
         self.assertEqual(table["a"], gen_units.units(sum(table["a"]), slope))
         self.assertEqual(table["b"], [2 * count for count in table["a"]])
