@@ -5,23 +5,37 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt_027C_1v80
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(patsubst %,build/%.spice,$(LEAVES))
 
-.PHONY: all netlists core layout extracted startup startup-tubs model model-sweeps trim-targets ladder crossings plots check clean
+# Blocks drawn by a script in layout/. A drawn leaf's xschem netlist keeps its
+# wire estimates (X_wired), and the view that LVS compares drops them, because
+# the extraction brings the drawn wiring in their place.
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN_LEAVES := $(filter $(LEAVES),$(DRAWN))
+NETLISTS := $(patsubst %,build/%.spice,$(LEAVES)) $(patsubst %,build/%_wired.spice,$(DRAWN_LEAVES))
 
 all: netlists
 
 netlists: $(NETLISTS)
 
 # xschem leaves to SPICE subcircuits
-build/%.spice: cells/%.sch | build
+define xschem_netlist
 	@mkdir -p $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(CURDIR)/build -N $*.spice $<
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	  -o $(CURDIR)/build -N $(notdir $@) $<
+	@grep -q '^\.subckt $(1) ' $@ || { echo "netlist of $(1) has no subcircuit"; rm -f $@; exit 1; }
+endef
+
+$(patsubst %,build/%_wired.spice,$(DRAWN_LEAVES)): build/%_wired.spice: cells/%.sch | build
+	$(call xschem_netlist,$*)
+
+$(patsubst %,build/%.spice,$(DRAWN_LEAVES)): build/%.spice: build/%_wired.spice
+	grep -v '^[Cc]' $< > $@
+
+$(patsubst %,build/%.spice,$(filter-out $(DRAWN_LEAVES),$(LEAVES))): build/%.spice: cells/%.sch | build
+	$(call xschem_netlist,$*)
 
 # the timing cells are drawn from the gates in cells/logic
-build/gate.spice build/clockgen.spice: $(wildcard cells/logic/*.sch cells/logic/*.sym)
+build/gate.spice build/clockgen_wired.spice: $(wildcard cells/logic/*.sch cells/logic/*.sym)
 
 build:
 	mkdir -p build
@@ -39,14 +53,18 @@ build/core_wired.spice: $(CORE_PARTS)
 build/core.spice: $(CORE_PARTS)
 	cat $^ | grep -v '^[Cc]\|^XD[0-9]* .*diode_ps2dn' > $@
 
-# core layout, drawn by a Magic script; the script starts from an empty cell
+# drawn blocks, each by its own Magic script from an empty cell, which writes
+# the block's GDS and LEF into build/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/core.gds
+layout: $(patsubst %,build/%.gds,$(DRAWN))
 
-build/core.gds: layout/core.tcl | build
-	cd build && rm -f core.mag core.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/core.tcl > core_layout.log
-	@grep 'core:' build/core_layout.log
+build/%.gds build/%.lef: layout/%.tcl | build
+	cd build && rm -f $*.mag $*.gds $*.lef && magic -dnull -noconsole -rcfile $(MAGICRC) ../layout/$*.tcl > $*_layout.log
+	@grep '^$*:' build/$*_layout.log
+	@test -s build/$*.lef || { echo "$*.tcl wrote no LEF"; exit 1; }
+
+build/core.gds: cells/ladder_units.txt
 
 # the drawn core as the macro benches simulate it: signoff's extraction, with
 # no extracted netlist of the project's given, and each tub's sidewall junction
@@ -63,7 +81,7 @@ startup: netlists extracted
 # lowest pump node and the tubs' conduction current at the three corners
 startup-tubs: netlists core
 	signoff sim signoff/rodlin.toml startup_tubs --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95 \
-	  --schematic -D netlist=core_wired
+	  --schematic -D wired=_wired
 
 # the real-number model against the transistor start-up at the three corners
 model: netlists extracted

@@ -21,9 +21,9 @@ def split_leaves(text, tub):
     cells = subcircuits(text)
     for ladder in LADDERS.values():
         if ladder not in cells:
-            raise BenchError(f"the run's cells hold no {ladder}: run with --schematic -D netlist=core_wired")
+            raise BenchError(f"the run's cells hold no {ladder}: run with --schematic -D wired=_wired")
         if sum(KIT_TUB in line for line in cells[ladder][1]) != STAGES + 1:
-            raise BenchError(f"{ladder} has no {STAGES + 1} tub diodes: run with --schematic -D netlist=core_wired")
+            raise BenchError(f"{ladder} has no {STAGES + 1} tub diodes: run with --schematic -D wired=_wired")
     ladders = [subcircuit_text(name, cells[name][0], with_tubs(cells[name][1])) for name in LADDERS.values()]
     others = [subcircuit_text(name, *cells[name]) for name in cells if name not in LADDERS.values()]
     return "\n".join([tub] + ladders + others) + "\n"

@@ -260,7 +260,7 @@ clock edge to 5.39 V:
      - ss_n20C_1v65
      - ff_085C_1v95
    * - a = -0.69: schematic with tub diodes and wire estimates
-       (``-D netlist=core_wired``)
+       (``-D wired=_wired``)
      - 7.26
      - 16.16
      - 4.26

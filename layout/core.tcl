@@ -367,5 +367,6 @@ foreach x [list $ring_n $ring_n_right] {
 
 save core
 gds write core
+lef write core
 puts "core: [box values]"
 quit -noprompt
