@@ -13,6 +13,8 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 DRAWN_LEAVES := $(filter $(LEAVES),$(DRAWN))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES)) $(patsubst %,build/%_wired.spice,$(DRAWN_LEAVES))
 
+.PHONY: all netlists core layout extracted startup startup-tubs model model-sweeps stress trim-targets ladder crossings plots check clean
+
 all: netlists
 
 netlists: $(NETLISTS)
@@ -91,6 +93,11 @@ model: netlists extracted
 # and 1,000 cycles of regulation at each corner; the design notes keep the results
 model-sweeps: netlists extracted
 	signoff sim tests/cases/model_sweeps.toml model_sweep
+
+# largest voltage on every MIM and device class in start-up and regulation,
+# outside CI; the datasheet lists it against the kit's model ranges
+stress: netlists extracted
+	signoff sim signoff/rodlin.toml stress --corner tt_027C_1v80,ss_n20C_1v65,ff_085C_1v95
 
 # transistor trims beside the code 16 threshold, outside CI
 trim-targets: netlists extracted

@@ -105,14 +105,15 @@ def trim_deck(header, leaves, vvp, hold, target=TARGET_V):
 
 {clock_lines()}
 
-* Blocks that act in trim mode; the idle pump only loads the gate's enables
-VEN en_src 0 PWL(0 0 20n 0 21n {{vdd}})
-REN en_src en 1k
+* Blocks that decide in trim mode. The strobe comes from the bench as the
+* gate drives it, 2 ns after each clock edge, because the gate's switching
+* took three quarters of this run's time. The regulation run checks that the
+* gate holds the pump off in trim mode.
 VMODE mode_src 0 PWL(0 0 20n 0 21n {{vdd}})
 RMODE mode_src trim_mode 1k
-XGATE clk en trim_mode cmp enable_a enable_b strobe vdd 0 gate
-CENABLEA enable_a 0 10f
-CENABLEB enable_b 0 10f
+VSTROBE strobe_src 0 PULSE(0 {{vdd}} 2n 1n 1n 47n 100n)
+RSTROBE strobe_src strobe 200
+CSTROBE strobe 0 10f
 XDIVIDER vout tap code0 code1 code2 code3 code4 vdd 0 divider
 XCOMPARATOR strobe tap vref cmp vdd 0 comparator
 
@@ -146,7 +147,7 @@ CDONE raw_done 0 10f
 
 .control
 set num_threads=1
-save vdd vout raw_done code0 code1 code2 code3 code4 enable_a enable_b
+save vdd vout raw_done code0 code1 code2 code3 code4
 tran 5n {number(end)}
 meas tran supply avg v(vdd) from=100n to={number(end)}
 let half = 0.5*supply
@@ -158,8 +159,6 @@ meas tran bit2 find v(code2) at=$&read_at
 meas tran bit3 find v(code3) at=$&read_at
 meas tran bit4 find v(code4) at=$&read_at
 meas tran forced avg v(vout) from={number(START_AT)} to={number(end)}
-meas tran enable_peak_a max v(enable_a) from=100n to={number(end)}
-meas tran enable_peak_b max v(enable_b) from=100n to={number(end)}
 let stop = time[length(time) - 1]
 echo "result stop $&stop"
 echo "result supply $&supply"
@@ -170,8 +169,6 @@ echo "result bit2 $&bit2"
 echo "result bit3 $&bit3"
 echo "result bit4 $&bit4"
 echo "result forced $&forced"
-echo "result enable_peak_a $&enable_peak_a"
-echo "result enable_peak_b $&enable_peak_b"
 .endc
 .end
 """
@@ -227,6 +224,12 @@ echo "result stop $&stop"
 echo "result vout_mean $&vout_mean"
 {extremes}
 
+* both branches held off from one cycle after trim mode rises
+meas tran enable_peak_a max v(xdut.ea) from={number(TAIL_MODE_AT + 100e-9)} to={number(REGULATION_END)}
+meas tran enable_peak_b max v(xdut.eb) from={number(TAIL_MODE_AT + 100e-9)} to={number(REGULATION_END)}
+echo "result enable_peak_a $&enable_peak_a"
+echo "result enable_peak_b $&enable_peak_b"
+
 * droop, steps and settling of the window
 let window_start = {number(WINDOW_FROM)}
 let window_end = {number(WINDOW_TO)}
@@ -253,12 +256,10 @@ def compile_controller(root, directory):
 def trim(header, leaves, directory, vvp, hold, target, name):
     """Code that rodlin_ctrl finds with VOUT forced to the target, at 27 C and 1.8 V."""
     end = trim_end(hold)
-    expected = ["supply", "done_at", "forced", "enable_peak_a", "enable_peak_b"] + [f"bit{bit}" for bit in range(5)]
+    expected = ["supply", "done_at", "forced"] + [f"bit{bit}" for bit in range(5)]
     result = run_ngspice(trim_deck(header, leaves, vvp.name, hold, target), name, directory, expected, end)
     if not START_AT < result["done_at"] < end:
         raise BenchError(f"{name}: trim_done rose at {result['done_at']:.4g} s, outside the search")
-    if max(result["enable_peak_a"], result["enable_peak_b"]) > 0.5 * result["supply"]:
-        raise BenchError(f"{name}: the gate enabled a pump branch in trim mode")
     code = decode_code([result[f"bit{bit}"] for bit in range(5)], result["supply"])
     print(f"{name}: code {code}, VOUT forced to {result['forced']:.4f} V", flush=True)
     return code
@@ -306,11 +307,13 @@ def main():
 
     # Regulate with that code at the corner, then enter trim mode
     print(f"{corner}: regulation at {temp:g} C and {vdd:g} V", flush=True)
-    expected = ["vout_mean", "window_drift_mv", "step_max_mv"]
+    expected = ["vout_mean", "window_drift_mv", "step_max_mv", "enable_peak_a", "enable_peak_b"]
     expected += [f"vgs{index}_{side}" for index in range(len(gates)) for side in ("low", "high")]
     state = "\n".join(read_file(root / name) for name in STATE_FILES)
     deck = regulation_deck(header, leaves, macro, code, vdd, temp, gates, state, root / "benches" / "window_steps.inc")
     regulation = run_ngspice(deck, "regulation", directory, expected, REGULATION_END)
+    if max(regulation["enable_peak_a"], regulation["enable_peak_b"]) > 0.5 * vdd:
+        raise BenchError("the gate enabled a pump branch in trim mode")
     mean_error = error_pct(regulation["vout_mean"])
     vgs_trim = max(abs(regulation[f"vgs{index}_{side}"]) for index in range(len(gates)) for side in ("low", "high"))
 

@@ -46,7 +46,7 @@ save v(xdivider0.sel0) v(xdivider0.sel0_n) v(xdivider31.sel0) v(xdivider31.sel0_
 * The whole search is one transient from zero (uic), because an operating
 * point of the res_xhigh_po string can land on a false solution of hundreds
 * of volts. Each trial sets the pad levels while the run is stopped, holds
-* them for five cycles and reads the comparator just before a strobe.
+* them for three cycles and reads the comparator just before a strobe.
 let low0 = -16
 let high0 = -6
 let low31 = 6
@@ -124,7 +124,7 @@ repeat 9
   if trial < 9
     alter vforce0 dc = $&level0
     alter vforce31 dc = $&level31
-    let t_read = t_read + 500n
+    let t_read = t_read + 300n
     delete all
     stop when time > $&t_read
     resume
