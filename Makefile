@@ -137,6 +137,7 @@ check: netlists core layout extracted
 	python3 tests/bench/test_model.py
 	python3 tests/bench/test_sar.py
 	python3 tests/bench/test_plots.py
+	python3 tests/bench/test_stress.py
 	bash tests/rtl/run.sh
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
