@@ -274,15 +274,6 @@ proc latch {d g gb qn} {
     return 5.21
 }
 
-# slow inverter with its ramp switch beside it, away from the centre
-proc ramp {input ramp bottom late} {
-    inverter $ramp $late 0.42 0.84 1.5 $::band_high
-    set ::x0 [world [expr {2.08 + $::spacing}]]
-    switch $input $ramp $bottom
-    set ::x0 [world [expr {-2.08 - $::spacing}]]
-    expr {2.08 + $::spacing + 0.73}
-}
-
 # latch and drivers of one branch
 proc branch {enable enable_b phi1 phi2} {
     latch $enable window window_b $enable_b
@@ -414,13 +405,26 @@ set r1_x 0.5
 set r1_end [expr {$r1_x + [resistor $r1_x $r1_y $r1_length]}]
 set block_right [expr {$r1_end + 0.5}]
 
-# row: mirror image of the right half except for the shared gates at the
-# centre, so that both branches are the same drawing
-set centre_cells 6.66
-set centre_width [expr {$centre_cells + 5 * $spacing}]
+# Row: branch A is the mirror image of branch B about the axis, and the
+# ramp switches sit at both ends. The slow inverters and the phase gates stay
+# together at the centre, because the slow inverter's output load sets the
+# non-overlap: 3 fF of wire on late2 gave 0.73 ns more at tt_027C_1v80.
+set centre {
+    {1 2.08 {inverter ramp2 late2 0.42 0.84 1.5 $band_high}}
+    {-1 1.24 {nand2 late2 clock_b phase2_b}}
+    {1 1.99 {nand3 phase1_b phase2_b clock window_b}}
+    {1 0.73 {inverter window_b window 0.42 0.84 0.15 $band_low}}
+    {1 0.73 {inverter CLK clock_b 0.42 0.84 0.15 $band_high}}
+    {1 0.73 {inverter clock_b clock 0.42 0.84 0.15 $band_high}}
+    {1 1.24 {nand2 late1 clock phase1_b}}
+    {-1 2.08 {inverter ramp1 late1 0.42 0.84 1.5 $band_high}}
+}
+set centre_width [expr {-$spacing}]
+foreach cell $centre {
+    set centre_width [expr {$centre_width + [lindex $cell 1] + $spacing}]
+}
 set branch_width [expr {5.21 + 2 * 1.24 + 2 * $spacing}]
-set ramp_width [expr {2.08 + $spacing + 0.73}]
-set half [expr {$centre_width / 2 + $spacing + $branch_width + $spacing + $ramp_width}]
+set half [expr {$centre_width / 2 + $spacing + $branch_width + $spacing + 0.73}]
 set row_right [expr {$r1_end - 10.3}]
 set axis [expr {round(($row_right - $half) * 200) / 200.0}]
 set row_left [expr {$axis - $half}]
@@ -433,25 +437,18 @@ branch EB enable_b_b PHI1B PHI2B
 frame [expr {$axis - $start}] -1
 branch EA enable_a_b PHI1A PHI2A
 
-# ramps at both ends of the row
-set start [expr {$start + $branch_width + $spacing}]
-frame [expr {$axis + $start}] 1
-ramp clock ramp1 ramp1_bottom late1
-frame [expr {$axis - $start}] -1
-ramp clock_b ramp2 ramp2_bottom late2
+# ramp switches at both ends of the row
+frame [expr {$row_right - 0.73}] 1
+switch clock ramp1 ramp1_bottom
+frame [expr {$row_left + 0.73}] -1
+switch clock_b ramp2 ramp2_bottom
 
-# shared gates: phases, window and the clock buffer
+# shared gates, each slow inverter's output facing its phase gate
 set x [expr {$axis - $centre_width / 2}]
-foreach cell {
-    {nand2 late2 clock_b phase2_b}
-    {nand3 phase1_b phase2_b clock window_b}
-    {inverter window_b window 0.42 0.84 0.15 $band_low}
-    {inverter CLK clock_b 0.42 0.84 0.15 $band_high}
-    {inverter clock_b clock 0.42 0.84 0.15 $band_high}
-    {nand2 late1 clock phase1_b}
-} {
-    frame $x 1
-    set width [eval $cell]
+foreach cell $centre {
+    lassign $cell sign width command
+    frame [expr {$sign > 0 ? $x : $x + $width}] $sign
+    eval $command
     set x [expr {$x + $width + $spacing}]
 }
 
