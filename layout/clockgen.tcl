@@ -1,6 +1,6 @@
 # Rodlin clock generator layout
 
-# row: VSS rail at y = 0, NMOS below the gap, PMOS above it, VDD rail on top
+# row, from the VSS rail at y = 0 up to the VDD rail
 set n_top 2.2
 set p_bottom 3.8
 set vdd_rail 6.2
@@ -12,13 +12,13 @@ set band_low 2.65
 set band_high 3.35
 set band_middle 3.0
 
-# metal2 tracks: five below the gap and six above it
+# metal2 tracks, five below the gap and six above it
 set tracks {0.81 1.27 1.73 2.19 2.65 3.35 3.81 4.27 4.73 5.19 5.65}
 
-set spacing 0.6
+set spacing 0.35
 set top_edge 7.9
 
-# ramps as the schematic sizes them: 0.35 um res_high_po, square MIMs
+# ramps as the schematic sizes them
 set res_w 0.35
 set head 2.16
 set r1_length 100
@@ -26,8 +26,8 @@ set r2_length 38
 set c1_side 7
 set c2_side 5
 
-# Every shape is drawn in a cell's own frame: x from the cell's origin,
-# towards +x, or towards -x for a mirrored cell; y as in the block.
+# Every shape is drawn in a cell's own frame, with x measured from the cell's
+# origin towards +x, or towards -x for a mirrored cell, and y as in the block.
 set x0 0
 set sx 1
 
@@ -129,7 +129,7 @@ proc gate {x length wn wp} {
     rect poly $x [expr {$::n_top - $wn - 0.13}] [expr {$x + $length}] [expr {$::p_bottom + $wp + 0.13}]
 }
 
-# Cells. Each returns its width; pins go to the routing by net name.
+# Cells. Each returns its width and leaves its pins to the routing by net name.
 
 proc inverter {input output wn wp length output_y} {
     set right [expr {0.29 + $length}]
@@ -147,7 +147,8 @@ proc inverter {input output wn wp length output_y} {
     return $width
 }
 
-# ramp switch: PMOS charges the ramp, NMOS discharges it through the resistor
+# ramp switch, whose PMOS charges the ramp and whose NMOS discharges it
+# through the resistor
 proc switch {input top bottom} {
     set w 0.84
     diffusions 0.73 $w $w
@@ -274,16 +275,18 @@ proc latch {d g gb qn} {
     return 5.21
 }
 
-# latch and drivers of one branch
+# Drivers and latch of one branch, outwards from the centre. The PHI2
+# driver comes first, next to the phase gates, which keeps phase2_b short,
+# and the latch is turned round so that QN faces the drivers.
 proc branch {enable enable_b phi1 phi2} {
-    latch $enable window window_b $enable_b
-    set step [expr {5.21 + $::spacing}]
-    set ::x0 [world $step]
-    nor2 phase1_b $enable_b $phi1
-    set ::x0 [world [expr {1.24 + $::spacing}]]
+    set origin $::x0
+    set sign $::sx
     nor2 phase2_b $enable_b $phi2
-    set ::x0 [world [expr {-$step - 1.24 - $::spacing}]]
-    expr {$step + 2 * 1.24 + $::spacing}
+    frame [world [expr {1.24 + $::spacing}]] $sign
+    nor2 phase1_b $enable_b $phi1
+    frame [world [expr {1.24 + $::spacing + 5.21}]] [expr {-$sign}]
+    latch $enable window window_b $enable_b
+    frame $origin $sign
 }
 
 # metal2 track at y for one net, each pin reaching it on metal1; ends are
@@ -359,11 +362,10 @@ proc resistor {x y length} {
     return $far
 }
 
-# MIM with its lower left plate corner at (x, y): bottom plate on metal3,
-# top plate through mimcc to metal4. The top plate is contacted along one
-# edge only, the left one or the right one, because Magic counts metal4 over
-# the plate as coupling to the bottom plate, which the kit's MIM model
-# already holds.
+# MIM with its lower left plate corner at (x, y), the bottom plate on metal3
+# and the top plate through mimcc to metal4. The top plate is contacted along
+# its left or right edge only, because Magic counts metal4 over the plate as
+# coupling to the bottom plate, which the kit's MIM model already holds.
 proc mim {x y side edge} {
     frame 0 1
     rect metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $side + 0.14}] [expr {$y + $side + 0.14}]
@@ -403,13 +405,14 @@ load clockgen
 set r1_y -1.25
 set r1_x 0.5
 set r1_end [expr {$r1_x + [resistor $r1_x $r1_y $r1_length]}]
-set block_right [expr {$r1_end + 0.5}]
 
-# Row: branch A is the mirror image of branch B about the axis, and the
-# ramp switches sit at both ends. The slow inverters and the phase gates stay
-# together at the centre, because the slow inverter's output load sets the
-# non-overlap: 3 fF of wire on late2 gave 0.73 ns more at tt_027C_1v80.
+# Row: branch A is the mirror image of branch B about the axis. The ramp
+# switches, slow inverters and phase gates stay together at the centre,
+# because the slow inverter's output load sets the non-overlap (3 fF of wire
+# on late2 gave 0.73 ns more at tt_027C_1v80) and the clock buffer's load the
+# end of PHI2.
 set centre {
+    {1 0.73 {switch clock_b ramp2 ramp2_bottom}}
     {1 2.08 {inverter ramp2 late2 0.42 0.84 1.5 $band_high}}
     {-1 1.24 {nand2 late2 clock_b phase2_b}}
     {1 1.99 {nand3 phase1_b phase2_b clock window_b}}
@@ -418,15 +421,16 @@ set centre {
     {1 0.73 {inverter clock_b clock 0.42 0.84 0.15 $band_high}}
     {1 1.24 {nand2 late1 clock phase1_b}}
     {-1 2.08 {inverter ramp1 late1 0.42 0.84 1.5 $band_high}}
+    {-1 0.73 {switch clock ramp1 ramp1_bottom}}
 }
 set centre_width [expr {-$spacing}]
 foreach cell $centre {
     set centre_width [expr {$centre_width + [lindex $cell 1] + $spacing}]
 }
 set branch_width [expr {5.21 + 2 * 1.24 + 2 * $spacing}]
-set half [expr {$centre_width / 2 + $spacing + $branch_width + $spacing + 0.73}]
-set row_right [expr {$r1_end - 10.3}]
-set axis [expr {round(($row_right - $half) * 200) / 200.0}]
+set half [expr {$centre_width / 2 + $spacing + $branch_width}]
+set target [expr {$r1_end - 10.3}]
+set axis [expr {round(($target - $half) * 200) / 200.0}]
 set row_left [expr {$axis - $half}]
 set row_right [expr {$axis + $half}]
 
@@ -436,12 +440,6 @@ frame [expr {$axis + $start}] 1
 branch EB enable_b_b PHI1B PHI2B
 frame [expr {$axis - $start}] -1
 branch EA enable_a_b PHI1A PHI2A
-
-# ramp switches at both ends of the row
-frame [expr {$row_right - 0.73}] 1
-switch clock ramp1 ramp1_bottom
-frame [expr {$row_left + 0.73}] -1
-switch clock_b ramp2 ramp2_bottom
 
 # shared gates, each slow inverter's output facing its phase gate
 set x [expr {$axis - $centre_width / 2}]
@@ -464,6 +462,7 @@ set c1_y 0.7
 mim $c1_x $c1_y $c1_side left
 plate_to_vss [expr {$c1_x + 0.5}] $c1_y
 set ramp_track [track 6]
+set bottom_track [track 5]
 plate_to_track [expr {$row_right + 0.6}] [expr {$c1_x + 0.7}] $ramp_track
 
 # R1's ramp1 end up to the ramp1 track
@@ -473,46 +472,50 @@ rect via1 [expr {$r1_tap - 0.13}] [expr {$r1_y + 0.045}] [expr {$r1_tap + 0.13}]
 rect metal2 [expr {$r1_tap - 0.13}] [expr {$r1_y + 0.015}] [expr {$r1_tap + 0.13}] [expr {$ramp_track + 0.13}]
 lappend ends(ramp1) [expr {$row_right + 0.6}] $r1_tap
 
-# R1's far end back to the discharge switch under the VSS rail
-lassign [lindex $pins(ramp1_bottom) 0] x_bottom y_bottom
+# R1's far end under the VSS rail to the right end of the row, and up
 set wire -0.47
+set x_bottom [expr {$row_right + 0.3}]
 frame 0 1
 rect metal1 [expr {$r1_x + 0.06}] [expr {$r1_y + 0.03}] [expr {$r1_x + 0.36}] [expr {$wire + 0.13}]
 rect metal1 [expr {$r1_x + 0.06}] [expr {$wire - 0.13}] [expr {$x_bottom + 0.16}] [expr {$wire + 0.13}]
 rect via1 [expr {$x_bottom - 0.13}] [expr {$wire - 0.13}] [expr {$x_bottom + 0.13}] [expr {$wire + 0.13}]
-rect metal2 [expr {$x_bottom - 0.13}] [expr {$wire - 0.16}] [expr {$x_bottom + 0.13}] [expr {$y_bottom + 0.16}]
-rect via1 [expr {$x_bottom - 0.13}] [expr {$y_bottom - 0.13}] [expr {$x_bottom + 0.13}] [expr {$y_bottom + 0.13}]
+rect metal2 [expr {$x_bottom - 0.13}] [expr {$wire - 0.16}] [expr {$x_bottom + 0.13}] [expr {$bottom_track + 0.13}]
+lappend ends(ramp1_bottom) $x_bottom
 label_at ramp1_bottom metal1 [expr {$r1_x + 5}] $wire
 
-# R2 and C2 left of the row, R2's ramp2 end towards the row
+# R2 left of the row, its ramp2 end towards the row, and C2 clear of the
+# metal3 riser from that end
 set r2_y 1.0
 set r2_end [expr {$row_left - 1.0}]
 set r2_x [expr {$r2_end - 2 * $head - ($r2_length - 0.16)}]
 resistor $r2_x $r2_y $r2_length
-set c2_x [expr {$row_left - 2.4 - $c2_side}]
+set c2_x [expr {$row_left - 3.1 - $c2_side}]
 set c2_y 2.3
 mim $c2_x $c2_y $c2_side right
 plate_to_vss [expr {$c2_x + 0.5}] $c2_y
-plate_to_track [expr {$row_left - 0.6}] [expr {$c2_x + $c2_side - 0.7}] $ramp_track
 
-# R2's ramp2 end up to the ramp2 track
+# R2's ramp2 end up to the ramp2 track and C2's top plate on metal3, which
+# passes over the ramp2_bottom track
 set r2_tap [expr {$r2_end - 0.4}]
+stack $r2_tap [expr {$r2_y + 0.175}] 1 3
 frame 0 1
-rect via1 [expr {$r2_tap - 0.13}] [expr {$r2_y + 0.045}] [expr {$r2_tap + 0.13}] [expr {$r2_y + 0.305}]
-rect metal2 [expr {$r2_tap - 0.13}] [expr {$r2_y + 0.015}] [expr {$r2_tap + 0.13}] [expr {$ramp_track + 0.13}]
-lappend ends(ramp2) [expr {$row_left - 0.6}] $r2_tap
+rect metal3 [expr {$r2_tap - 0.25}] [expr {$r2_y + 0.175}] [expr {$r2_tap + 0.25}] $ramp_track
+plate_to_track $r2_tap [expr {$c2_x + $c2_side - 0.7}] $ramp_track
+lappend ends(ramp2) $r2_tap
 
-# R2's far end to the discharge switch along the lower gate band
-lassign [lindex $pins(ramp2_bottom) 0] x_bottom y_bottom
+# R2's far end up to the ramp2_bottom track
+set x_bottom [expr {$r2_x + 0.21}]
 frame 0 1
-rect metal1 [expr {$r2_x + 0.06}] [expr {$r2_y + 0.03}] [expr {$r2_x + 0.36}] [expr {$y_bottom + 0.13}]
-rect metal1 [expr {$r2_x + 0.06}] [expr {$y_bottom - 0.13}] [expr {$x_bottom + 0.13}] [expr {$y_bottom + 0.13}]
-label_at ramp2_bottom metal1 [expr {$r2_x + 5}] $y_bottom
+rect metal1 [expr {$x_bottom - 0.15}] [expr {$r2_y + 0.03}] [expr {$x_bottom + 0.15}] [expr {$bottom_track + 0.16}]
+lappend pins(ramp2_bottom) [list $x_bottom $bottom_track]
+label_at ramp2_bottom metal1 $x_bottom [expr {$r2_y + 1.0}]
 
-# Shared nets span both branches alike; the ramp nets stop at their own end
-# of the row, the late and clock nets at theirs.
+# Tracks. The shared nets span both branches alike, and each ramp net runs
+# from the centre out to its own end of the row. phase2_b takes the lowest
+# track, beside the window net only, which rises with it.
 foreach {net index} {
-    window 1 phase2_b 2 phase1_b 3 enable_a_b 4 enable_b_b 4
+    phase2_b 1 window 2 phase1_b 3 enable_a_b 4 enable_b_b 4
+    ramp1_bottom 5 ramp2_bottom 5
     ramp1 6 ramp2 6 late1 7 late2 7 window_b 8 clock_b 9 clock 10
 } {
     set y [track $index]
