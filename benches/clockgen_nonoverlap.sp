@@ -151,7 +151,7 @@ if shortest_21 lt shortest
   let shortest = shortest_21
 end
 if missing gt 0
-  echo error: $&missing phase pairs had an edge missing
+  echo $&missing phase pairs had an edge missing, each counted as no non-overlap
 end
 
 let nonoverlap_ns = shortest * 1e9
