@@ -164,7 +164,7 @@ proc switch {input top bottom} {
     return 0.73
 }
 
-# B on the left column, A on the right; the NMOS stack runs VSS, B, A, Y
+# B on the left column and A on the right, the NMOS stack from VSS through B and A to Y
 proc nand2 {a b y} {
     set w 0.84
     diffusions 1.24 $w $w
@@ -184,7 +184,7 @@ proc nand2 {a b y} {
     return 1.24
 }
 
-# C, B, A from the left; the NMOS stack runs VSS, C, B, A, Y
+# C, B and A from the left, the NMOS stack from VSS through C, B and A to Y
 proc nand3 {a b c y} {
     set wn 1.26
     set wp 0.84
@@ -208,7 +208,7 @@ proc nand3 {a b c y} {
     return 1.99
 }
 
-# A on the left; the PMOS stack runs VDD, A, B, Y
+# A on the left, the PMOS stack from VDD through A and B to Y
 proc nor2 {a b y} {
     set wn 0.84
     set wp 2.0
@@ -289,7 +289,7 @@ proc branch {enable enable_b phi1 phi2} {
     frame $origin $sign
 }
 
-# metal2 track at y for one net, each pin reaching it on metal1; ends are
+# metal2 track at y for one net, each pin reaching it on metal1. Ends are
 # stacks that land on the track from above or below
 proc route {net y} {
     set low 1e9
