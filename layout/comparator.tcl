@@ -529,9 +529,10 @@ track $track_high -1.55 -0.9
 rect metal2 -0.55 $track_low -0.35 [expr {$track_high + 0.1}]
 track $track_high -0.55 1.55
 
-# s and r across to the other NOR, on two heights over the NMOS
+# s and r across to the other NOR, on two heights over the NMOS and apart,
+# since they switch in opposite directions
 set track_s [expr {$n_top + 0.15}]
-set track_r [expr {$n_top - 0.3}]
+set track_r [expr {$n_top - 0.8}]
 set out [expr {$nor + 0.70}]
 set input [expr {$nor + 1.245}]
 mcon $out $track_s
@@ -539,6 +540,7 @@ via $out $track_s
 stub -$input $track_s $middle
 via -$input $track_s
 track $track_s -$input $out
+rect locali [expr {-$out - 0.085}] [expr {$track_r - 0.1}] [expr {-$out + 0.085}] [expr {$n_top - 0.42}]
 mcon -$out $track_r
 via -$out $track_r
 stub $input $track_r $middle
