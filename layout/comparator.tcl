@@ -130,7 +130,7 @@ proc taps {diff contact x1 y1 x2} {
 # Heights of rows and tracks
 set rail_low 0
 set tail_row 1.0
-set track_vdd 2.35
+set track_ma5 2.35
 set track_inputs 2.85
 set pre_low 3.65
 set pre_w 2
@@ -186,11 +186,11 @@ taps psd psc -7.0 $rail_n 8.0
 rect locali $edge_left $rail_n $edge_right [expr {$rail_n + 0.41}]
 
 # VDD columns and top rail
-rect nwell -7.2 [expr {$middle}] 8.2 $top
+rect nwell -7.2 $middle 8.2 $top
 taps nsd nsc -7.0 $rail_p 8.0
 rect viali -6.9 [expr {$rail_p + 0.12}] 7.9 [expr {$rail_p + 0.29}]
 rect metal1 [expr {$left_vdd - 0.2}] [expr {$rail_p - 0.05}] [expr {$right_vdd + 0.2}] [expr {$rail_p + 0.46}]
-rect metal1 [expr {$left_vdd - 0.2}] [expr {$track_vdd - 0.16}] [expr {$left_vdd + 0.2}] [expr {$rail_p + 0.46}]
+rect metal1 [expr {$left_vdd - 0.2}] [expr {$track_ma5 - 0.16}] [expr {$left_vdd + 0.2}] [expr {$rail_p + 0.46}]
 rect metal1 [expr {$right_vdd - 0.2}] [expr {$load_bottom + 0.77}] [expr {$right_vdd + 0.2}] [expr {$rail_p + 0.46}]
 
 # Input columns
@@ -198,16 +198,16 @@ rect metal1 [expr {$left_inp - 0.115}] [expr {$track_inputs - 0.16}] [expr {$lef
 rect metal1 [expr {$right_inn - 0.115}] [expr {$track_inputs - 0.16}] [expr {$right_inn + 0.115}] [expr {$track_inn + 0.16}]
 
 # Preamplifier tail Ma5, W 0.42 L 15, gate to VDD
-lassign [strip n -7.82 $tail_row 0.42 {15}] regions gates
+strip n -7.82 $tail_row 0.42 {15}
 rect locali -7.745 [expr {$rail_low + 0.2}] -7.575 [expr {$tail_row + 0.42}]
 set y [expr {$tail_row + 0.82}]
 rect poly -6.165 [expr {$tail_row + 0.42}] -5.835 [expr {$y + 0.135}]
 rect polycont -6.085 [expr {$y - 0.085}] -5.915 [expr {$y + 0.085}]
 rect locali -6.165 [expr {$y - 0.085}] -5.835 [expr {$y + 0.085}]
-drop -6.0 $y $track_vdd
-track $track_vdd $left_vdd -6.0
-via $left_vdd $track_vdd
-drop 7.66 [expr {$tail_row + 0.21}] $track_vdd
+drop -6.0 $y $track_ma5
+track $track_ma5 $left_vdd -6.0
+via $left_vdd $track_ma5
+drop 7.66 [expr {$tail_row + 0.21}] $track_ma5
 
 # Preamplifier input pair Ma1/Ma2 as a 2x2 cross with dummies on c1:
 # bottom row c1 | dummy | c1 | Ma1 | a1n   a1p | Ma2 | c1 | dummy | c1
@@ -215,7 +215,7 @@ drop 7.66 [expr {$tail_row + 0.21}] $track_vdd
 foreach side {-1 1} {
     mirror $side
     foreach row [list $pre_low $pre_high] dir {-1 1} {
-        lassign [strip n 0.25 $row $pre_w {1 1}] regions gates
+        strip n 0.25 $row $pre_w {1 1}
         set edge [expr {$dir < 0 ? $row : $row + $pre_w}]
         set py [expr {$edge + $dir * 0.4}]
 
@@ -235,10 +235,10 @@ foreach side {-1 1} {
     mcon 3.19 [expr {$pre_low + $pre_w - 0.25}]
     mcon 3.19 [expr {$pre_high + 0.25}]
     stub 3.19 [expr {$pre_low + $pre_w - 0.25}] [expr {$pre_high + 0.25}]
-    drop 3.19 [expr {$pre_low - 0.4}] $track_vdd
+    drop 3.19 [expr {$pre_low - 0.4}] $track_ma5
 }
 mirror 1
-track $track_vdd -3.19 7.66
+track $track_ma5 -3.19 7.66
 
 # Inputs to their columns: in the bottom row Ma1 is on the left, in the top
 # row on the right. Both top-row stubs run up to the upper track, so that each
@@ -322,7 +322,7 @@ track $track_a 0.41 4.89
 foreach side {-1 1} {
     mirror $side
     foreach row [list $latch_low $latch_high] dir {-1 1} {
-        lassign [strip n 0.25 $row $latch_w {0.5 0.5}] regions gates
+        strip n 0.25 $row $latch_w {0.5 0.5}
         set edge [expr {$dir < 0 ? $row : $row + $latch_w}]
         set py [expr {$edge + $dir * 0.4}]
         pad 1.78 0.5 $edge $dir
@@ -369,7 +369,7 @@ mirror 1
 # Drains cross between the rows, p in li and q in metal1
 cross [expr {$latch_low + $latch_w}] $latch_high
 
-# p and q up to their tracks
+# p and q up to their track
 foreach side {-1 1} {
     mirror $side
     drop 0.41 [expr {$latch_high + $latch_w - 0.25}] $track_pq
@@ -382,8 +382,8 @@ proc half {level} {
     set n_top $::n_top
     set p_bottom $::p_bottom
     set middle $::middle
-    set rail_n [expr {$::rail_n + 0.41}]
-    set rail_p $::rail_p
+    set vss_edge [expr {$::rail_n + 0.41}]
+    set vdd_edge $::rail_p
 
     # M3/M5, gate y, drains x joined across the gap
     strip n 1.13 [expr {$n_top - 1}] 1 {0.5}
@@ -392,7 +392,7 @@ proc half {level} {
     pad 1.7 0.5 $n_top 1 -0.15 [expr {$::gap / 2}]
     mcon 1.55 $middle
     rect locali 2.025 [expr {$n_top - 1}] 2.195 [expr {$p_bottom + 1}]
-    rect locali 1.205 [expr {$p_bottom + 1}] 1.375 $rail_p
+    rect locali 1.205 [expr {$p_bottom + 1}] 1.375 $vdd_edge
     drop 1.29 [expr {$n_top - 0.8}] $level
 
     # reset of x and p, one STROBE contact for both gates
@@ -405,7 +405,7 @@ proc half {level} {
     rect locali 3.09 [expr {$middle - 0.085}] 3.42 [expr {$middle + 0.085}]
     mcon 3.255 $middle
     via 3.255 $middle
-    rect locali 3.17 [expr {$p_bottom + 0.42}] 3.34 $rail_p
+    rect locali 3.17 [expr {$p_bottom + 0.42}] 3.34 $vdd_edge
     rect locali 2.025 [expr {$p_bottom - 0.35}] 2.8 [expr {$p_bottom - 0.18}]
     rect locali 2.63 [expr {$p_bottom - 0.35}] 2.8 $p_bottom
     mcon 3.795 [expr {$p_bottom + 0.21}]
@@ -420,8 +420,8 @@ proc half {level} {
     strip p $a $p_bottom 0.84 {0.15}
     rect poly [expr {$g - 0.075}] $n_top [expr {$g + 0.075}] $p_bottom
     lassign [pad $g 0.15 $n_top 1 -0.24 [expr {$::gap / 2}]] x
-    rect locali [expr {$a + 0.075}] $rail_n [expr {$a + 0.245}] [expr {$n_top - 0.42}]
-    rect locali [expr {$a + 0.075}] [expr {$p_bottom + 0.84}] [expr {$a + 0.245}] $rail_p
+    rect locali [expr {$a + 0.075}] $vss_edge [expr {$a + 0.245}] [expr {$n_top - 0.42}]
+    rect locali [expr {$a + 0.075}] [expr {$p_bottom + 0.84}] [expr {$a + 0.245}] $vdd_edge
     rect locali [expr {$d - 0.085}] [expr {$n_top - 0.42}] [expr {$d + 0.085}] [expr {$p_bottom + 0.84}]
     rect locali 2.025 [expr {$n_top + 0.2}] [expr {$x + 0.005}] [expr {$n_top + 0.37}]
     rect locali [expr {$x - 0.165}] [expr {$n_top + 0.2}] [expr {$x + 0.005}] $middle
@@ -441,9 +441,9 @@ proc half {level} {
     lassign [pad $g2 0.15 $n_top 1 0.24 [expr {$::gap / 2}]] x2
     rect locali [expr {$d - 0.085}] [expr {$middle - 0.085}] [expr {$g1 - 0.075}] [expr {$middle + 0.085}]
     foreach x [list [expr {$a + 0.16}] $far] {
-        rect locali [expr {$x - 0.085}] $rail_n [expr {$x + 0.085}] [expr {$n_top - 0.42}]
+        rect locali [expr {$x - 0.085}] $vss_edge [expr {$x + 0.085}] [expr {$n_top - 0.42}]
     }
-    rect locali [expr {$a + 0.075}] [expr {$p_bottom + 0.84}] [expr {$a + 0.245}] $rail_p
+    rect locali [expr {$a + 0.075}] [expr {$p_bottom + 0.84}] [expr {$a + 0.245}] $vdd_edge
     rect locali [expr {$out - 0.085}] [expr {$n_top - 0.42}] [expr {$out + 0.085}] [expr {$p_bottom - 0.18}]
     rect locali [expr {$out - 0.085}] [expr {$p_bottom - 0.35}] [expr {$far + 0.085}] [expr {$p_bottom - 0.18}]
     rect locali [expr {$far - 0.085}] [expr {$p_bottom - 0.35}] [expr {$far + 0.085}] $p_bottom
