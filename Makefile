@@ -76,8 +76,8 @@ build/core_extracted.spice: build/core.gds build/core.spice layout/tub_junctions
 	signoff extract signoff/core.toml core -D extracted=
 	python3 layout/tub_junctions.py build/extracted/core.spice build/core.gds $@
 
-# the macro benches simulate the drawn clock generator as extracted
-startup model ladder trim-targets: build/clockgen.gds
+# the macro benches simulate every drawn block as extracted
+startup model model-sweeps stress trim-targets ladder crossings: layout
 
 startup: netlists extracted
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)
