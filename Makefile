@@ -65,6 +65,7 @@ build/%.gds build/%.lef: layout/%.tcl | build
 	@test -s build/$*.lef || { echo "$*.tcl wrote no LEF"; exit 1; }
 
 build/core.gds: cells/ladder_units.txt
+build/divider.gds: cells/divider.sch
 
 # the drawn core as the macro benches simulate it: signoff's extraction, with
 # no extracted netlist of the project's given, and each tub's sidewall junction
