@@ -43,12 +43,22 @@ INV_N_W = 0.42
 INV_P_W = 0.84
 LENGTH = 0.15
 
-# Wire estimates (fF)
-TAP_WIRE = 1
-LEVEL_WIRE = [0.5, 1, 2, 3]
-OUT_WIRE = 4
-SELECT_WIRE = [6, 4, 3, 2, 2]
-NODE_WIRE = 2
+# Drawn wiring (fF), from signoff's extraction of layout/divider.tcl: each
+# net's capacitance to ground and to the quiet nets (supplies, select lines).
+# The held nodes carry the MIM bottom plates and the channel tracks; t0, t16
+# and t31 carry TAP_WIRE as the other taps do, and NODE_WIRE beyond it.
+TAP_WIRE = 0.85
+LEVEL_WIRE = [0.76, 0.96, 1.28, 1.9]
+OUT_WIRE = 1.12
+SELECT_WIRE = [22, 17, 14, 11, 8]
+NODE_WIRE = {"u1": 20.5, "u2": 20.5, "u3": 22.4, "t0": 18.6, "t16": 20.3, "t31": 17.4}
+
+# Drawn coupling across each MIM (fF): its top plate's contact strip over the
+# bottom plate and the tracks beside its neighbour's, in parallel with it
+MIM_WIRE = {"C1a": 3.7, "C1b": 3.5, "C1c": 3.4, "C1d": 2.8, "C2a": 9.4, "C2b": 6.8, "C4": 0.45}
+
+# Drawing grid (um): Magic reports a body drawn L - 0.16 long as L
+GRID = 0.005
 
 # Tree junction, from an AC run of the tree at 1.22 V
 JUNCTION_FF = 0.47
@@ -62,7 +72,7 @@ PORTS = [("VOUT", "iopin"), ("TAP", "opin"), ("CODE0", "ipin"), ("CODE1", "ipin"
 
 
 def length_for(ohms):
-    return round(LENGTH_OFFSET + (ohms - 2 * HEAD_OHM) / BODY_OHM_PER_UM, 3)
+    return round(round((LENGTH_OFFSET + (ohms - 2 * HEAD_OHM) / BODY_OHM_PER_UM) / GRID) * GRID, 3)
 
 
 def ohms_for(length):
@@ -123,19 +133,23 @@ def design():
                 share = 0.5 if j in (low, high) and 0 < j < CODES - 1 else 1.0
                 charge[low] += share * node * ratio[j] * (1 - x)
                 charge[high] += share * node * ratio[j] * x
-    charge[0] += (poly_ff(upper_l) / 2 + NODE_WIRE) * a0
-    charge[CODES - 1] += (poly_ff(lower_l) / 2 + NODE_WIRE) * a31
+    charge[0] += (poly_ff(upper_l) / 2 + NODE_WIRE["t0"]) * a0
+    charge[CODES - 1] += (poly_ff(lower_l) / 2 + NODE_WIRE["t31"]) * a31
+    for bound in bounds[1:-1]:
+        charge[bound] += NODE_WIRE[f"t{bound}"] * ratio[bound]
 
-    # MIM across each part, equal R*C with the grounded charge counted, from the bottom up
+    # MIM across each part, equal R*C with the grounded charge counted, from the
+    # bottom up; the drawn coupling across a MIM counts as part of it
     pieces = []
     below = None
     equal = mim_ff(mim_side(TRIM_CAP_FF * TRIM_PIECES))
-    for low, high in reversed(list(zip(bounds, bounds[1:]))):
+    for index, (low, high) in reversed(list(enumerate(zip(bounds, bounds[1:])))):
+        name = f"C2{'abcd'[index]}"
         drop = ratio[low] - ratio[high]
         needed = equal * drop if below is None else below + charge[high]
-        side = mim_side(needed / drop)
+        side = mim_side(needed / drop - MIM_WIRE[name])
         pieces.insert(0, (f"t{low}", f"t{high}", side, mim_ff(side)))
-        below = mim_ff(side) * drop
+        below = (mim_ff(side) + MIM_WIRE[name]) * drop
     c3 = (equal * (ratio[bounds[-2]] - a31) - charge[CODES - 1]) / a31
 
     # MIM across each upper segment, from t0 up, each node's poly and wire counted
@@ -143,14 +157,17 @@ def design():
     needed = below + charge[0]
     upper = []
     for k in range(UPPER_SEGMENTS, 0, -1):
-        side = mim_side(needed / drop)
+        name = f"C1{'abcdefgh'[k - 1]}"
+        side = mim_side(needed / drop - MIM_WIRE[name])
         upper.insert(0, (side, mim_ff(side)))
-        needed = mim_ff(side) * drop + (poly_ff(upper_l) + NODE_WIRE) * (1 - (k - 1) * drop)
+        node = f"u{k - 1}"
+        needed = (mim_ff(side) + MIM_WIRE[name]) * drop
+        needed += (poly_ff(upper_l) + NODE_WIRE.get(node, 0)) * (1 - (k - 1) * drop)
 
     # MIM from VOUT to TAP, so that TAP and the comparator take their charge from it
     path = COMPARATOR_INPUT_FF + OUT_WIRE + 4 * JUNCTION_FF
     middle = (a0 + a31) / 2
-    c4 = path * middle / (1 - middle)
+    c4 = path * middle / (1 - middle) - MIM_WIRE["C4"]
     return {
         "trim_l": trim_l, "upper_l": upper_l, "lower_l": lower_l,
         "r_total": r_total, "a0": a0, "a31": a31,
@@ -210,6 +227,11 @@ class Sheet:
         self.label(x, y - 30, net, right=True)
         self.label(x, y + 30, "VSS", right=True)
 
+    def coupling(self, name, x, y, top, bottom, femto):
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={femto}f}}")
+        self.label(x, y - 30, top, right=True)
+        self.label(x, y + 30, bottom, right=True)
+
 
 def string_nodes():
     nodes = ["VOUT"] + [f"u{i}" for i in range(1, UPPER_SEGMENTS)]
@@ -255,7 +277,7 @@ def build(d):
         sheet.mim(f"C1{'abcdefgh'[index]}", -400 + 150 * index, -150, upper_nodes[index], upper_nodes[index + 1],
                   side)
     for index, node in enumerate(upper_nodes[1:-1]):
-        sheet.wire(f"Cwu{index + 1}", 250 + 120 * index, -150, node, NODE_WIRE)
+        sheet.wire(f"Cwu{index + 1}", 250 + 120 * index, -150, node, NODE_WIRE[node])
     upper_ff = ", ".join(f"{femto:.0f}" for _, femto in d["upper"])
     sheet.text("A MIM across each upper segment holds its ends, and each is sized from t0 up for the charge below "
                f"it and the poly and wire of its lower node: C1a to C1{'abcdefgh'[UPPER_SEGMENTS - 1]} "
@@ -270,9 +292,9 @@ def build(d):
                "held node and the middle taps follow a step within the window. Each piece and C3 keep equal R*C "
                "with the grounded charge counted: the poly lumps, tap wires and tree junctions, split by position "
                f"between the held nodes. C3 {d['c3']:.0f} fF", -100, 150)
-    sheet.wire("Cw1", -250, 0, top, NODE_WIRE)
-    sheet.wire("Cw2", -250, 250, bottom, NODE_WIRE)
-    sheet.text("wire estimates", -230, 70)
+    sheet.wire("Cw1", -250, 0, top, NODE_WIRE[top])
+    sheet.wire("Cw2", -250, 250, bottom, NODE_WIRE[bottom])
+    sheet.text("drawn wiring and MIM bottom plates", -230, 70)
 
     # Draw the poly fringe of the upper and lower parts at their ends
     upper_half = round(poly_fringe_ff(d["upper_l"]) / 2, 2)
@@ -325,8 +347,19 @@ def build(d):
     sheet.text(f"transmission gates; the taps near 1.2 V pass through the PMOS, {PASS_P_W} um wide so that five "
                "in series stay near 100 kohm at ss, 1.65 V and -20 C, and the NMOS is minimum, "
                "for the low taps during the rise only", 1000, 880)
-    sheet.text("wire estimates on the tree, and on the tap lines with the trim units' poly fringe; TAP assumes "
-               "the comparator placed beside the tree", 1000, 1360)
+    sheet.text("drawn wiring on the tree, and on the tap lines with the trim units' poly fringe; TAP holds the "
+               "wiring inside the divider only", 1000, 1360)
+
+    # Draw the wiring of t16 and the coupling across each MIM
+    sheet.wire("Cw3", -250, 500, "t16", NODE_WIRE["t16"])
+    nets = {name: (top, bottom) for name, top, bottom in zip(
+        [f"C1{'abcdefgh'[k]}" for k in range(UPPER_SEGMENTS)], upper_nodes[:-1], upper_nodes[1:])}
+    nets |= {f"C2{'abcd'[index]}": (upper, lower) for index, (upper, lower, _, _) in enumerate(d["pieces"])}
+    nets["C4"] = ("VOUT", "TAP")
+    for index, (name, (upper, lower)) in enumerate(nets.items()):
+        sheet.coupling(f"Cx{name[1:]}", -400 + 120 * index, 800, upper, lower, MIM_WIRE[name])
+    sheet.text("drawn coupling across each MIM, from its top plate's contact strip and the tracks beside it",
+               -400, 880)
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -220,17 +220,20 @@ proc inverter {g y y_low y_high} {
 }
 
 # MIM with its capm from (x, top - side) to (x + side, top); bottom plate in
-# metal3 with a tab to the right, top plate in metal4
-proc mim_cap {x top side {tab 2.1}} {
+# metal3 with a tab to the right, top plate contacted in metal4 along the left
+# edge. Magic counts metal4 over the capm as coupling to metal3 (84 aF/um2,
+# 4 % of the MIM), which the capm shields, so metal4 covers only the contacts.
+proc mim_cap {x top side {tab 2.1} {strip 1.0}} {
     set y [expr {$top - $side}]
     set x2 [expr {$x + $side}]
+    set edge [expr {min($x + $strip, $x2 - 0.2)}]
     rect metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$top + 0.14}]
     if {$tab > 0} {
         rect metal3 $x2 [expr {$top - 1.0}] [expr {$x2 + $tab}] [expr {$top + 0.14}]
     }
     rect mimcap $x $y $x2 $top
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$top - 0.2}]
-    rect metal4 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$top + 0.14}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] $edge [expr {$top - 0.2}]
+    rect metal4 [expr {$x - 0.14}] $y [expr {$edge + 0.2}] $top
 }
 
 load divider
@@ -283,9 +286,9 @@ proc centre {level k} {
 }
 
 set left_edge -3.1
-set right_rail 37.6
-set vss_x 36.6
-set vdd_x 37.3
+set right_rail 40.4
+set vss_x 39.4
+set vdd_x 40.1
 set buffer_1 -2.4
 set buffer_2 -1.2
 
@@ -406,15 +409,20 @@ tag u1 metal1 [expr {$join_l + 0.2}] [expr {($y_stripe(R1) + $y_stripe(R2)) / 2}
 tag u3 metal1 [expr {$join_l + 0.2}] [expr {($y_stripe(R3) + $y_stripe(R4)) / 2}]
 tag u2 metal1 [expr {$join_r + 0.2}] [expr {($y_stripe(R2) + $y_stripe(R3)) / 2}]
 
-# channel under the stripes: a metal3 track for each node that reaches the MIMs
-set tracks {t31 t16 t0 u3 u1 u2 VOUT}
-set y_track0 [expr {$y_strip - 0.7 - 0.9 * ([llength $tracks] - 1)}]
-foreach name $tracks index {0 1 2 3 4 5 6} {
-    set track($name) [expr {$y_track0 + 0.9 * $index}]
+# Channel under the stripes: five lines of metal3 tracks, counted from the
+# top. Nodes from the left end (u1, u3) share a line with nodes from the right
+# where their tracks do not overlap, and two nodes that no MIM joins never run
+# side by side on neighbouring lines, since that coupling bypasses the MIMs.
+array set track_line {u1 0 u2 0 t31 2 t16 3 u3 4 t0 4}
+foreach name [array names track_line] {
+    set track($name) [expr {$y_strip - 0.7 - 1.5 * $track_line($name)}]
 }
+set y_track0 [expr {$y_strip - 0.7 - 1.5 * 4}]
 
-# MIM row: capm tops 1.34 um or more below the lowest track, joined in a chain
-set mim_top [expr {$y_track0 - 0.25 - 1.5}]
+# MIM row: capm tops 1.34 um or more below a VSS shield under the tracks,
+# which keeps the lowest tracks from coupling to the bottom plates
+set y_shield [expr {$y_track0 - 0.8}]
+set mim_top [expr {$y_shield - 0.15 - 1.9}]
 set gap 3.6
 set chain {C1a C1b C1c C1d C2a C2b C3}
 set x [expr {-7.5}]
@@ -448,28 +456,29 @@ foreach name [array names bottom] {
     set reach($node) $tab($name)
 }
 
-# VOUT to the top plate of C1a from a stack on its left
+# VOUT reaches the top plate of C1a from a stack on its left
 set vout_x [expr {$mim_x(C1a) - 2.6}]
 via2_at $vout_x $y_strap
 via3_at $vout_x $y_strap
 hwire metal4 $y_strap $vout_x $mim_x(C1a) 0.5
-vwire metal2 $vout_x $y_strap $track(VOUT) 0.4
-via2_at $vout_x $track(VOUT)
-set reach(VOUT) $vout_x
 
-# C3 to VSS at the substrate tie above the channel
+# C3 and the shield to VSS at the substrate tie above the channel
 via2_at $tab(C3) $y_drop
 vwire metal2 $tab(C3) $y_drop [expr {$y_strip + 0.205}] 0.4
 via1_at $tab(C3) [expr {$y_strip + 0.205}]
+hwire metal3 $y_shield [expr {$mim_x(C1a) - 0.5}] $tab(C3) 0.3
+via2_at $tab(C3) $y_shield
 
 # columns beside the stripes' ends: the right ones drop to their tracks
 set column(t0) [expr {$x_right + 0.6}]
-set column(u2) [expr {$x_right + 1.2}]
-set column(VOUT) [expr {$x_right + 1.8}]
-set column(t31) [expr {$x_right + 2.4}]
+set column(u2) [expr {$x_right + 1.8}]
+set column(VOUT) [expr {$x_right + 3.0}]
+set column(t31) [expr {$x_right + 4.2}]
 set column(u3) [expr {$x_left - 0.6}]
-set column(u1) [expr {$x_left - 1.2}]
-foreach {node stripe_name end} {t0 R4 right u2 R3 right VOUT R1 right t31 R36 right u3 R4 left u1 R2 left} {
+set column(u1) [expr {$x_left - 1.8}]
+hwire metal1 $y_stripe(R1) [expr {$x_right - 0.5}] $column(VOUT)
+via1_at $column(VOUT) $y_stripe(R1)
+foreach {node stripe_name end} {t0 R4 right u2 R3 right t31 R36 right u3 R4 left u1 R2 left} {
     set yy $y_stripe($stripe_name)
     set x_end [expr {$end eq "right" ? $x_right - 0.5 : $x_left + 0.5}]
     hwire metal1 $yy $x_end $column($node)
@@ -485,14 +494,18 @@ foreach node {t0 t16 t31} x {0.5 16.5 31.5} {
     via2_at $x $track($node)
 }
 hwire metal3 $track(t16) 16.5 $reach(t16) 0.5
-tag VOUT metal2 $column(VOUT) [expr {$track(VOUT) - 2.0}] 1
 
-# VOUT down the right side to C4's top plate
+# VOUT down the right side to C4's top plate, then along the bottom edge and
+# up to C1a, clear of the string's tracks
 set y_c4 [expr {$c4_top - $mim(C4) / 2}]
-vwire metal2 $column(VOUT) $track(VOUT) $y_c4
+set y_vout 0.6
+vwire metal2 $column(VOUT) $y_stripe(R1) $y_vout
 via2_at $column(VOUT) $y_c4
 via3_at $column(VOUT) $y_c4
 hwire metal4 $y_c4 $column(VOUT) [expr {$c4_x + 0.25}] 0.5
+hwire metal2 $y_vout $column(VOUT) $vout_x
+vwire metal2 $vout_x $y_vout $y_strap
+tag VOUT metal2 $column(VOUT) [expr {$y_strip - 0.25}] 1
 
 # supply columns
 vwire metal2 $vss_x [expr {$row5 + 0.205}] [expr {$y_strip + 0.205}]
