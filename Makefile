@@ -68,12 +68,17 @@ build/core.gds: cells/ladder_units.txt
 build/divider.gds: cells/divider.sch
 
 # the drawn core as the macro benches simulate it: signoff's extraction, with
-# no extracted netlist of the project's given, and each tub's sidewall junction
-extracted: build/core_extracted.spice
+# no extracted netlist of the project's given, and each tub's sidewall junction;
+# the drawn divider likewise, with its resistor bodies' poly fringe
+extracted: build/core_extracted.spice build/divider_extracted.spice
 
 build/core_extracted.spice: build/core.gds build/core.spice layout/tub_junctions.py
 	signoff extract signoff/core.toml core -D extracted=
 	python3 layout/tub_junctions.py build/extracted/core.spice build/core.gds $@
+
+build/divider_extracted.spice: build/divider.gds build/divider.spice layout/poly_fringe.py cells/gen_divider.py
+	signoff extract signoff/divider.toml divider -D extracted=
+	python3 layout/poly_fringe.py build/extracted/divider.spice $@
 
 startup: netlists extracted
 	signoff sim signoff/rodlin.toml startup --corner $(CORNER)

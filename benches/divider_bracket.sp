@@ -12,7 +12,7 @@ Rlow vss code_low 1k
 
 * Tester forcing each pad through 1 kohm, first at the design's thresholds
 * (ratios top and bottom at code 0 and code 31, from cells/gen_divider.py)
-.param top=0.24726 bottom=0.19440 step={(top-bottom)/31}
+.param top=0.24723 bottom=0.19441 step={(top-bottom)/31}
 .param level0={1.2/top} level31={1.2/bottom}
 Vforce0 force0 0 DC {level0}
 Rforce0 force0 vout0 1k

@@ -49,13 +49,13 @@ LENGTH = 0.15
 # and t31 carry TAP_WIRE as the other taps do, and NODE_WIRE beyond it.
 TAP_WIRE = 0.85
 LEVEL_WIRE = [0.76, 0.96, 1.28, 1.9]
-OUT_WIRE = 1.12
+OUT_WIRE = 1.08
 SELECT_WIRE = [22, 17, 14, 11, 8]
-NODE_WIRE = {"u1": 20.5, "u2": 20.5, "u3": 22.4, "t0": 18.6, "t16": 20.3, "t31": 17.4}
+NODE_WIRE = {"u1": 19.9, "u2": 20.4, "u3": 22.8, "t0": 30.8, "t16": 15.3, "t31": 7.3}
 
 # Drawn coupling across each MIM (fF): its top plate's contact strip over the
 # bottom plate and the tracks beside its neighbour's, in parallel with it
-MIM_WIRE = {"C1a": 3.7, "C1b": 3.5, "C1c": 3.4, "C1d": 2.8, "C2a": 9.4, "C2b": 6.8, "C4": 0.45}
+MIM_WIRE = {"C1a": 4.4, "C1b": 3.8, "C1c": 3.7, "C1d": 2.9, "C2a": 9.6, "C2b": 6.2, "C4": 0.36}
 
 # Drawing grid (um): Magic reports a body drawn L - 0.16 long as L
 GRID = 0.005
@@ -274,19 +274,20 @@ def build(d):
     # Place the MIM across each upper segment
     upper_nodes = string_nodes()[:UPPER_SEGMENTS + 1]
     for index, (side, _) in enumerate(d["upper"]):
-        sheet.mim(f"C1{'abcdefgh'[index]}", -400 + 150 * index, -150, upper_nodes[index], upper_nodes[index + 1],
+        sheet.mim(f"C1{'abcdefgh'[index]}", -400 + 150 * index, -150, upper_nodes[index + 1], upper_nodes[index],
                   side)
     for index, node in enumerate(upper_nodes[1:-1]):
         sheet.wire(f"Cwu{index + 1}", 250 + 120 * index, -150, node, NODE_WIRE[node])
     upper_ff = ", ".join(f"{femto:.0f}" for _, femto in d["upper"])
     sheet.text("A MIM across each upper segment holds its ends, and each is sized from t0 up for the charge below "
                f"it and the poly and wire of its lower node: C1a to C1{'abcdefgh'[UPPER_SEGMENTS - 1]} "
-               f"{upper_ff} fF", -400, -260)
+               f"{upper_ff} fF. The bottom plates, which carry the plate's capacitance to the substrate, face "
+               "up the string, and C1a's is on VOUT", -400, -260)
 
     # Place the MIM across the trim section and the lower part
     top, bottom = "t0", f"t{CODES - 1}"
     for index, (upper, lower, side, _) in enumerate(d["pieces"]):
-        sheet.mim(f"C2{'abcd'[index]}", -400 + 150 * index, 150, upper, lower, side)
+        sheet.mim(f"C2{'abcd'[index]}", -400 + 150 * index, 150, lower, upper, side)
     sheet.mim("C3", -400, 300, bottom, "VSS", d["lower_side"])
     sheet.text("The MIM across the trim section is split at t16, so that no tap lies more than 16 steps from a "
                "held node and the middle taps follow a step within the window. Each piece and C3 keep equal R*C "

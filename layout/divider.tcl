@@ -219,21 +219,29 @@ proc inverter {g y y_low y_high} {
     return [expr {$g + 0.295}]
 }
 
-# MIM with its capm from (x, top - side) to (x + side, top); bottom plate in
-# metal3 with a tab to the right, top plate contacted in metal4 along the left
-# edge. Magic counts metal4 over the capm as coupling to metal3 (84 aF/um2,
-# 4 % of the MIM), which the capm shields, so metal4 covers only the contacts.
-proc mim_cap {x top side {tab 2.1} {strip 1.0}} {
+# MIM with its capm from (x, top - side) to (x + side, top): bottom plate in
+# metal3 with a tab on one side, top plate contacted in metal4 along one edge.
+# Magic counts metal4 over the capm as coupling to metal3 (84 aF/um2, 4 % of
+# the MIM), which the capm shields, so metal4 covers only the contacts.
+proc mim_cap {x top side {tab_side left} {strip_side right} {tab 2.1} {strip 1.0}} {
     set y [expr {$top - $side}]
     set x2 [expr {$x + $side}]
-    set edge [expr {min($x + $strip, $x2 - 0.2)}]
     rect metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$top + 0.14}]
-    if {$tab > 0} {
+    if {$tab_side eq "left"} {
+        rect metal3 [expr {$x - $tab}] [expr {$top - 1.0}] $x [expr {$top + 0.14}]
+    } elseif {$tab_side eq "right"} {
         rect metal3 $x2 [expr {$top - 1.0}] [expr {$x2 + $tab}] [expr {$top + 0.14}]
     }
     rect mimcap $x $y $x2 $top
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] $edge [expr {$top - 0.2}]
-    rect metal4 [expr {$x - 0.14}] $y [expr {$edge + 0.2}] $top
+    if {$strip_side eq "left"} {
+        set edge [expr {min($x + $strip, $x2 - 0.2)}]
+        rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] $edge [expr {$top - 0.2}]
+        rect metal4 [expr {$x - 0.14}] $y [expr {$edge + 0.2}] $top
+    } else {
+        set edge [expr {max($x2 - $strip, $x + 0.2)}]
+        rect mimcc $edge [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$top - 0.2}]
+        rect metal4 [expr {$edge - 0.2}] $y [expr {$x2 + 0.14}] $top
+    }
 }
 
 load divider
@@ -364,7 +372,7 @@ tag TAP metal2 $tap_x 3.5 1
 set c4_x [expr {$tap_x + 1.6}]
 set c4_top 2.9
 rect metal3 [expr {$tap_x - 0.25}] [expr {$tap_y - 0.25}] [expr {$c4_x - 0.14}] [expr {$tap_y + 0.25}]
-mim_cap $c4_x $c4_top $mim(C4) 0
+mim_cap $c4_x $c4_top $mim(C4) none left 0 $mim(C4)
 
 # long stripes from the top: dummy, R36, R1 to R4, dummy, with the right ends aligned
 set x_right 33.5
@@ -432,41 +440,46 @@ foreach name [lreverse $chain] {
     set x [expr {$x - $gap}]
 }
 foreach name $chain {
-    mim_cap $mim_x($name) $mim_top $mim($name)
+    if {$name eq "C3"} {
+        mim_cap $mim_x($name) $mim_top $mim($name) right left
+    } else {
+        mim_cap $mim_x($name) $mim_top $mim($name)
+    }
 }
 
-# bottom plate of each MIM to the top plate of the next, in metal4 from its tab
+# Each MIM's top plate joins the bottom plate of the next at its tab in
+# metal4, where the node's track lands; C2b and C3 share their top plate, t31
 set y_strap [expr {$mim_top - 0.5}]
 set y_drop [expr {$mim_top - 0.3}]
-foreach name [lrange $chain 0 end-1] next [lrange $chain 1 end] {
+foreach name [lrange $chain 0 end-1] next [lrange $chain 1 end] node {u1 u2 u3 t0 t16 t31} {
     set edge [expr {$mim_x($name) + $mim($name)}]
-    via3_at [expr {$edge + 1.4}] $y_strap
-    hwire metal4 $y_strap [expr {$edge + 1.4}] $mim_x($next) 0.5
-    set tab($name) [expr {$edge + 0.6}]
+    if {$next eq "C3"} {
+        set x [expr {$mim_x($next) - 1.8}]
+        set landing $y_strap
+        via3_at $x $y_strap
+        hwire metal4 $y_strap $edge $mim_x($next) 0.5
+    } else {
+        set x [expr {$mim_x($next) - 0.6}]
+        set landing $y_drop
+        via3_at [expr {$mim_x($next) - 1.4}] $y_strap
+        hwire metal4 $y_strap $edge [expr {$mim_x($next) - 1.4}] 0.5
+    }
+    via2_at $x $landing
+    vwire metal2 $x $landing $track($node) 0.4
+    via2_at $x $track($node)
+    set reach($node) $x
 }
-set tab(C3) [expr {$mim_x(C3) + $mim(C3) + 0.6}]
 
-# node of each tab and its track: the bottom plate's node
-array set bottom {C1a u1 C1b u2 C1c u3 C1d t0 C2a t16 C2b t31}
-foreach name [array names bottom] {
-    set node $bottom($name)
-    via2_at $tab($name) $y_drop
-    vwire metal2 $tab($name) $y_drop $track($node) 0.4
-    via2_at $tab($name) $track($node)
-    set reach($node) $tab($name)
-}
-
-# VOUT reaches the top plate of C1a from a stack on its left
-set vout_x [expr {$mim_x(C1a) - 2.6}]
-via2_at $vout_x $y_strap
-via3_at $vout_x $y_strap
-hwire metal4 $y_strap $vout_x $mim_x(C1a) 0.5
+# VOUT reaches the bottom plate of C1a at its tab
+set vout_x [expr {$mim_x(C1a) - 1.0}]
+via2_at $vout_x $y_drop
 
 # C3 and the shield to VSS at the substrate tie above the channel
+set tab(C3) [expr {$mim_x(C3) + $mim(C3) + 0.6}]
 via2_at $tab(C3) $y_drop
 vwire metal2 $tab(C3) $y_drop [expr {$y_strip + 0.205}] 0.4
 via1_at $tab(C3) [expr {$y_strip + 0.205}]
-hwire metal3 $y_shield [expr {$mim_x(C1a) - 0.5}] $tab(C3) 0.3
+hwire metal3 $y_shield [expr {$mim_x(C1a) - 2.1}] $tab(C3) 0.3
 via2_at $tab(C3) $y_shield
 
 # columns beside the stripes' ends: the right ones drop to their tracks
@@ -504,7 +517,7 @@ via2_at $column(VOUT) $y_c4
 via3_at $column(VOUT) $y_c4
 hwire metal4 $y_c4 $column(VOUT) [expr {$c4_x + 0.25}] 0.5
 hwire metal2 $y_vout $column(VOUT) $vout_x
-vwire metal2 $vout_x $y_vout $y_strap
+vwire metal2 $vout_x $y_vout $y_drop
 tag VOUT metal2 $column(VOUT) [expr {$y_strip - 0.25}] 1
 
 # supply columns
