@@ -130,6 +130,7 @@ check: netlists core layout extracted
 	python3 tests/bench/test_units.py
 	python3 tests/bench/test_window_steps.py
 	python3 tests/bench/test_tub_junctions.py
+	python3 tests/bench/test_poly_fringe.py
 	python3 tests/bench/test_startup_tubs.py
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py

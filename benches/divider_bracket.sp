@@ -81,13 +81,13 @@ set num_threads=1
 save v(force0) v(force31) v(vout0) v(vout31) v(tap0) v(tap31)
 
 * First read at 2 us, then one Newton step on each tester level towards
-* TAP = 1.2 V. The threshold is read at 8 us, and at 7 us for its drift.
+* TAP = 1.2 V. The threshold is read at 9 us, and at 8 us for its drift.
 let t_first = 2u
-let t_early = 7u
-let t_end = 8u
+let t_early = 8u
+let t_end = 9u
 let failed = 0
 stop when time > $&t_first
-tran 20n 8u uic
+tran 20n 9u uic
 let last = length(time) - 1
 if time[last] < t_first
   echo error: the run stopped at $&time[last] s, before the first read

@@ -491,6 +491,211 @@ resistance and capacitance, see Crossings), so rodlin_ctrl holds each SAR
 trial for 24 cycles (HOLD_CYCLES), and the Icarus tests model a tap that is
 wrong for 24 cycles after every code change.
 
+Drawn divider
+~~~~~~~~~~~~~
+
+layout/divider.tcl draws the divider (``make layout``, build/divider.gds)
+with every size read from cells/divider.sch. The 31 trim units are 0.35 um
+res_xhigh_po stripes side by side at 1 um pitch, between two dummy stripes
+of resistor body without contacts, which Magic extracts as no device. Every
+tap rises in metal1 from the bottom of its unit to the top of the next, so
+each unit sees the same wiring, and drops in metal2 to the first level of
+the tree below. The four upper segments and the lower one are straight
+stripes (L = 280.68 um and 289.945 um) along the top of the cell, joined end
+to end, with a dummy stripe above and below and substrate ties outside
+those. The tree is five rows of transmission-gate pairs, each pair centred
+under its two inputs, with the code buffer of its bit at the left end of its
+row. The MIMs form a chain beside the tree, each bottom plate on the upper
+node of its MIM (C1a's on VOUT), so that the bottom plates' capacitance to
+the substrate lands as high up the string as it can.
+
+The cell measures 302.4 um by 54.4 um (16506 um2, the LVS figure). The
+extraction holds 36 resistors, 144 MOS and 8 MIMs, the schematic's 188
+devices, and no node that the schematic lacks.
+
+Magic extracts each stripe as sky130_fd_pr__res_xhigh_po_0p35 with l equal
+to the drawn body plus 0.16 um. Signoff reads that name as res_xhigh_po at
+w = 0.35 um and does not compare resistor bodies, and the kit's combined
+library, which signoff loads, defines the _0p35 device as res_xhigh_po at
+w = 0.35 um, so the extraction simulates the schematic's model. The layout
+therefore draws each body 0.16 um shorter than its L, and cells/gen_divider.py
+rounds L to the 5 nm grid (2.57 um, 280.68 um and 289.945 um) so that both
+views carry the same lengths. The kit's own netgen set-up lists the two names
+as different devices, so the kit's LVS would need the _0p35 symbol in the
+schematic.
+
+The extraction's capacitance differs from the schematic's estimates in three
+ways:
+
+* Magic gives a resistor body no capacitance, and the kit's res_xhigh_po
+  model carries only its area part, (l + 2.08 um)(w - 0.056 um) at
+  0.106 fF/um2. The bodies' sidewall fringe, 0.0504 fF/um on each edge,
+  which the schematic draws as the Cf capacitors, is in neither: 152 fF on
+  the string, 28.7 fF on each of u1 to u3. ``make extracted`` adds it to
+  signoff's extraction with layout/poly_fringe.py, half a body on each of
+  its ends, and both configurations name the result
+  (build/divider_extracted.spice).
+* Magic counts metal4 over a capm as coupling to the bottom plate (84 aF/um2,
+  4 % of the MIM), although the capm shields it. Metal4 therefore covers only
+  a 1 um strip of contacts along one edge of each MIM.
+* The MIM bottom plates (12.4 aF/um2 and 41 aF/um to the substrate) and the
+  tracks from the stripes' ends to the MIMs add 7 to 31 fF to the held
+  nodes. The tracks lie so that no two nodes that a MIM does not join run
+  side by side, and a VSS shield keeps them off the bottom plates. The largest
+  remaining coupling between two unjoined string nodes is 2.1 fF (u1 to u3).
+
+Magic's extraction holds 480.8 fF of wiring, and 632.7 fF with the fringe
+(divider.wiring_fF). cells/gen_divider.py now takes each node's drawn
+capacitance and the coupling across each MIM from the extraction, and
+sizes the MIMs for them: 999, 753, 560 and 422 fF across the upper
+segments, 2015 fF and 1194 fF across the trim section, 80 fF for C3 and
+5.0 fF for C4.
+
+Each attempt on the drawn divider was judged by ``signoff sim
+signoff/rodlin.toml divider_step`` at the three corners on three views: A,
+signoff's extraction alone; B, the extraction with the fringe added; and C,
+the schematic with its drawn wiring and fringe (``--schematic -D
+wired=_wired``). Each cell gives codes 0, 15 and 31 in LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - View
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - 4: first drawing, MIMs of attempt 3
+     - A
+     - +0.31, +0.50, +0.57
+     - +0.19, +0.23, +0.44
+     - +0.67, +0.67, +0.75
+   * - 4
+     - C (the schematic of attempt 3)
+     - -0.14, -0.01, +0.03
+     - -0.21, -0.18, -0.06
+     - +0.10, +0.09, +0.13
+   * - 4, fringe taken out of the schematic
+     - C without Cf
+     - +0.44, +0.64, +0.70
+     - +0.28, +0.33, +0.49
+     - +0.80, +0.82, +0.91
+   * - 5: contact strips, VOUT off the channel, tracks and shield, MIMs
+       sized for the drawn wiring
+     - A
+     - +0.38, +0.58, +0.66
+     - +0.22, +0.27, +0.47
+     - +0.76, +0.78, +0.88
+   * - 5
+     - B
+     - -0.11, +0.04, +0.09
+     - -0.25, -0.23, -0.09
+     - +0.25, +0.24, +0.31
+   * - 5
+     - C
+     - -0.14, -0.01, +0.02
+     - -0.22, -0.21, -0.09
+     - +0.13, +0.11, +0.15
+   * - 6: bottom plates on the upper nodes, MIMs resized
+     - A
+     - +0.39, +0.59, +0.67
+     - +0.24, +0.29, +0.49
+     - +0.77, +0.79, +0.89
+   * - 6
+     - B
+     - -0.09, +0.06, +0.11
+     - -0.24, -0.22, -0.07
+     - +0.26, +0.26, +0.32
+   * - 6
+     - C
+     - -0.14, -0.02, +0.02
+     - -0.22, -0.21, -0.08
+     - +0.12, +0.10, +0.15
+
+The schematic keeps the balance of attempt 3 at every corner. Without the
+fringe the taps read 0.4 to 0.9 LSB high after a step, and the macro's
+trimrange bench fails its first trial on signoff's extraction alone (code 0
+at 4.62 V still reads above VREF at 2 us). With the fringe added, trimrange at
+tt_027C_1v80 reads -11.898 % and +12.055 %, as on the schematic. View B
+misses the quarter LSB at ff_085C_1v95 by up to 0.07 LSB, and at
+ss_n20C_1v65 code 0 sits at its edge. Signoff's extracted key takes numeric
+capacitors only, so the added fringe keeps its nominal value, while the
+schematic's follows sw_fox_poly_cap (19 % higher at cap_high, 19 % lower at
+cap_low): B reads 0.14 to 0.17 LSB above C at ff_085C_1v95. Sizing the MIMs
+for A instead would leave the drawn circuit, which has its fringe, 0.6 to
+0.9 LSB low. Bottom plates on the upper nodes (attempt 6) moved the figures
+by 0.02 LSB or less.
+
+The code step bench (attempt 6) takes 18, 19 and 16 cycles for the MSB step
+and 12, 11 and 13 for the step to code 24 at tt_027C_1v80, ss_n20C_1v65 and
+ff_085C_1v95, within HOLD_CYCLES, both with the fringe added and on the
+schematic (17, 18 and 16 and 12, 10 and 14 on signoff's extraction alone).
+One divider step run at tt_027C_1v80 took 129 s of CPU on the extraction
+with the fringe and 89 s on the schematic.
+
+Divider trim bracket
+~~~~~~~~~~~~~~~~~~~~
+
+signoff/divider.toml signs the divider off alone, with one row: the
+smaller of the code 0 threshold's distance below 5.5 V and the code 31
+threshold's above it, on every mismatch sample. benches/divider_bracket.sp
+forces two instances, at codes 0 and 31, through 1 kohm and 2 pF from a
+tester, and loads each TAP with the comparator's static preamplifier as
+cells/comparator.sch sizes it, INN at the reference. The run starts from
+zero (uic) with every node of the strings, the trees and the preamplifiers
+at its level for the design's ratios. A node left at 0 V draws its charge
+from the MIM-held nodes, which then relax with the string's 1 us time
+constant: with the preamplifier's nodes left at 0 V, its drain kicked TAP
+0.1 V within 0.1 ns and the threshold read 1.5 % off at 0.2 us. At 2 us
+each tester level takes one Newton step towards TAP = 1.2 V from the tap's
+ratio, and the threshold is read at 9 us, where TAP lies within 3.5 mV of
+1.2 V and the last step to 1.2 V is taken on the tap's ratio. The bench fails a code whose threshold moved by more than 0.01 %
+between 8 us and 9 us.
+
+.. list-table:: Divider trim bracket, 30 mismatch samples a corner
+   :header-rows: 1
+
+   * - View, corner
+     - code 0 below 5.5 V (%)
+     - code 31 above 5.5 V (%)
+     - bracket_pct (%)
+   * - extracted, tt_027C_1v80
+     - 11.24 to 12.38
+     - 11.24 to 12.96
+     - 11.24 to 12.13
+   * - extracted, ss_n20C_1v65
+     - 11.24 to 12.38
+     - 11.24 to 12.96
+     - 11.24 to 12.13
+   * - extracted, ff_085C_1v95
+     - 11.22 to 12.36
+     - 11.24 to 12.96
+     - 11.23 to 12.11
+   * - schematic, tt_027C_1v80
+     - 11.26 to 12.25
+     - 11.02 to 13.10
+     - 11.02 to 12.25
+   * - schematic, ss_n20C_1v65
+     - 11.26 to 12.26
+     - 11.03 to 13.11
+     - 11.03 to 12.26
+   * - schematic, ff_085C_1v95
+     - 11.25 to 12.24
+     - 11.01 to 13.08
+     - 11.01 to 12.24
+
+The extracted rows come from ``signoff run signoff/divider.toml`` (SIGNOFF
+PASS, worst 11.225 % at ff_085C_1v95 sample 26), the schematic rows from
+``signoff sim signoff/divider.toml divider --schematic -D wired=_wired``. The
+extraction renumbers the devices, so the same seeds draw other mismatch on
+the two views, and only the ranges compare. They lie near the macro's
+trimrange rows (code 0 at -11.0 % to -12.8 %, code 31 at +10.5 % to
++13.1 %), which also carry the comparator's offset. The largest drift was
+0.0057 %. One sample takes about 5 s of CPU: 468 time points and 3.7 s of
+analysis, 2.5 s of it in the device models, and 1.5 s to read and expand
+the netlist. The whole configuration, DRC, LVS, extraction, LEF and the 90
+samples, took 4.1 minutes and 8.1 CPU-minutes with two jobs.
+
 Regulation
 ----------
 
@@ -1718,6 +1923,32 @@ follow.
      - make extracted adds each tub's sidewall to signoff's extraction
        (Tub junctions in the extraction), and the macro benches simulate
        that netlist; signoff/pending (tub-sidewall) keeps the approximation.
+   * - The first drawing of the divider read 0.19 to 0.75 LSB high in the
+       divider step bench on signoff's extraction.
+     - The extraction has none of the resistor bodies' fringe, Magic counted
+       metal4 over each capm as 4 % more MIM, parallel tracks coupled
+       string nodes that no MIM joins (up to 15 fF), and the drawn wiring
+       was up to ten times the schematic's estimates.
+     - The fringe is added to the extraction, metal4 covers only each MIM's
+       contact strip, the tracks were rearranged with a shield, and the MIMs
+       were sized for the drawn wiring (Drawn divider).
+   * - The macro's trimrange bench failed its first trial on signoff's
+       extraction of the divider.
+     - Without the fringe the string divides a step from zero high, and
+       code 0 at 4.62 V still read above VREF at 2 us.
+     - The extraction that the macro simulates carries the fringe; trimrange
+       then reads as on the schematic.
+   * - The first trim bracket bench read thresholds 9 % off at 1 us and
+       took 15 us to settle.
+     - Taps, tree nodes and the preamplifier started at 0 V and drew their
+       charge from the MIM-held nodes, which relax with the string's 1 us
+       time constant.
+     - Every node of the strings, trees and preamplifiers starts at its
+       level.
+   * - 30 of its 90 runs then failed the bench's settling check for code 31.
+     - Mismatch moves code 31's threshold by up to 0.8 %, and the 3 us left
+       after the Newton step at 4 us did not settle that step.
+     - The Newton step is taken at 2 us and the threshold read at 9 us.
 
 First cut (two half branches)
 -----------------------------

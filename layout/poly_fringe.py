@@ -29,6 +29,8 @@ def with_fringe(netlist, ground="VSS"):
     shares = fringe(netlist)
     if not shares:
         raise SystemExit("poly_fringe: no res_xhigh_po in the extraction")
+    if ".ends" not in netlist:
+        raise SystemExit("poly_fringe: the extraction has no .ends")
     nets = sorted(net for net in shares if net != ground)
     lines = [f"Cfringe{index} {net} {ground} {shares[net]:.4g}f" for index, net in enumerate(nets)]
     head, end = netlist.rsplit(".ends", 1)

@@ -18,7 +18,7 @@ TRIM_MODE ----->  | |  --EB-->  (one, with  --PHI1B/PHI2B--> [drivers B] --> [la
                                       +-----> [rodlin_ctrl] (SAR, SystemVerilog) <-- trim_start, fuse[4:0]
 ```
 
-The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. Every macro bench simulates the core as extracted: signoff's extraction with each tub's deep n-well sidewall junction added by layout/tub_junctions.py (`make extracted`), since the kit's Magic rules leave that junction out. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
+The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. Every macro bench simulates the core as extracted: signoff's extraction with each tub's deep n-well sidewall junction added by layout/tub_junctions.py (`make extracted`), since the kit's Magic rules leave that junction out. The divider is drawn too (layout/divider.tcl) and signed off alone by signoff/divider.toml, and the macro benches simulate its extraction with the resistor bodies' poly fringe added by layout/poly_fringe.py, which neither the kit's res_xhigh_po model nor Magic provides. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -63,11 +63,11 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 |---|---|
 | `make startup` | netlists the leaf cells, extracts the core and runs the start-up bench at tt_027C_1v80, printing the rise time, the settled error and the start-up energy |
 | `make model` | the model bench at the three corners: block runs for the model's parameters, the model's start-up and the transistor start-up, printing rise_error_pct |
-| `make check` | everything that CI runs: netlists, the core layout and its extraction, the tests of the benches' own code, the trim logic tests in Icarus, `signoff run signoff/core.toml` and `signoff run signoff/rodlin.toml` |
-| `make extracted` | extracts the drawn core with signoff and adds each tub's sidewall junction, writing build/core_extracted.spice, the core that the benches simulate |
+| `make check` | everything that CI runs: netlists, the drawn blocks and their extractions, the tests of the benches' own code, the trim logic tests in Icarus, and `signoff run` on every configuration in signoff/ |
+| `make extracted` | extracts the drawn core with signoff and adds each tub's sidewall junction (build/core_extracted.spice), and the drawn divider with its resistor bodies' poly fringe (build/divider_extracted.spice), the views that the benches simulate |
 | `make startup-tubs` | the start-up on the schematic core with the tub diodes split into their current and charge parts, at the three corners, outside CI: the lowest pump node and the tubs' forward current |
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
-| `make layout` | draws the core with layout/core.tcl in Magic into build/core.gds |
+| `make layout` | draws the core and the divider in Magic (layout/core.tcl, layout/divider.tcl) into build/core.gds and build/divider.gds, each with its LEF |
 | `make model-sweeps` | the model alone at nine supply and temperature points and the slow and fast corners, outside CI (tests/cases/model_sweeps.toml): start-up energy and 1,000 cycles of regulation |
 | `make trim-targets` | transistor trims at tt_027C_1v80 with VOUT forced a quarter code below and above the code 16 threshold, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
@@ -115,7 +115,7 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_units.py` writes the unit table `ladder_units.txt` from the slope of least capacitance, and `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
-| layout/ | `core.tcl`, the Magic script that draws the core, and `tub_junctions.py`, which adds the tubs' sidewall junctions to its extraction |
+| layout/ | `core.tcl` and `divider.tcl`, the Magic scripts that draw the core and the divider, `tub_junctions.py`, which adds the tubs' sidewall junctions to the core's extraction, and `poly_fringe.py`, which adds the resistor bodies' fringe to the divider's |
 | benches/ | ngspice testbenches, the command benches (accuracy, model, twin) and the model's start-up testbench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
 | model/ | `rodlin.sv`, the real-number model of the macro |
