@@ -67,14 +67,20 @@ build/%.gds build/%.lef: layout/%.tcl | build
 	@test -s build/$*.lef || { echo "$*.tcl wrote no LEF"; exit 1; }
 
 build/core.gds: cells/ladder_units.txt
+build/divider.gds: cells/divider.sch
 
 # the drawn core as the macro benches simulate it: signoff's extraction, with
-# no extracted netlist of the project's given, and each tub's sidewall junction
-extracted: build/core_extracted.spice
+# no extracted netlist of the project's given, and each tub's sidewall junction;
+# the drawn divider likewise, with its resistor bodies' poly fringe
+extracted: build/core_extracted.spice build/divider_extracted.spice
 
 build/core_extracted.spice: build/core.gds build/core.spice layout/tub_junctions.py
 	signoff extract signoff/core.toml core -D extracted=
 	python3 layout/tub_junctions.py build/extracted/core.spice build/core.gds $@
+
+build/divider_extracted.spice: build/divider.gds build/divider.spice layout/poly_fringe.py cells/gen_divider.py
+	signoff extract signoff/divider.toml divider -D extracted=
+	python3 layout/poly_fringe.py build/extracted/divider.spice $@
 
 # the macro benches simulate every drawn block as extracted
 startup model model-sweeps stress trim-targets ladder crossings: layout
@@ -134,6 +140,7 @@ check: netlists core layout extracted
 	python3 tests/bench/test_units.py
 	python3 tests/bench/test_window_steps.py
 	python3 tests/bench/test_tub_junctions.py
+	python3 tests/bench/test_poly_fringe.py
 	python3 tests/bench/test_startup_tubs.py
 	python3 tests/bench/test_accuracy.py
 	python3 tests/bench/test_twin.py

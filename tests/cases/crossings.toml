@@ -44,7 +44,7 @@ temp = 85
 res = "low"
 cap = "low"
 
-# the drawn core as extracted, with its tubs' sidewall junctions (make extracted)
+# the drawn blocks as extracted, the core with its tubs' sidewall junctions (make extracted)
 [library]
 cells = ["core", "clockgen", "gate", "comparator", "divider"]
 schematic = "build/{cell}.spice"
@@ -56,6 +56,22 @@ name = "core"
 layout = "build/core.gds"
 extracted = "build/core_extracted.spice"
 ports = "VDD VSS PHI1A PHI2A PHI1B PHI2B VOUT"
+
+[[cell]]
+name = "clockgen"
+layout = "build/clockgen.gds"
+ports = "CLK EA EB PHI1A PHI2A PHI1B PHI2B VDD VSS"
+
+[[cell]]
+name = "comparator"
+layout = "build/comparator.gds"
+ports = "STROBE INP INN CMP VDD VSS"
+
+[[cell]]
+name = "divider"
+layout = "build/divider.gds"
+extracted = "build/divider_extracted.spice"
+ports = "VOUT TAP CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS"
 
 # ngspice's KLU solver, as in signoff/rodlin.toml
 [spice]
