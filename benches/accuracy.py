@@ -5,8 +5,8 @@ import argparse
 import re
 import subprocess
 
-from ngspice_run import (BenchError, expand, flat_devices, instances_of, models_only, number, read_file,
-                         run_bench, run_ngspice, signoff_run, subcircuit_body)
+from ngspice_run import (BenchError, divider_supply_state, expand, flat_devices, instances_of, models_only, number,
+                         read_file, run_bench, run_ngspice, signoff_run, subcircuit_body)
 
 TARGET_V = 5.5
 TRIM_TEMP = 27.0
@@ -14,7 +14,7 @@ TRIM_VDD = 1.8
 FUSE_CODE = 16
 
 # Trim timeline: only the blocks that act in trim mode, with VOUT ramped up
-# by the tester so that the string never starts from a false operating point
+# by the tester from zero
 FORCE_RAMP = 0.5e-6
 START_AT = 1.0e-6
 
@@ -117,6 +117,11 @@ CSTROBE strobe 0 10f
 XDIVIDER vout tap code0 code1 code2 code3 code4 vdd 0 divider
 XCOMPARATOR strobe tap vref cmp vdd 0 comparator
 
+* The run starts from zero (uic) with the supply and select lines at their
+* levels, because the operating point put the extracted string on a false
+* solution at ff_085C_1v95 (t0 at 2.4 V and t31 at -0.7 V with VOUT at 0).
+{divider_supply_state("xdivider", 0)}
+
 * Tester pins
 VRST rst_src 0 PWL(0 0 200n 0 201n {{vdd}})
 RRST rst_src rst_n 1k
@@ -148,7 +153,7 @@ CDONE raw_done 0 10f
 .control
 set num_threads=1
 save vdd vout raw_done code0 code1 code2 code3 code4
-tran 5n {number(end)}
+tran 5n {number(end)} uic
 meas tran supply avg v(vdd) from=100n to={number(end)}
 let half = 0.5*supply
 meas tran done_at when v(raw_done)=$&half rise=1

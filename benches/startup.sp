@@ -6,7 +6,7 @@ Rodlin start-up into the sensor load
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
+save v(vout) i(vsupply) v(vsupply_source) v(en)
 + v(xdut.xcore.na1) v(xdut.xcore.na2) v(xdut.xcore.na3) v(xdut.xcore.na4) v(xdut.xcore.na5)
 + v(xdut.xcore.na6) v(xdut.xcore.na7) v(xdut.xcore.na8) v(xdut.xcore.na9) v(xdut.xcore.na10)
 + v(xdut.xcore.nb1) v(xdut.xcore.nb2) v(xdut.xcore.nb3) v(xdut.xcore.nb4) v(xdut.xcore.nb5)
@@ -15,26 +15,18 @@ save v(vout) i(vsupply) v(vsupply_source) v(en) v(cmp)
 * Stop at the first crossing of 5.39 V, then run 6 us more for the settled
 * figure (the mean of its last 4 us), because a fixed length long enough for
 * ss_n20C_1v65 would spend most of the typical and fast runs in regulation.
-* An above decision before the crossing means that the loop regulates below
-* 5.39 V: the run then settles 6 us from that decision and reports the
-* settled error, but no rise time or energy. A run with neither by 21 us
-* after EN has missed the 20 us rise time already and ends there, with its
-* length as the rise time, a lower bound, and the mean of its last 4 us.
-* CMP may start high from the operating point, so the stops are set after
-* the first decisions, 0.3 us into the run.
-stop when time > 0.3u
-tran 5n 27.2u
-delete all
+* The loop may decide above before the crossing, because the tap leads VOUT
+* while it rises fast, and VOUT then creeps up as the string settles, so a
+* decision does not end the rise. A run that has not crossed by 21 us after
+* EN has missed the 20 us rise time already and ends there, with its length
+* as the rise time, a lower bound, and the mean of its last 4 us.
 stop when v(vout) > 5.39
-stop when v(cmp) > 0.8
 stop when time > 21.2u
-resume
+tran 5n 27.2u
 let last = length(time) - 1
 let t_cross = time[last]
 let crossed = v(vout)[last] gt 5.39
-let regulating = v(cmp)[last] gt 0.8
-let reached = crossed + regulating
-if reached = 0
+if crossed = 0
   echo "startup: VOUT did not reach 5.39 V by $&t_cross s, so the rise time is a lower bound"
   let t_end = t_cross
   let t_stop = t_cross
@@ -59,23 +51,19 @@ echo "final_error_pct = $&final_error_pct"
 * Rise from EN to within 2 % of 5.5 V, and the supply energy up to it. A
 * run that never rose gives its length as a lower bound of the rise, but no
 * energy, since the energy to a rise that never came is not known.
-if regulating = 0
-  meas tran t_enable when v(en)=0.9 rise=1
-  if crossed
-    meas tran t_settled when v(vout)=5.39 rise=1
-    let supply_power = -v(vsupply_source) * i(vsupply)
-    meas tran energy integ supply_power from=t_enable to=t_settled
-    let energy_nj = energy * 1e9
-    echo "energy_nj = $&energy_nj"
-  else
-    let t_settled = t_end
-    echo "startup: no start-up energy, since VOUT never rose"
-  end
-  let rise_us = (t_settled - t_enable) * 1e6
-  echo "rise_us = $&rise_us"
+meas tran t_enable when v(en)=0.9 rise=1
+if crossed
+  meas tran t_settled when v(vout)=5.39 rise=1
+  let supply_power = -v(vsupply_source) * i(vsupply)
+  meas tran energy integ supply_power from=t_enable to=t_settled
+  let energy_nj = energy * 1e9
+  echo "energy_nj = $&energy_nj"
 else
-  echo "startup: the loop regulates below 5.39 V, so there is no rise time"
+  let t_settled = t_end
+  echo "startup: no start-up energy, since VOUT never rose"
 end
+let rise_us = (t_settled - t_enable) * 1e6
+echo "rise_us = $&rise_us"
 
 * lowest pump node of either branch over the whole run
 let node_min_v = vecmin(v(xdut.xcore.na1))

@@ -392,6 +392,67 @@ added, so the setup figures above are those of the timing bench run after
 the change, the same as before it. See ripple attempt 12 for what the short
 hold did.
 
+Drawn clock generator
+~~~~~~~~~~~~~~~~~~~~~
+
+layout/clockgen.tcl draws the clock generator (build/clockgen.gds, 104.2 um
+by 9.2 um, 1005 um2). R1 is one straight 100 um res_high_po stripe, which
+sets the block's length. Each body is drawn 0.16 um shorter than its
+schematic L, because Magic extracts a 0.35 um stripe as
+sky130_fd_pr__res_high_po_0p35 with l equal to the body plus 0.16 um, and
+signoff's LVS compares l within 1 %. The kit's combined library, which
+signoff loads, defines the _0p35 device as res_high_po at w = 0.35 um, so
+both views simulate the same model. The slow inverters, phase gates and
+ramp switches sit together at the centre, and branch A's enable latch and
+NOR2 drivers are the same drawing as branch B's, mirrored about the shared
+phase1_b, phase2_b and window nets. Each MIM's top plate is contacted along
+one edge only, because Magic counts metal4 over a MIM as coupling to its
+bottom plate, which the kit's MIM model already holds. The extraction holds
+the schematic's 60 devices and 92.3 fF of wiring (clockgen.wiring_fF).
+
+signoff/clockgen.toml signs the block off alone. benches/clockgen_nonoverlap.sp
+drives CLK at 10 MHz with 1 ns edges, holds EA and EB high, and loads each
+phase with the first inverters of the five driver stages that it feeds in
+the core, with 27.5 fF of phase line from signoff's extraction of the core
+(14.1 fF of it between the PHI1 and PHI2 lines of a branch). The row takes
+the shortest time, over both branches and both edges, from one phase falling
+through VDD/2 to the other rising through VDD/2.
+
+.. list-table:: Clock generator alone, ``signoff sim signoff/clockgen.toml``
+   at commit 076e44e (ns)
+   :header-rows: 1
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - non-overlap, extracted
+     - 4.72
+     - 4.79
+     - 5.05
+   * - non-overlap, schematic with wire estimates
+     - 4.11
+     - 4.11
+     - 4.49
+   * - PHI2 falling to PHI1 rising, extracted
+     - 15.88
+     - 15.29
+     - 18.68
+   * - PHI2 falling to PHI1 rising, schematic
+     - 14.33
+     - 13.51
+     - 17.24
+
+The shortest gap is always PHI1 falling to PHI2 rising, and the two
+branches differ by 8.5 ps at most. In the macro's timing bench on the
+extraction the non-overlap is 4.57 to 4.67, 4.53 to 4.69 and 4.94 to
+5.01 ns, PHI1 starts 16.09, 15.56 and 18.88 ns after CLK, and an enable
+change reaches PHI1 in 6.74, 5.79 and 8.74 ns, with no strength-table error
+and no short phase. The timing bench's short-phase check allows 1 ns
+between the branch's PHI2 width and the time from phase2_b falling to the
+clock edge, and the extraction passes it at ss_n20C_1v65 with 30 ps to
+spare (165 ps at tt_027C_1v80 and 235 ps at ff_085C_1v95).
+
 Comparator and tap
 ------------------
 
@@ -429,6 +490,67 @@ Every tap is within the quarter LSB that the plan asks, and so are the four
 crossings (worst +0.21 LSB, code 31 at ss_n20C_1v65_rc_high, see Crossings).
 The divider reaches this with a MIM across each of the four upper segments,
 with the poly's fringe drawn beside the string, and with C4 from VOUT to TAP.
+
+Drawn comparator
+~~~~~~~~~~~~~~~~
+
+layout/comparator.tcl draws the comparator (build/comparator.gds, 18.8 um
+by 23.5 um, 442 um2). Both input pairs, the preamplifier's Ma1 and Ma2 and
+the latch's M1 and M2, are 2x2 crosses of two equal fingers each, with end
+dummies whose drain, gate and source sit on the pair's common node (c1 or
+tail), which LVS drops. The two halves of the preamplifier and latch are
+drawn by the same calls in a mirrored frame. x and y swap tracks on the
+axis, STROBE rises on the axis in metal3, the tail device Mt is drawn
+vertically on the axis, and VSS shields run beside the a1n and a1p tracks.
+The extraction gives x 2.981 fF and y 2.880 fF, p 2.861 fF and q 2.910 fF,
+a1n 4.494 fF and a1p 4.401 fF, and 54.2 fF of wiring in all
+(comparator.wiring_fF).
+
+signoff/comparator.toml signs the block off alone.
+benches/comparator_decision.sp strobes it through copies of the gate's last
+two STROBE inverters from a 1 ns edge behind 1 kohm, loads CMP with a copy
+of the gate's NOR2 input stage and 10 fF of macro wire, and feeds TAP
+through a network fitted to the divider's impedance at t15 (within 1 % at
+DC and 1 to 22 % from 10 MHz to 10 GHz), with the five transmission gates
+as kit devices and C4 as a kit MIM to VOUT. The string holds about 15 % of a
+step on TAP for 0.6 us, so the bench steps VREF by 1 mV either side during
+reset and holds TAP still. The decision is timed from STROBE rising through
+VDD/2 to CMP crossing VDD/2, with a 10 ps step, and a wrong decision counts
+as 100 ns. A 2 ps step gave the same decisions within 1.5 %, while a 5 ns
+step made one wrong decision at ff_085C_1v95.
+
+.. list-table:: Comparator decision (ns), ``signoff sim`` at commit 956569e
+   :header-rows: 1
+
+   * - View
+     - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - comparator alone, extracted
+     - 2.19
+     - 2.77
+     - 2.18
+   * - comparator alone, schematic with wire estimates
+     - 1.41
+     - 1.81
+     - 1.27
+   * - macro comparator bench (resolve_ns), extracted
+     - 2.29
+     - 2.89
+     - 2.01
+   * - macro comparator bench, schematic
+     - 1.53
+     - 1.94
+     - 1.35
+
+The extraction decides about 0.5 to 0.9 ns later, mostly in regeneration,
+because p and q carry 2.9 fF of wiring that the schematic does not
+estimate. Neither view made a wrong decision. The extracted offset is 0.31,
+0.58 and 0.83 mV at ss_n20C_1v65, tt_027C_1v80 and ff_085C_1v95 against the
+schematic's 0.35, 0.6 and 0.86 mV, which comes from Ma3 drawn 1 % longer so
+that a tie reads as above. At ff_085C_1v95 that leaves about 0.1 mV for a
+decision 1 mV below, so a TAP stepped through the divider network, which
+reaches only 0.90 mV by the strobe, is decided wrongly there.
 
 Divider step attempts
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1949,6 +2071,40 @@ follow.
      - Mismatch moves code 31's threshold by up to 0.8 %, and the 3 us left
        after the Newton step at 4 us did not settle that step.
      - The Newton step is taken at 2 us and the threshold read at 9 us.
+   * - The first drawing of the clock generator failed DRC (capm.11).
+     - Via stacks sat within 1.34 um of the MIMs' metal3.
+     - The MIMs and the stacks were moved apart.
+   * - The drawn clock generator's non-overlap read 5.05 ns at ff_085C_1v95
+       against 4.49 ns on the schematic.
+     - 3 fF of wire on late2, the slow inverter's output, added 0.73 ns.
+     - The slow inverters, phase gates and ramp switches sit together at
+       the centre.
+   * - The macro's timing bench counted 43 short phases at ss_n20C_1v65 on
+       the extracted clock generator.
+     - Wiring on clock_b and phase2_b delayed the end of PHI2 past the
+       bench's 1 ns allowance; the phases themselves were not short.
+     - The drivers moved next to the phase gates, the switches to the
+       centre (clock_b 4.9 fF in place of 6.6 fF), and phase2_b got its own
+       lowest track. The check passes with 30 ps to spare at ss_n20C_1v65.
+   * - A clock generator with a phase that never rose voided the
+       non-overlap bench instead of giving a figure.
+     - The bench printed its message as an error line, which signoff takes
+       for an ngspice error.
+     - The message was reworded; with EA tied low the bench prints
+       nonoverlap_ns = 0.
+   * - Every below decision of the first drawn comparator was wrong (an
+       offset of about 2.5 mV).
+     - STROBE ran over the y half, so y had 0.44 fF to STROBE against x's
+       0.24 fF.
+     - STROBE rises on the axis in metal3.
+   * - 1.1 to 1.8 mV of offset remained.
+     - The x and y tracks sat at different heights, Mt's tail sat on the q
+       side, the drain cross-over's arms had contacts in the diffusion and
+       the a1 tracks coupled unequally to p and q. The latch moves about
+       9 mV for each fF of imbalance between p and q.
+     - x and y swap tracks on the axis, Mt is drawn on the axis, the
+       cross-over stays in the channel, VSS shields run beside the a1
+       tracks, and p and q share one track with equal gate stubs.
 
 First cut (two half branches)
 -----------------------------

@@ -9,6 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "cells"))
 from gen_divider import poly_fringe_ff  # noqa: E402
 
+# The kit scales the fringe with sw_fox_poly_cap, 1.19 at cap_high, and an
+# extraction that signoff accepts holds numbers only. The fringe is taken at
+# ff_085C_1v95's value, because there VOUT rises fastest and a string short
+# of fringe lets the tap lead VOUT, so the loop decided above 60 mV early
+# and VOUT crept up for 6 us after the start-up at the nominal value.
+CORNER_SCALE = 1.19
+
 RESISTOR = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+\S+\s+sky130_fd_pr__res_xhigh_po\w*\s.*\bl=([\d.eE+-]+)", re.I)
 
 
@@ -21,7 +28,7 @@ def fringe(netlist):
             length = float(match[3])
             length = length * 1e6 if length < 1e-3 else length
             for net in match[1], match[2]:
-                shares[net] += poly_fringe_ff(length) / 2
+                shares[net] += CORNER_SCALE * poly_fringe_ff(length) / 2
     return shares
 
 

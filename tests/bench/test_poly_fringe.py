@@ -25,12 +25,13 @@ C0 t1 VSS 0.55f
 
 class PolyFringe(unittest.TestCase):
     def test_half_a_body_at_each_end(self):
-        print("each body's fringe split between its two ends", flush=True)
+        print("each body's fringe at cap_high split between its two ends", flush=True)
         shares = poly_fringe.fringe(EXTRACTION)
-        self.assertAlmostEqual(shares["u1"], poly_fringe_ff(280.68) / 2)
-        self.assertAlmostEqual(shares["VOUT"], poly_fringe_ff(280.68) / 2)
-        self.assertAlmostEqual(shares["t1"], poly_fringe_ff(2.57))
-        self.assertAlmostEqual(shares["t2"], (poly_fringe_ff(2.57) + poly_fringe_ff(289.945)) / 2)
+        self.assertEqual(poly_fringe.CORNER_SCALE, 1.19)
+        self.assertAlmostEqual(shares["u1"], 1.19 * poly_fringe_ff(280.68) / 2)
+        self.assertAlmostEqual(shares["VOUT"], 1.19 * poly_fringe_ff(280.68) / 2)
+        self.assertAlmostEqual(shares["t1"], 1.19 * poly_fringe_ff(2.57))
+        self.assertAlmostEqual(shares["t2"], 1.19 * (poly_fringe_ff(2.57) + poly_fringe_ff(289.945)) / 2)
         self.assertNotIn("s1_0", shares)
 
     def test_capacitors_inside_the_subcircuit(self):
@@ -47,7 +48,7 @@ class PolyFringe(unittest.TestCase):
     def test_lengths_in_metres(self):
         print("an l given in metres counts as um", flush=True)
         shares = poly_fringe.fringe(EXTRACTION.replace("l=2.57", "l=2.57e-06"))
-        self.assertAlmostEqual(shares["t1"], poly_fringe_ff(2.57))
+        self.assertAlmostEqual(shares["t1"], 1.19 * poly_fringe_ff(2.57))
 
     def test_no_resistor(self):
         print("an extraction without res_xhigh_po is refused", flush=True)
