@@ -748,6 +748,30 @@ for A instead would leave the drawn circuit, which has its fringe, 0.6 to
 0.9 LSB low. Bottom plates on the upper nodes (attempt 6) moved the figures
 by 0.02 LSB or less.
 
+In the whole macro, view B with the fringe at its nominal value made the
+start-up at ff_085C_1v95 decide above at 5.33 V, 4.6 us after EN, because
+the tap leads VOUT while VOUT rises at about 1 V/us. VOUT then crept up
+with the string's settling, to 5.46 V 6 us later, and the accuracy bench's
+window drift check failed on the same creep. poly_fringe.py therefore adds
+the fringe at its cap_high value (1.19 times nominal, attempt 7), the corner
+where VOUT rises fastest. The other corners then carry too much fringe and
+their taps lag VOUT, which only delays a decision while VOUT rises slowly:
+
+.. list-table:: Divider step bench, attempt 7 (view B, fringe at cap_high),
+   codes 0, 15 and 31 (LSB)
+   :header-rows: 1
+
+   * - tt_027C_1v80
+     - ss_n20C_1v65
+     - ff_085C_1v95
+   * - -0.16, -0.05, 0.00
+     - -0.33, -0.34, -0.29
+     - +0.17, +0.15, +0.22
+
+With attempt 7 the start-up at ff_085C_1v95 crosses 5.39 V 4.66 us after EN
+with no earlier decision (``signoff sim`` of the start-up bench), and the
+accuracy bench trims to code 17 and regulates 0.31 % low at -20 C.
+
 The code step bench (attempt 6) takes 18, 19 and 16 cycles for the MSB step
 and 12, 11 and 13 for the step to code 24 at tt_027C_1v80, ss_n20C_1v65 and
 ff_085C_1v95, within HOLD_CYCLES, both with the fringe added and on the
@@ -2105,6 +2129,21 @@ follow.
      - x and y swap tracks on the axis, Mt is drawn on the axis, the
        cross-over stays in the channel, VSS shields run beside the a1
        tracks, and p and q share one track with equal gate stubs.
+   * - On the extracted divider the accuracy bench trimmed to code 0 at
+       ff_085C_1v95, and its regulation then failed the window drift check.
+     - The trim run started from an operating point, which put the string
+       on a false solution (t0 at 2.4 V and t31 at -0.7 V with VOUT at 0 V),
+       so TAP sat at 2.37 V with VOUT forced to 5.5 V.
+     - The trim run starts from zero (uic) with the supply and select lines
+       at their levels, as the SAR bench's tree run does.
+   * - The start-up bench gave no rise time at ff_085C_1v95 on the extracted
+       divider.
+     - The loop decided above at 5.33 V while the tap led VOUT, and the bench
+       took an above decision before the crossing for a loop that regulates
+       below 5.39 V.
+     - The fringe of the extraction is taken at its cap_high value (Drawn
+       divider, attempt 7), and the bench runs to the crossing or to 21 us
+       whatever the loop decides.
 
 First cut (two half branches)
 -----------------------------
