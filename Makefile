@@ -13,7 +13,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 DRAWN_LEAVES := $(filter $(LEAVES),$(DRAWN))
 NETLISTS := $(patsubst %,build/%.spice,$(LEAVES)) $(patsubst %,build/%_wired.spice,$(DRAWN_LEAVES))
 
-.PHONY: all netlists core layout extracted startup startup-tubs model model-sweeps stress trim-targets ladder crossings plots check clean
+.PHONY: all netlists core layout extracted startup startup-tubs model model-sweeps stress trim-targets ladder crossings pictures plots check clean
 
 all: netlists
 
@@ -124,6 +124,10 @@ crossings: netlists extracted
 	status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tests/cases/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || status=1; \
 	done; exit $$status
+
+# pictures of the drawn blocks for the datasheet, from their GDS
+pictures: layout
+	python3 doc/layouts.py
 
 # datasheet plots from a sign-off run or the signoff sim folders beside it.
 # The distribution's Python is used, because it has python3-matplotlib.

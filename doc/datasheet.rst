@@ -116,18 +116,19 @@ only with the comparator and VREF in place.
 Characteristics
 ---------------
 
-Every figure below names its source: *extracted* is the macro with the
-drawn core as signoff extracts it, each tub's deep n-well sidewall junction
-added (see below), and the other blocks on transistors from their
-schematics; *schematic* is the macro with the core's schematic (leaf cells
-netlisted from xschem with junction areas and estimated wire loads); and
-*model* is the real-number SystemVerilog model with parameters from block
+Every figure below names its source. *Extracted* is the macro with the
+drawn core, divider, comparator and clock generator as signoff extracts
+them, each tub's deep n-well sidewall junction added to the core and the
+resistor bodies' fringe added to the divider (see below), and the gate on
+transistors from its schematic with junction areas and estimated wire
+loads. *Schematic* is the macro with every block's schematic (leaf cells
+netlisted from xschem with junction areas and estimated wire loads).
+*Model* is the real-number SystemVerilog model with parameters from block
 runs at the corner. The rows and their limits are the specification's. The
 corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
 capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
-capacitance). Figures marked *CI* come from ``signoff run
-signoff/rodlin.toml`` in the clean-clone CI run of commit f42b280, whose
-table the README reproduces.
+capacitance). Figures marked *CI* come from ``signoff run`` in the
+clean-clone CI run of commit {CI_COMMIT}, whose tables the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -140,57 +141,57 @@ table the README reproduces.
      - Source
    * - rise time, EN to 5.39 V, CL 2 pF (us)
      - 20
-     - 7.555
-     - 17.357
-     - 4.555
+     - 7.756
+     - 18.058
+     - 4.660
      - extracted, CI
    * - settled VOUT at code 16 against 5.5 V (%)
      - ±2
-     - -1.09
-     - -1.26
-     - -0.95
+     - -1.02
+     - -1.21
+     - -1.18
      - extracted, CI
    * - start-up energy from VDD, EN to 5.39 V (nJ)
      - 4 (tt)
-     - 0.632
-     - 0.966
-     - 0.575
+     - 0.674
+     - 1.041
+     - 0.608
      - extracted, CI (the row at tt, the start-up bench's figure at ss and ff)
    * - ripple once settled (mV peak to peak)
      - 100
-     - 66.6
-     - 55.2
-     - 54.5
+     - 62.9
+     - 52.8
+     - 53.5
      - extracted, CI
    * - supply current in regulation (uA)
      - 50 (tt)
-     - 23.1
      - 24.7
-     - 27.4
+     - 26.5
+     - 29.5
      - extracted, CI (the row at tt, the regulation bench's figure at ss and ff)
    * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
      - ±1.5
-     - -0.66 to -0.16 over all nine points
+     - -0.58 to -0.20 over all nine points
      -
      -
      - extracted, CI
    * - model rise time against the transistors (%)
      - ±10
-     - -3.64
-     - +2.24
-     - -2.21
+     - -2.15
+     - +3.50
+     - -1.19
      - model against extracted, CI
    * - lowest pump node during start-up (V)
      -
-     - -0.304
+     - -0.305
      - -0.456
-     - -0.294
+     - -0.296
      - schematic with split tub diodes, ``make startup-tubs``
    * - largest forward current of a tub junction during start-up (nA)
      -
+     - 0.63
      - 0.60
-     - 0.58
-     - 130
+     - 142
      - schematic with split tub diodes, ``make startup-tubs``
    * - rise time of the core alone into 2 pF and 11 Mohm (us)
      - 20
@@ -198,6 +199,25 @@ table the README reproduces.
      - 14.66
      - 4.26
      - extracted, signoff/core.toml, CI
+   * - comparator decision for 1 mV either side of VREF (ns)
+     - 5
+     - 2.18
+     - 2.77
+     - 2.18
+     - extracted, signoff/comparator.toml, CI
+   * - clock non-overlap at VDD/2 (ns)
+     - 3 (minimum)
+     - 4.72
+     - 4.79
+     - 5.05
+     - extracted, signoff/clockgen.toml, CI
+   * - smaller of the code 0 and code 31 threshold distances from 5.5 V, divider
+       alone, 30 mismatch samples (%)
+     - 8 (minimum)
+     - 11.24 (worst)
+     - 11.24 (worst)
+     - 11.23 (worst)
+     - extracted, signoff/divider.toml, CI
 
 The kit's extraction rules leave out each tub's sidewall junction to the
 substrate, so the project adds it to signoff's extraction as a capacitor of
@@ -207,6 +227,113 @@ although the kit's junction holds about 15 % less charge at the typical
 corner and 30 % less at the fast one, and they carry no forward current. The tubs'
 forward current therefore comes from a start-up on the schematic core,
 whose tub diodes are the kit's ps2dn split into its current and its charges.
+The dip below VSS reaches -0.46 V at ss_n20C_1v65 and drives at most
+142 nA (ff_085C_1v95, 85 C) into the substrate, so the pump nodes are not
+precharged.
+
+Neither the kit's res_xhigh_po model nor Magic gives the divider's resistor
+bodies their sidewall fringe, so the project adds it to signoff's
+extraction as one capacitor per string node, 181 fF in all, at the value
+that the kit gives at high capacitance. The tap then follows a VOUT step
+within -0.34 to +0.22 LSB at the three corners on the extracted view, and
+within -0.22 to +0.15 LSB on the schematic, whose fringe follows the corner.
+
+Device stress
+-------------
+
+``make stress`` (outside CI) runs the start-up bench on the extracted macro
+at each corner and records, over the start-up and 6 us of regulation, the
+extremes of every MIM's voltage and of each device class. The table gives
+the worst of the three corners against the ranges where the kit's models
+are valid (SkyWater SKY130 device details, "MiM Capacitor" and the 1.8 V
+and 5.0 V/10.5 V NMOS FET pages). VBS counts forward bias as positive for
+both polarities, and each diffusion is taken as the source in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Quantity
+     - Model range
+     - tt
+     - ss
+     - ff
+   * - cap_mim_m3_1, last ladder stage (na10, nb10)
+     - across the plates (V)
+     - 0 to 5.0
+     - -1.16 to 5.30
+     - -0.99 to 5.20
+     - -1.28 to 5.40
+   * - cap_mim_m3_1, ninth ladder stage
+     - across the plates (V)
+     - 0 to 5.0
+     - -0.76 to 5.13
+     - -0.63 to 4.94
+     - -0.96 to 5.33
+   * - cap_mim_m3_1, divider C4 (VOUT to TAP)
+     - across the plates (V)
+     - 0 to 5.0
+     - -0.02 to 4.29
+     - -0.01 to 4.27
+     - 0.00 to 4.27
+   * - nfet_g5v0d10v5 (transfer devices)
+     - largest VDS, VGS (V)
+     - 11.0, 5.5
+     - 1.92
+     - 1.94
+     - 1.90
+   * - nfet_g5v0d10v5
+     - VBS (V)
+     - 0 to -5.5
+     - -1.92 to +0.87
+     - -1.94 to +0.91
+     - -1.90 to +0.82
+   * - nfet_01v8
+     - largest VDS, VGS (V)
+     - 1.95
+     - 2.21, 2.30
+     - 2.06, 2.10
+     - 2.37, 2.53
+   * - nfet_01v8
+     - VBS (V)
+     - -1.95 to +0.3
+     - -2.31 to +0.44
+     - -2.06 to +0.45
+     - -2.56 to +0.41
+   * - pfet_01v8
+     - largest VDS, VGS (V)
+     - 1.95
+     - 2.31, 2.33
+     - 2.15, 2.10
+     - 2.65, 2.69
+   * - pfet_01v8
+     - VBS (V)
+     - -1.95 to +0.3
+     - -2.31 to +0.51
+     - -2.10 to +0.48
+     - -2.65 to +0.61
+   * - res_xhigh_po (divider), res_high_po (gate, clock generator)
+     - terminal to body (V)
+     -
+     - -0.13 to 5.48
+     - -0.11 to 5.46
+     - -0.13 to 5.46
+
+The transfer devices run at VBS = +VD by their bulk tie: the p-well joins
+the drain, so the body-source junction is forward biased by the diode's
+own drop, 0.4 V to 0.6 V in regulation and up to 0.9 V during the rise,
+outside the 0 to -5.5 V where the kit's model is valid. The last two ladder
+capacitors of each branch hold their node's level against a driver output
+at VSS, so they pass the MIM's 5.0 V range by up to 0.4 V. The 1.8 V
+devices pass their 1.95 V range where an internal node swings beyond the
+rails. At ff_085C_1v95 the worst are in the comparator, whose preamplifier
+output a1n reaches 0.61 V above VDD while TAP is still low and whose latch
+node n2 falls 0.70 V below VSS, the clock generator's late2, which reaches
+2.37 V, and a node in one of the gate's flops, 0.41 V below VSS. In the
+comparator's own bench, with TAP at VREF, a1n stays between 1.43 V and
+2.36 V. The worst device of
+each class and each MIM's extremes at every corner are in the run folder's
+stress.csv. The run does not record when an extreme occurs.
 
 Trim procedure
 --------------
@@ -322,19 +449,53 @@ Area
 The ladder holds 171 MIM units, a CTOT of 2.224 pF at tt_027C_1v80 (the
 twin bench's measured unit), 12 % less than the 2.536 pF of the first ladder
 with the slope a = -0.69. The slope and the unit count are chosen as the
-design notes describe (Slope and size): the least CTOT that rises in 18 us
-or less at ss_n20C_1v65 on the extracted core.
+design notes describe (Slope and size): the least CTOT that rose in 18 us
+or less at ss_n20C_1v65 on the extracted core with the other blocks on their
+schematics. With every block but the gate extracted, the rise there is
+18.06 us.
 
-The drawn core (both ladders, their tubs, guard rings and drivers) covers
-11602 um2, the figure of signoff's LVS run of signoff/core.toml in the CI run
-of commit f42b280. The divider,
-comparator, gate and clock generator are not part of the drawn layout. From their device
-areas the macro is estimated at about 19600 um2: the divider's MIM
-capacitors take 2670 um2, its 1490 um of 0.35 um res_xhigh_po about
-2300 um2 with spacing, the 259 devices of the gate (57), clock generator
-(28), comparator (30) and the divider's tree and code buffers (144) about
-2600 um2 with their wiring, and the gate's eight hold-delay inverters
-(L = 1.5 um) about 60 um2 more. This is an estimate, not a drawn figure.
+Every analog block but the gate is drawn, and each drawn block's area is
+the figure of signoff's LVS run of its own configuration in the CI run of
+commit {CI_COMMIT}:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - core (both ladders, their tubs, guard rings and drivers)
+     - 239.4 x 48.5
+     - 11602
+   * - divider (string, MIMs, tree and code buffers)
+     - 302.5 x 54.6
+     - 16506
+   * - clock generator
+     - 104.6 x 9.6
+     - 1005
+   * - comparator
+     - 18.8 x 23.5
+     - 442
+   * - gate (not drawn, estimated at 10 um2 a device with its wiring for its
+       57 devices, and 60 um2 for its eight hold-delay inverters)
+     -
+     - about 630
+
+The drawn blocks cover 29555 um2, and with the gate the macro comes to
+about 30200 um2 before the top-level wiring between the blocks. The
+divider's cell holds its 302 um string along its full width, and its tree
+and MIMs fill the lower half from the middle, so about a third of its
+rectangle is empty. Each drawn block has a LEF abstract (build/NAME.lef,
+written by its layout script) that signoff's lef check holds to the layout.
 
 .. image:: core_layout.png
    :alt: the drawn core
+
+.. image:: divider_layout.png
+   :alt: the drawn divider
+
+.. image:: clockgen_layout.png
+   :alt: the drawn clock generator
+
+.. image:: comparator_layout.png
+   :alt: the drawn comparator

@@ -5,11 +5,13 @@ These notes hold the measured figures of the macro, each design failure with
 its cause and fix, and every recorded attempt at a limit that was missed.
 Every figure names the run that made it and its view. *Schematic* means leaf
 cells on transistors with junction areas and estimated wire loads, the core
-as its schematic too. *Extracted* means the drawn core as signoff extracts
-it, with the tubs' sidewall junctions that make extracted adds, in the macro
-with the other blocks on their schematics; every macro bench of the
-sign-off runs on this view. *Model* means the real-number model of
-model/rodlin.sv.
+as its schematic too. *Extracted* means the drawn core, divider, comparator
+and clock generator as signoff extracts them, with the tubs' sidewall
+junctions and the divider's resistor fringe that make extracted adds, in
+the macro with the gate on its schematic; every macro bench of the
+sign-off runs on this view. Figures of runs made before those blocks were
+drawn say that the other blocks were on their schematics. *Model* means the
+real-number model of model/rodlin.sv.
 
 The pump after the first cut
 ----------------------------
@@ -299,8 +301,8 @@ signoff/core.toml passed DRC, LVS (273 devices and 7 ports), extraction
 (1119 fF of wiring) and core_rise_time at the three corners, and caught the
 planted missing via2 under the driver outputs by LVS. The core covers
 11602 um2 (LVS figure of that run), against 14386 um2 for the 195 units of
-the a = -0.69 ladder. doc/core_layout.png is drawn from build/core.gds by
-doc/core_layout.py.
+the a = -0.69 ladder. doc/layouts.py draws doc/core_layout.png from
+build/core.gds, and the other drawn blocks' pictures likewise.
 
 Tub junctions in the extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1002,16 +1004,15 @@ Start-up
 
 The start-up bench raises EN at 0.2 us with the nominal code 16 and CL 2 pF,
 stops at the first crossing of 5.39 V and then runs 6 us on for the settled
-figure (the mean of the last 4 us). If the comparator decides above before
-VOUT crosses 5.39 V, the loop regulates low: the bench then settles from that
-decision and prints the settled error but no rise time, so a low output
-still fails main_function with its figure. A run with neither by 21 us
-after EN ends there and prints its length as the rise time, a lower bound
-that already fails the row, with the mean of its last 4 us as the settled
-error. Run: the sign-off run of the clean-clone CI run of commit f42b280,
-extracted core with its tub junctions (each run folder's cells.spice holds
-the project's extraction and its 22 tub capacitors), with the
-truncation-error tolerance of 2.
+figure (the mean of the last 4 us). A decision above before the crossing
+does not end the rise, because the tap can lead VOUT while VOUT rises fast
+(Drawn divider, attempt 7). A run that has not crossed by 21 us after EN
+ends there and prints its length as the rise time, a lower bound that
+already fails the row, with the mean of its last 4 us as the settled error.
+Run: the sign-off run of the clean-clone CI run of commit {CI_COMMIT}, every
+drawn block extracted, the core with its tub junctions and the divider with
+its fringe (each run folder's cells.spice holds both project extractions),
+with the truncation-error tolerance of 2.
 
 .. list-table:: Start-up bench (extracted)
    :header-rows: 1
@@ -1021,24 +1022,34 @@ truncation-error tolerance of 2.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - rise_us (EN to 5.39 V)
-     - 7.56
-     - 17.36
-     - 4.56
+     - 7.76
+     - 18.06
+     - 4.66
    * - final_error_pct (code 16, untrimmed)
-     - -1.09
-     - -1.26
-     - -0.95
+     - -1.02
+     - -1.21
+     - -1.18
    * - energy_nj (EN to the crossing)
-     - 0.632
-     - 0.966
-     - 0.575
+     - 0.674
+     - 1.041
+     - 0.608
    * - node_min_v (lowest pump node)
-     - -0.310
+     - -0.313
      - -0.312
-     - -0.290
+     - -0.294
 
-The rise at ss_n20C_1v65 keeps 2.64 us of margin to the 20 us row, as the
-ladder was sized for 18 us or less there (Slope and size). The a = -0.69
+With the core alone extracted and the other blocks on their schematics
+(clean-clone CI of commit f42b280) the rise took 7.56, 17.36 and 4.56 us
+and the energy was 0.632, 0.966 and 0.575 nJ. The drawn clock generator's
+PHI1 starts 1.5 to 1.9 ns later after CLK than the schematic's (Drawn clock
+generator), so each phase transfers for less time, and its wiring and the
+comparator's add to the switched capacitance: the rise at ss_n20C_1v65
+lost 0.70 us and the energy grew by 4 to 8 %.
+
+The rise at ss_n20C_1v65 keeps 1.94 us of margin to the 20 us row. The
+ladder was sized for 18 us or less there with the other blocks on their
+schematics (Slope and size), and their extraction took 0.06 us of that
+margin more. The a = -0.69
 ladder rose in 7.56, 18.36 and 4.56 us with 2.536 pF, so the new ladder
 rises 1.0 us sooner at ss_n20C_1v65 with 12 % less capacitance, and its
 start-up energy is 2 to 5 % lower (0.644, 1.017 and 0.599 nJ before). Against the core bench
@@ -1066,24 +1077,28 @@ diode over the run.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - rise_us
-     - 7.75
-     - 18.76
+     - 7.86
+     - 19.06
      - 4.66
    * - final_error_pct
+     - -1.08
+     - -1.25
      - -1.09
-     - -1.27
-     - -0.94
    * - node_min_v
-     - -0.304
+     - -0.305
      - -0.456
-     - -0.294
+     - -0.296
    * - tub_peak_ua
+     - 6.3e-4 (0.63 nA)
      - 6.0e-4 (0.60 nA)
-     - 5.8e-4 (0.58 nA)
-     - 0.130 (130 nA)
+     - 0.142 (142 nA)
 
-Run: ``make startup-tubs`` on the 57-column ladder, 1415 s of CPU for the
-three corners on a machine shared with other runs. The flatter ladder puts
+Run: ``make startup-tubs`` on the 57-column ladder at commit {CI_COMMIT},
+every block on its schematic with its wire estimates, 1213 s of CPU for the
+three corners beside the stress run. The schematic macro rises 0.30 us
+later at ss_n20C_1v65 than in the run of commit f42b280 (18.76 us, 1415 s
+of CPU), and between the two the divider's MIMs and wire estimates were
+resized for its drawing. The flatter ladder puts
 more capacitance in its last stages, and their first PHI2 edge pushes the
 even nodes further below VSS than the a = -0.69 ladder did (-0.315 V at
 ss_n20C_1v65 there, with 1.8 pA of tub current). The tubs' junctions now
@@ -1091,8 +1106,9 @@ carry at most 0.6 nA at the slow and typical corners and 130 nA at
 ff_085C_1v95, into the substrate under the p+ guard ring and the n-well
 collector ring that surround the ladders. The bench reports the peak
 current, not its charge or duration. No precharge of the even nodes was
-added for it. The schematic core rises in 18.76 us at
-ss_n20C_1v65, against 17.36 us on the extracted core, because its tub diodes
+added for it, since that would add a circuit for a current six orders below
+the milliamperes that the plan feared. The schematic core rises in 19.06 us at
+ss_n20C_1v65, against 18.06 us on the extracted core, because its tub diodes
 are larger than the drawn tubs (18.7 um against 16.5 um of perimeter in
 branch A). On the extracted core the lowest node is about -0.3 V (start-up
 bench), since its sidewall capacitors hold at low bias the charge that the
@@ -1736,6 +1752,60 @@ trimrange samples, whose circuit did not change, took 5 minutes more than
 in the run of commit ef92f4a. The run of commit d7c05fc, which changed only
 documents, gave the same 212 values in 22.9 minutes and 130.5 CPU-minutes
 (spec check 17.3 minutes, faults 4.7 minutes).
+
+Drawing the divider, comparator and clock generator was timed before the
+macro's configuration took them: one 10 us macro run at tt_027C_1v80 with
+the start-up stimulus and nothing saved but VOUT took 301 s of one thread
+with the three blocks extracted (26509 time points, 126200 iterations) and
+255 s with them on their schematics (26734 time points, 132555
+iterations), so the extracted blocks cost 18 % more per time point. The
+divider's extraction holds the schematic's 36 resistors and no new string
+node, the comparator's 42 devices (six dummies), and the clock generator's
+60, with 84, 107 and 222 capacitors.
+
+Two benches were made cheaper to pay for that:
+
+* The accuracy bench's trim strobes the comparator from the bench, 2 ns
+  after each clock edge through 200 ohm, as the trimrange bench does, in
+  place of the gate, whose switching took three quarters of the trim run.
+  The gate's trim-mode hold (both branches off) is checked in the
+  regulation run's trim-mode tail instead, at every point. One trim at
+  tt_027C_1v80 took 29.5 s against 112 s and chose the same code 17, and
+  one accuracy point took 159 s against 229 s.
+* The trimrange bench holds each trial for three cycles in place of five.
+  Each variant below was run by ``signoff sim`` on the schematic divider
+  and comparator, six samples at tt_027C_1v80 and three each at
+  ss_n20C_1v65 and ff_085C_1v95, with two jobs, and a reference that holds
+  each trial 2 us after 4 us of settling at tt_027C_1v80 only.
+
+.. list-table:: Trimrange trial length
+   :header-rows: 1
+
+   * - Trials
+     - CPU a sample at tt_027C_1v80
+     - Thresholds against five cycles
+   * - nine of five cycles from 2 us (before)
+     - 16.6 s
+     - within one bisection step (0.078 %) of the reference at every
+       sample
+   * - nine of three cycles from 2 us (chosen)
+     - 12.5 s
+     - 7 of 24 values one or two steps off, the code 0 thresholds at
+       ff_085C_1v95 further from 5.5 V
+   * - nine of two cycles from 2 us
+     - 10.8 s
+     - 6 of 12 values at tt_027C_1v80 one step off
+   * - seven of three cycles from the middle of the range
+     - 11.3 s
+     - one sample's code 31 four steps (0.31 %) low: its first trial, taken
+       at 2 us near the threshold, read the string before it had settled
+   * - seven of five cycles from the middle of the range
+     - 14.7 s
+     - the same sample four steps low
+   * - nine of three cycles with a 20 ns step limit (four samples at
+       tt_027C_1v80 and ff_085C_1v95, extracted blocks)
+     - the same
+     - identical
 
 Time of each bench in the CI run of commit f42b280, from its run folders.
 Each run is one ngspice thread, so its wall time under the CI's load is

@@ -8,7 +8,9 @@ to 12, and a cycle-by-cycle reading of the first cut's regulation waveforms
 added the rows from 13 on. A third review read the landed macro, its
 clean-clone CI run and the capacitance-distribution paper against the design,
 and added rows 26 to 35. Rows 36 and 37 come from the runs that resized the
-ladder for its slope. Each row gives the failing case, its severity, the
+ladder for its slope. A fourth review read the plan for the rest of the
+analog drawn and the electrode variant, with the landed macro's CI run, and
+added rows 38 to 44. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. A run marked *not yet run* has
 not been made on the current circuit.
 
@@ -74,13 +76,21 @@ not been made on the current circuit.
      - During start-up odd nodes dip below ground and forward-bias the deep
        n-well of the next tub into the substrate.
      - risks start-up and latch-up
-     - A ps2dn diode per tub in the schematic. A p+ guard ring to VSS and an
-       n-well collector to VDD around the ladder in the layout. Precharge the
-       odd nodes if the dip passes -0.3 V.
-     - startup bench (node_min_v: -0.06 V at tt_027C_1v80, -0.23 V at
-       ss_n20C_1v65, -0.06 V at ff_085C_1v95, above the -0.3 V that would
-       call for precharge); the tub current figure and the guard rings are
-       still open
+     - A ps2dn diode per tub in the schematic, and a p+ guard ring to VSS
+       and an n-well collector to VDD around the ladder in the layout. The
+       plan would precharge the odd nodes once the dip passed -0.3 V. The
+       dip now passes it, so it is judged by its measured current: at most
+       0.63 nA at tt_027C_1v80 and ss_n20C_1v65 and 142 nA at
+       ff_085C_1v95 (85 C), against the milliamperes that the failing case
+       feared. On this ladder the even nodes dip lowest. No node is
+       precharged, which would add a circuit for a current six orders below
+       that.
+     - CI start-up of commit {CI_COMMIT} (node_min_v -0.313, -0.312 and
+       -0.294 V on the extracted core, whose sidewall capacitors carry no
+       current), make startup-tubs on the schematic core with the split
+       tub diodes (node_min_v -0.305, -0.456 and -0.296 V, tub_peak_ua
+       6.3e-4, 6.0e-4 and 0.142); the guard rings are drawn in
+       layout/core.tcl
    * - 7
      - With the loop open the output reaches about 11 V at ff, and a trim
        from a discharged ladder puts 5.5 V across the output device's gate
@@ -400,3 +410,74 @@ not been made on the current circuit.
        of VOUT.
      - regulation at ff_085C_1v95_rc_low (signoff sim of
        tests/cases/crossings.toml): 77.0 mV
+   * - 38
+     - The electrode variant's 390-unit ladder cannot hold its ripple: the
+       load and divider take 150 fC a cycle, A gives 112 fC and B 263 fC, so
+       one B cycle nearly fills 100 mV (225, 180 and 144 mV by count).
+     - blocks the electrode variant's ripple
+     - Size CTOT and an output reservoir together (445 to 513 units with
+       3 pF by count), the reservoir as two MIMs in series.
+     - not yet run: the electrode variant is not built (signoff/pending,
+       electrode-variant)
+   * - 39
+     - A gate rule that steps down and pumps on an above decision gives
+       103.5 mV of ripple at ss_n20C_1v65 with the mic macro's steps,
+       against 57.4 mV today.
+     - blocks ripple at ss
+     - The gate's rule stays. Any change to it must keep the mic macro's
+       regulation at ss_n20C_1v65 and at the slow crossing.
+     - regulation bench at every corner (CI of commit {CI_COMMIT}: 62.9,
+       52.8 and 53.5 mV); the rule is unchanged
+   * - 40
+     - Block rows far from the macro's needs: a 50 ns comparator limit
+       passes a comparator that resolves after the gate samples (5.41 to
+       8.54 ns after the strobe), and a 0 ns non-overlap passes a clock
+       generator with none.
+     - costs coverage
+     - The comparator's decision is locked at 5 ns, a wrong decision
+       counted as 100 ns, and the non-overlap at 3 ns at VDD/2.
+     - signoff/comparator.toml (2.18 to 2.77 ns) and signoff/clockgen.toml
+       (4.72 to 5.05 ns), extracted, CI of commit {CI_COMMIT}
+   * - 41
+     - Repeating start-up, accuracy, regulation and the model for the
+       electrode variant adds at least 93 CPU-minutes to 130 to 165, past
+       the 200 that a 2-core machine finishes within a landing's 120
+       minutes.
+     - costs CI time
+     - The whole of CI within 200 CPU-minutes. The accuracy bench's trims
+       are strobed by the bench (112 s to 30 s a trim), and the trimrange
+       trials hold three cycles in place of five (16.6 s to 12.5 s a
+       sample at tt_027C_1v80).
+     - CI time of two clean-clone runs in the design notes (Simulation
+       time); the variant itself is not built yet
+   * - 42
+     - A divider drawn as unit stripes everywhere puts 585 resistors into
+       every macro run, about 5.7 times its cost, and 550 string nodes
+       escape the precharge's nodeset.
+     - costs CI time and risks a false operating point
+     - Unit stripes only in the trim section, one long stripe per upper
+       and lower segment, 36 resistors as in the schematic, and every
+       string node labelled.
+     - one 10 us macro run at tt_027C_1v80: 301 s on the extracted blocks
+       against 255 s on their schematics; trimrange and regulation at every
+       corner in CI of commit {CI_COMMIT}
+   * - 43
+     - Row 6 was stale: it gave the first cut's node_min_v and called the
+       tub current open, while the start-up had passed the -0.3 V at which
+       the plan said to precharge the odd nodes.
+     - costs a wrong record
+     - Row 6 is restated from today's runs and judges the dip by its
+       measured current.
+     - make startup-tubs at the three corners and the CI start-up (row 6)
+   * - 44
+     - No run checked the voltage across each device. The last ladder
+       nodes and the divider's C4 sit near the MIM's 5.0 V range, and the
+       transfer devices run with VBS = +VD.
+     - costs margin (ratings)
+     - make stress (outside CI) records the extremes of every MIM and each
+       device class over start-up and regulation at the three corners, and
+       the datasheet lists them against the kit's model ranges. The last
+       two ladder MIMs reach 5.40 V, the 1.8 V devices see transient
+       excursions up to 2.69 V, and the transfer devices 0.9 V of forward
+       VBS; the design is not changed for them.
+     - make stress at the three corners (datasheet, Device stress)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pump core layout picture"""
+"""Pictures of the drawn blocks"""
 
 import sys
 from pathlib import Path
@@ -8,8 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "core.gds"
-PNG = ROOT / "doc" / "core_layout.png"
+BLOCKS = ["core", "divider", "comparator", "clockgen"]
 
 # GDS layer, fill colour, stipple, shown from the bottom up
 LAYERS = [
@@ -27,20 +26,22 @@ LAYERS = [
 ]
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS} is missing: run make layout first")
+def draw(block):
+    gds = ROOT / "build" / f"{block}.gds"
+    png = ROOT / "doc" / f"{block}_layout.png"
+    if not gds.exists():
+        sys.exit(f"{gds} is missing: run make layout first")
 
     # read the layout and report its size
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(gds))
     top = layout.top_cell()
     box = top.dbbox()
-    print(f"core: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+    print(f"{block}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
     # draw the chosen layers only
     view = lay.LayoutView()
-    view.load_layout(str(GDS), False)
+    view.load_layout(str(gds), False)
     view.clear_layers()
     for name, layer, datatype, colour, stipple in LAYERS:
         props = lay.LayerPropertiesNode()
@@ -55,13 +56,21 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.max_hier()
-    view.zoom_box(box.enlarged(2, 2))
+    margin = max(box.width(), box.height()) / 100
+    view.zoom_box(box.enlarged(margin, margin))
 
-    # save at a width that keeps the tubs and drivers legible
-    width = 1600
-    height = int(width * (box.height() + 4) / (box.width() + 4))
-    view.save_image(str(PNG), width, height)
-    print(f"wrote {PNG.relative_to(ROOT)} ({width} x {height})")
+    # save at a width that keeps the devices legible, the long thin blocks shorter
+    width = 1600 if box.width() > 100 else 800
+    height = max(60, int(width * (box.height() + 2 * margin) / (box.width() + 2 * margin)))
+    view.save_image(str(png), width, height)
+    print(f"wrote {png.relative_to(ROOT)} ({width} x {height})")
+
+
+def main():
+    for block in sys.argv[1:] or BLOCKS:
+        if block not in BLOCKS:
+            sys.exit(f"{block} is not a drawn block: {' '.join(BLOCKS)}")
+        draw(block)
 
 
 if __name__ == "__main__":

@@ -18,46 +18,51 @@ TRIM_MODE ----->  | |  --EB-->  (one, with  --PHI1B/PHI2B--> [drivers B] --> [la
                                       +-----> [rodlin_ctrl] (SAR, SystemVerilog) <-- trim_start, fuse[4:0]
 ```
 
-The ladders and drivers of both branches form the cell core, which is drawn in Magic (layout/core.tcl) and signed off on its own by signoff/core.toml. Every macro bench simulates the core as extracted: signoff's extraction with each tub's deep n-well sidewall junction added by layout/tub_junctions.py (`make extracted`), since the kit's Magic rules leave that junction out. The divider is drawn too (layout/divider.tcl) and signed off alone by signoff/divider.toml, and the macro benches simulate its extraction with the resistor bodies' poly fringe added by layout/poly_fringe.py, which neither the kit's res_xhigh_po model nor Magic provides. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
+Every analog block but the gate is drawn in Magic by a short script of its own in layout/, and each is signed off alone by its configuration in signoff/: the core (both ladders with their drivers), the divider, the comparator and the clock generator. Every macro bench simulates them as extracted. Two of the extractions carry what the kit's Magic rules leave out: each tub's deep n-well sidewall junction is added to the core's by layout/tub_junctions.py, and the resistor bodies' poly fringe to the divider's by layout/poly_fringe.py (`make extracted`). The gate stays a schematic. model/rodlin.sv is a real-number SystemVerilog model of the macro whose parameters come from block runs at each corner; it serves the trim logic's testbench and the long sweeps. doc/datasheet.rst is the datasheet.
 
 ![Drawn core](doc/core_layout.png)
 
+![Drawn divider](doc/divider_layout.png)
+
 ## Results
 
-The table below was written by `signoff run signoff/rodlin.toml` in a clean-clone CI run of commit f42b280 (`.ci/run`, build/signoff/rodlin/spec/table.md), which ended in SIGNOFF PASS. The macro's transistor figures come from the drawn core as extracted, with each tub's sidewall junction added by `make extracted`, and the gate, clock generator, comparator and divider on transistors from their schematics with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic; the start-up run folders' cells.spice hold the project's extraction of the core. The tub sidewalls are one capacitor each at the slow corner's junction (signoff/pending, tub-sidewall, says why). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
+The tables below were written by `signoff run` in a clean-clone CI run of commit {CI_COMMIT} (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 17.357 | us | ss_n20C_1v65 | 4.5555 | 17.357 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0915 | % | tt_027C_1v80 | -1.0915 | -1.0915 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.2622 | % | ss_n20C_1v65 | -1.2622 | -0.94736 | met on the schematic |
-| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.6607 | % | ss_n20C_1v65 temp=85 | -0.6607 | -0.1551 | met on the schematic |
-| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 66.601 | mV | tt_027C_1v80 | 54.519 | 66.601 | met on the schematic |
-| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.63153 | nJ | tt_027C_1v80 | 0.63153 | 0.63153 | met on the schematic |
-| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 23.076 | uA | tt_027C_1v80 | 23.076 | 23.076 | met on the schematic |
-| untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -11.039 | % | tt_027C_1v80 sample 10 | -12.758 | -11.039 | met on the schematic |
-| untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.492 | % | ss_n20C_1v65 sample 30 | 10.492 | 13.07 | met on the schematic |
-| self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met on the schematic |
-| logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 18.058 | us | ss_n20C_1v65 | 4.6604 | 18.058 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0163 | % | tt_027C_1v80 | -1.0163 | -1.0163 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.2122 | % | ss_n20C_1v65 | -1.2122 | -1.0163 | met on the schematic |
+| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.5782 | % | ss_n20C_1v65 temp=85 | -0.5782 | -0.2038 | met on the schematic |
+| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 62.891 | mV | tt_027C_1v80 | 52.78 | 62.891 | met on the schematic |
+| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.6735 | nJ | tt_027C_1v80 | 0.6735 | 0.6735 | met on the schematic |
+| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 24.699 | uA | tt_027C_1v80 | 24.699 | 24.699 | met on the schematic |
+| untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -10.961 | % | ss_n20C_1v65 sample 3 | -12.914 | -10.961 | met |
+| untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.336 | % | ff_085C_1v95 sample 4 | 10.336 | 13.617 | met |
+| self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
+| worst distance of the chosen code from the ideal code for the forced target (model) | at most 1 | 0 | LSB | tt_027C_1v80 | 0 | 0 | met |
+| logic outputs that are unknown after reset, in Icarus | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | -3.641 | % | tt_027C_1v80 | -3.641 | 2.237 | met on the schematic |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 3.501 | % | ss_n20C_1v65 | -2.146 | 3.501 | met on the schematic |
 | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.0139 |  | tt_027C_1v80 | 1.0139 | 1.0139 | missed on the schematic (stretch) |
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.5551 | us | tt_027C_1v80 | 7.5551 | 7.5551 | met on the schematic (stretch) |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.7564 | us | tt_027C_1v80 | 7.7564 | 7.7564 | met on the schematic (stretch) |
 
-The drawn core alone, from `signoff run signoff/core.toml` in the same CI run (extracted with its tub sidewalls; DRC and LVS passed, and the planted layout fault was caught):
+Each drawn block alone, from `signoff run signoff/core.toml`, `divider.toml`, `comparator.toml` and `clockgen.toml` in the same CI run (each extracted, with DRC, LVS and its LEF passed; the core's planted layout fault was caught):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | both branches from bench phases into 2 pF and 11 Mohm, from the first clock edge to 5.39 V (extracted) | at most 20 | 14.66 | us | ss_n20C_1v65 | 4.2602 | 14.66 | met |
+| smaller of the code 0 threshold below and the code 31 threshold above 5.5 V, TAP at 1.2 V through the tree, every mismatch sample (extracted) | at least 8 | 11.225 | % | ff_085C_1v95 sample 26 | 11.225 | 12.133 | met |
+| slower of the decisions for TAP 1 mV above and 1 mV below VREF, STROBE rising to CMP at VDD/2, a wrong decision counted as 100 ns (extracted) | at most 5 | 2.7674 | ns | ss_n20C_1v65 | 2.1794 | 2.7674 | met |
+| shortest time over both branches and both edges from one phase falling through VDD/2 to the other rising through VDD/2 (extracted) | at least 3 | 4.7205 | ns | tt_027C_1v80 | 4.7205 | 5.0531 | met |
 
-The design notes (doc/design_notes.rst) give every block's figures, the ripple attempts, the crossings, the start-up through the split tub diodes on the schematic core (`make startup-tubs`) and the CPU time of each bench.
+The design notes (doc/design_notes.rst) give every block's figures, the ripple attempts, the crossings, the start-up through the split tub diodes on the schematic core (`make startup-tubs`), the device stress (`make stress`) and the CPU time of each bench.
 
 ## Using it
 
-You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY130 PDK under `PDK_ROOT`. The sign-off command `signoff` is a tool that the project needs: it runs the benches at every corner, checks the drawn core (DRC, LVS, extraction) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY130 PDK under `PDK_ROOT`. The sign-off command `signoff` is a tool that the project needs: it runs the benches at every corner, checks the drawn blocks (DRC, LVS, extraction, LEF) and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -67,7 +72,9 @@ You need ngspice, xschem, Magic, Icarus Verilog, Python 3, GNU make and the SKY1
 | `make extracted` | extracts the drawn core with signoff and adds each tub's sidewall junction (build/core_extracted.spice), and the drawn divider with its resistor bodies' poly fringe (build/divider_extracted.spice), the views that the benches simulate |
 | `make startup-tubs` | the start-up on the schematic core with the tub diodes split into their current and charge parts, at the three corners, outside CI: the lowest pump node and the tubs' forward current |
 | `make ladder` | the block run of both ladder branches at the three corners (open-circuit output and output resistance of each strength) |
-| `make layout` | draws the core and the divider in Magic (layout/core.tcl, layout/divider.tcl) into build/core.gds and build/divider.gds, each with its LEF |
+| `make layout` | draws every block that has a script in layout/ (core, divider, comparator, clock generator) in Magic into build/NAME.gds, each with its LEF build/NAME.lef |
+| `make pictures` | draws doc/NAME_layout.png of each drawn block from its GDS with KLayout's Python module |
+| `make stress` | the start-up on the extracted macro at the three corners, outside CI, with the extremes of every MIM's voltage and of each device class (stress.csv in each run folder), for the datasheet's device stress table |
 | `make model-sweeps` | the model alone at nine supply and temperature points and the slow and fast corners, outside CI (tests/cases/model_sweeps.toml): start-up energy and 1,000 cycles of regulation |
 | `make trim-targets` | transistor trims at tt_027C_1v80 with VOUT forced a quarter code below and above the code 16 threshold, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (tests/cases/crossings.toml) |
@@ -115,11 +122,11 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells and their symbols, cells/logic/ (the gates of the gate and clock generator), `core.spice` (both branches) and `rodlin.spice` (the macro); `gen_units.py` writes the unit table `ladder_units.txt` from the slope of least capacitance, and `gen_ladder.py` and `gen_divider.py` write the regular schematics (ladders, drivers, divider) and say so in them |
-| layout/ | `core.tcl` and `divider.tcl`, the Magic scripts that draw the core and the divider, `tub_junctions.py`, which adds the tubs' sidewall junctions to the core's extraction, and `poly_fringe.py`, which adds the resistor bodies' fringe to the divider's |
-| benches/ | ngspice testbenches, the command benches (accuracy, model, twin) and the model's start-up testbench |
+| layout/ | `core.tcl`, `divider.tcl`, `comparator.tcl` and `clockgen.tcl`, the Magic scripts that draw the blocks and write their LEF, `tub_junctions.py`, which adds the tubs' sidewall junctions to the core's extraction, and `poly_fringe.py`, which adds the resistor bodies' fringe to the divider's |
+| benches/ | ngspice testbenches, the command benches (accuracy, model, twin, stress) and the model's start-up testbench |
 | rtl/ | `rodlin_ctrl.sv`, the trim state machine |
 | model/ | `rodlin.sv`, the real-number model of the macro |
 | flow/ | the OpenROAD flow of the trim logic |
 | tests/ | Icarus tests of the trim logic (one of them around the model), tests of the command benches' and the plot script's own code, project test inputs (`cases/`) and planted faults (`faults/`) |
-| signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet, design notes, design review, the layout picture and the datasheet plots with their scripts |
+| signoff/ | the sign-off configurations (the macro, rodlin.toml, and each drawn block alone), the locked limits and the pending list |
+| doc/ | datasheet, design notes, design review, the layout pictures and the datasheet plots with their scripts |
