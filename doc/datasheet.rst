@@ -128,7 +128,7 @@ runs at the corner. The rows and their limits are the specification's. The
 corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
 capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
 capacitance). Figures marked *CI* come from ``signoff run`` in the
-clean-clone CI run of commit {CI_COMMIT}, whose tables the README reproduces.
+clean-clone CI run of commit 670390c, whose tables the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,8 @@ within -0.22 to +0.15 LSB on the schematic, whose fringe follows the corner.
 Device stress
 -------------
 
-``make stress`` (outside CI) runs the start-up bench on the extracted macro
-at each corner and records, over the start-up and 6 us of regulation, the
+``make stress`` (outside CI, on the circuits of commit 670390c) runs the
+start-up bench on the extracted macro at each corner and records, over the start-up and 6 us of regulation, the
 extremes of every MIM's voltage and of each device class. The table gives
 the worst of the three corners against the ranges where the kit's models
 are valid (SkyWater SKY130 device details, "MiM Capacitor" and the 1.8 V
@@ -352,8 +352,8 @@ Trim procedure
 
 The trim at 27 C and 1.8 V chose code 17 at all three corners in the
 accuracy bench (extracted, CI). With VOUT forced a quarter code below and
-above the code 16 threshold (5.4476 V at tt_027C_1v80), the same trim found
-codes 15 and 16 (schematic, trim-targets bench).
+above the code 16 threshold (5.4506 V at tt_027C_1v80), the same trim found
+codes 15 and 16 (extracted, ``make trim-targets``).
 
 Untrimmed spread
 ----------------
@@ -361,7 +361,7 @@ Untrimmed spread
 Before trim, codes 0 and 31 must bracket the nominal output by at least
 -8 % and +8 %. The trimrange bench finds the regulation threshold of each
 code by bisection with VOUT forced, for 30 fixed-seed mismatch samples at
-each corner (schematic, CI):
+each corner (extracted, CI):
 
 .. list-table::
    :header-rows: 1
@@ -370,14 +370,14 @@ each corner (schematic, CI):
      - code 0 (%)
      - code 31 (%)
    * - tt_027C_1v80
-     - -12.68 to -11.04
-     - +10.57 to +12.99
+     - -12.21 to -11.20
+     - +11.12 to +13.38
    * - ss_n20C_1v65
-     - -12.68 to -11.04
-     - +10.49 to +13.07
+     - -12.13 to -10.96
+     - +11.35 to +13.62
    * - ff_085C_1v95
-     - -12.76 to -11.04
-     - +10.57 to +12.84
+     - -12.91 to -11.74
+     - +10.34 to +12.21
 
 One code step is about 0.8 % of 5.5 V.
 
@@ -389,7 +389,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-the sign-off run of the clean-clone CI run of commit f42b280 (extracted).
+the sign-off run of the clean-clone CI run of commit 670390c (extracted).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -411,7 +411,7 @@ mode are in it too. The model bench (benches/model.py) takes every parameter
 from block runs at the corner and then compares the model's start-up with
 the transistors'.
 
-.. list-table:: Model parameters from the block runs on the extracted core (model bench, CI)
+.. list-table:: Model parameters from the block runs on the extracted blocks (model bench, CI)
    :header-rows: 1
 
    * - Parameter
@@ -419,29 +419,29 @@ the transistors'.
      - ss
      - ff
    * - Voc A / B (V)
-     - 10.39 / 11.63
-     - 7.77 / 9.27
-     - 13.58 / 14.99
+     - 10.56 / 11.98
+     - 7.79 / 9.48
+     - 13.67 / 15.28
    * - RCP A / B (Mohm)
-     - 9.96 / 5.40
-     - 11.55 / 6.67
-     - 9.06 / 4.96
+     - 10.30 / 5.71
+     - 11.68 / 7.06
+     - 9.17 / 5.12
    * - CCP A / B (pF)
-     - 0.197 / 0.334
-     - 0.196 / 0.322
-     - 0.189 / 0.357
+     - 0.194 / 0.323
+     - 0.194 / 0.305
+     - 0.189 / 0.351
    * - alpha A / B
-     - 0.753 / 0.846
-     - 0.744 / 0.872
-     - 0.822 / 0.919
+     - 0.803 / 0.912
+     - 0.757 / 0.925
+     - 0.846 / 0.949
    * - VD A / B (V)
-     - 0.452 / 0.491
-     - 0.560 / 0.616
-     - 0.400 / 0.445
+     - 0.517 / 0.566
+     - 0.577 / 0.677
+     - 0.435 / 0.471
    * - model rise time (us)
-     - 7.280
-     - 17.745
-     - 4.455
+     - 7.590
+     - 18.690
+     - 4.605
 
 Area
 ----
@@ -456,7 +456,7 @@ schematics. With every block but the gate extracted, the rise there is
 
 Every analog block but the gate is drawn, and each drawn block's area is
 the figure of signoff's LVS run of its own configuration in the CI run of
-commit {CI_COMMIT}:
+commit 670390c:
 
 .. list-table::
    :header-rows: 1

@@ -1009,7 +1009,7 @@ does not end the rise, because the tap can lead VOUT while VOUT rises fast
 (Drawn divider, attempt 7). A run that has not crossed by 21 us after EN
 ends there and prints its length as the rise time, a lower bound that
 already fails the row, with the mean of its last 4 us as the settled error.
-Run: the sign-off run of the clean-clone CI run of commit {CI_COMMIT}, every
+Run: the sign-off run of the clean-clone CI run of commit 670390c, every
 drawn block extracted, the core with its tub junctions and the divider with
 its fringe (each run folder's cells.spice holds both project extractions),
 with the truncation-error tolerance of 2.
@@ -1093,7 +1093,7 @@ diode over the run.
      - 6.0e-4 (0.60 nA)
      - 0.142 (142 nA)
 
-Run: ``make startup-tubs`` on the 57-column ladder at commit {CI_COMMIT},
+Run: ``make startup-tubs`` on the 57-column ladder at commit 670390c,
 every block on its schematic with its wire estimates, 1213 s of CPU for the
 three corners beside the stress run. The schematic macro rises 0.30 us
 later at ss_n20C_1v65 than in the run of commit f42b280 (18.76 us, 1415 s
@@ -1472,19 +1472,26 @@ logic fault is aimed at it (77 failures with the fault applied).
 
 On transistors, benches/trim_targets.py (``make trim-targets``, outside CI)
 reads the taps through the tree at 27 C and 1.8 V, takes the code 16
-threshold as VREF over its tap ratio (5.4476 V at tt_027C_1v80; the
-comparator's own offset is left out) and trims with the accuracy bench's
-trim deck, gate, divider, comparator and rodlin_ctrl in d_cosim acting,
+threshold as VREF over its tap ratio (5.4506 V at tt_027C_1v80 on the
+extracted divider, 5.4476 V on the schematic; the comparator's own offset is
+left out) and trims with the accuracy bench's trim deck, divider,
+comparator and rodlin_ctrl in d_cosim acting and the strobe from the bench,
 with VOUT forced a quarter code below and above it. It found codes 15 and
-16 as it should (``signoff sim signoff/rodlin.toml trim_targets`` at
-tt_027C_1v80, about 8 CPU-minutes).
+16 as it should (``make trim-targets`` at commit 670390c, 3.2
+CPU-minutes; about 8 CPU-minutes with the gate strobing, on the
+schematic).
 
 The model-moving circuit fault (tests/faults/divider_select_swapped.patch)
 swaps the CODE3 and CODE4 labels at the select buffers of the tree's last two
-levels in cells/divider.sch. The taps then follow the codes in a permuted
-order, which the model takes over from the divider run (code 8 selects t16,
-and so on). Run on a patched copy after ``make netlists``, the sar bench gave
-sar_code 15 LSB and 38 failures, so both rows fail with a value.
+levels in cells/divider.sch, and the pins of the same two buffers in
+layout/divider.tcl, as a layout drawn from that schematic would, so LVS
+still matches. The taps then follow the codes in a permuted order, which
+the model takes over from the divider run (code 8 selects t16, and so on).
+With the schematic alone patched, the drawn divider fails its match and
+make extracted stops, which is a crash, not a catch. Run on a patched copy
+after ``make netlists``, the sar bench gave sar_code 15 LSB and 38 failures,
+so both rows fail with a value; the faults check of the CI of commit
+670390c caught it on the extracted divider.
 
 The branch-B fault (tests/faults/core_branch_b_phases.patch) connects branch
 B's drivers to branch A's phases on the xcore line of cells/rodlin.spice, so
@@ -1807,7 +1814,14 @@ Two benches were made cheaper to pay for that:
      - the same
      - identical
 
-Time of each bench in the CI run of commit f42b280, from its run folders.
+With the divider, comparator and clock generator drawn and signed off
+alone, the clean-clone run of commit 670390c (empty HOME) was green, all
+five configurations SIGNOFF PASS, in 27.7 minutes and 137.3 CPU-minutes
+(rodlin's spec check 17.9 minutes, its faults 7.6 minutes), against 22.4
+minutes and 131.9 CPU-minutes for the run of commit 8b63daf with the core
+alone drawn. {SECOND_RUN}
+
+Time of each bench in the CI run of commit 670390c, from its run folders.
 Each run is one ngspice thread, so its wall time under the CI's load is
 about its CPU time, a little high because eight runs share the machine.
 
@@ -1819,29 +1833,34 @@ about its CPU time, a little high because eight runs share the machine.
      - Time
    * - startup
      - three corners, to the crossing and 6 us more
-     - 19.6 min, ss_n20C_1v65 9.0 min of it
+     - 19.8 min, ss_n20C_1v65 9.8 min of it
    * - accuracy
      - nine points, trim then 6.6 us of regulation
-     - 51.2 min, 5.1 to 6.6 min a point
+     - 30.4 min, 2.4 to 3.8 min a point (51.2 min with the gate
+       strobing the trims, run of commit f42b280)
    * - regulation
      - three corners
-     - 10.2 min
+     - 8.7 min
    * - trimrange
      - 90 mismatch samples
-     - 37.2 min, 18 to 34 s a sample
+     - 31.6 min, at most 36 s a sample (37.2 min with five-cycle trials)
    * - model
      - three corners, the transistor start-up beside the block runs
-     - 11.8 min of wall time, ss_n20C_1v65 6.7 min
+     - 11.8 min of wall time, ss_n20C_1v65 6.6 min
    * - sar, flow, twin
      - one run each
-     - 1.3, 1.9 and 0.5 min
+     - 1.4, 1.7 and 0.4 min
    * - faults
      - reversed code bus (start-up at tt_027C_1v80), branch-B phases
-       (regulation, three corners), divider select and logic faults
-     - 4.4, 4.9, 1.2 and 1.2 min of wall time
-   * - core (signoff/core.toml)
-     - three corners of the extracted core, and the layout checks
-     - about 1 min
+       (regulation, three corners), divider select (with its layout and
+       extraction rebuilt) and logic faults
+     - 7.6 min of wall time in all
+   * - divider (signoff/divider.toml)
+     - 90 mismatch samples, and the layout checks
+     - 4.9 min of samples, about 5 s each
+   * - comparator, clockgen, core
+     - three corners each, and the layout checks
+     - 1.4, 0.5 and 1.4 min
 
 Outside CI, ``signoff sim`` took 54 s for the divider step bench at one
 corner, 65 to 76 s for the timing bench and about 85 s for the ladder

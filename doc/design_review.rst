@@ -85,7 +85,7 @@ not been made on the current circuit.
        feared. On this ladder the even nodes dip lowest. No node is
        precharged, which would add a circuit for a current six orders below
        that.
-     - CI start-up of commit {CI_COMMIT} (node_min_v -0.313, -0.312 and
+     - CI start-up of commit 670390c (node_min_v -0.313, -0.312 and
        -0.294 V on the extracted core, whose sidewall capacitors carry no
        current), make startup-tubs on the schematic core with the split
        tub diodes (node_min_v -0.305, -0.456 and -0.296 V, tub_peak_ua
@@ -426,7 +426,7 @@ not been made on the current circuit.
      - blocks ripple at ss
      - The gate's rule stays. Any change to it must keep the mic macro's
        regulation at ss_n20C_1v65 and at the slow crossing.
-     - regulation bench at every corner (CI of commit {CI_COMMIT}: 62.9,
+     - regulation bench at every corner (CI of commit 670390c: 62.9,
        52.8 and 53.5 mV); the rule is unchanged
    * - 40
      - Block rows far from the macro's needs: a 50 ns comparator limit
@@ -437,7 +437,7 @@ not been made on the current circuit.
      - The comparator's decision is locked at 5 ns, a wrong decision
        counted as 100 ns, and the non-overlap at 3 ns at VDD/2.
      - signoff/comparator.toml (2.18 to 2.77 ns) and signoff/clockgen.toml
-       (4.72 to 5.05 ns), extracted, CI of commit {CI_COMMIT}
+       (4.72 to 5.05 ns), extracted, CI of commit 670390c
    * - 41
      - Repeating start-up, accuracy, regulation and the model for the
        electrode variant adds at least 93 CPU-minutes to 130 to 165, past
@@ -460,7 +460,7 @@ not been made on the current circuit.
        string node labelled.
      - one 10 us macro run at tt_027C_1v80: 301 s on the extracted blocks
        against 255 s on their schematics; trimrange and regulation at every
-       corner in CI of commit {CI_COMMIT}
+       corner in CI of commit 670390c
    * - 43
      - Row 6 was stale: it gave the first cut's node_min_v and called the
        tub current open, while the start-up had passed the -0.3 V at which

@@ -26,7 +26,7 @@ Every analog block but the gate is drawn in Magic by a short script of its own i
 
 ## Results
 
-The tables below were written by `signoff run` in a clean-clone CI run of commit {CI_COMMIT} (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
+The tables below were written by `signoff run` in a clean-clone CI run of commit 670390c (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
