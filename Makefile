@@ -117,7 +117,7 @@ ladder: netlists extracted
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the design notes keep the results
-CROSSINGS := ss_n20C_1v95,ff_085C_1v65,ss_n20C_1v65_rc_high,ff_085C_1v95_rc_low
+CROSSINGS := ss_n20C_1v95,ss_085C_1v65,ff_085C_1v65,ss_n20C_1v65_rc_high,ff_085C_1v95_rc_low
 CROSSING_BENCHES := timing comparator divider_step code_step trimrange ladder regulation startup
 
 crossings: netlists extracted

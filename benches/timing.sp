@@ -14,34 +14,39 @@ ren en_src en 1k
 vtrim trim_src 0 pwl(0 0 3940n 0 3941n {vdd} 4240n {vdd} 4241n 0)
 rtrim trim_src trim 1k
 
-* comparator output: preset to above 2 ns after CLK, a below decision 5 ns later
+* comparator output: preset to above 2 ns after CLK, a below decision 5 ns later.
+* Decisions of cycles 1 to 51 (b below, a above), written into the PWL one
+* cycle per 100 ns:
+*   b bbbbb aa b aaa bbb aa bbabbb bbb bbb abaa aba aba aba bbaaabbab
+* They hold a single above at each strength, a second above stepping down to
+* A and at A, runs of three belows stepping up from A and B and at A and B, an
+* above just after a run that stepped up, and an above just after EN and
+* TRIM_MODE release the count.
 vcmp cmp_src 0 pwl(
-+ 0n {vdd} 105n {vdd} 106n 0 202n 0 203n {vdd} 205n {vdd}
-+ 206n 0 302n 0 303n {vdd} 305n {vdd} 306n 0 402n 0
-+ 403n {vdd} 405n {vdd} 406n 0 502n 0 503n {vdd} 505n {vdd}
-+ 506n 0 602n 0 603n {vdd} 605n {vdd} 606n 0 702n 0
-+ 703n {vdd} 805n {vdd} 806n 0 902n 0 903n {vdd} 1005n {vdd}
-+ 1006n 0 1102n 0 1103n {vdd} 1105n {vdd} 1106n 0 1202n 0
-+ 1203n {vdd} 1405n {vdd} 1406n 0 1502n 0 1503n {vdd} 1505n {vdd}
-+ 1506n 0 1602n 0 1603n {vdd} 1605n {vdd} 1606n 0 1702n 0
-+ 1703n {vdd} 1805n {vdd} 1806n 0 1902n 0 1903n {vdd} 1905n {vdd}
-+ 1906n 0 2002n 0 2003n {vdd} 2005n {vdd} 2006n 0 2102n 0
-+ 2103n {vdd} 2105n {vdd} 2106n 0 2202n 0 2203n {vdd} 2305n {vdd}
-+ 2306n 0 2402n 0 2403n {vdd} 2405n {vdd} 2406n 0 2502n 0
-+ 2503n {vdd} 2505n {vdd} 2506n 0 2602n 0 2603n {vdd} 2605n {vdd}
-+ 2606n 0 2702n 0 2703n {vdd} 2705n {vdd} 2706n 0 2802n 0
-+ 2803n {vdd} 2805n {vdd} 2806n 0 2902n 0 2903n {vdd} 2905n {vdd}
-+ 2906n 0 3002n 0 3003n {vdd} 3205n {vdd} 3206n 0 3302n 0
-+ 3303n {vdd} 3305n {vdd} 3306n 0 3402n 0 3403n {vdd} 3405n {vdd}
-+ 3406n 0 3502n 0 3503n {vdd} 3605n {vdd} 3606n 0 3702n 0
-+ 3703n {vdd} 3705n {vdd} 3706n 0 3802n 0 3803n {vdd} 3905n {vdd}
-+ 3906n 0 4002n 0 4003n {vdd} 4005n {vdd} 4006n 0 4102n 0
-+ 4103n {vdd} 4205n {vdd} 4206n 0 4302n 0 4303n {vdd} 4305n {vdd}
-+ 4306n 0 4402n 0 4403n {vdd} 4405n {vdd} 4406n 0 4502n 0
-+ 4503n {vdd} 4605n {vdd} 4606n 0 4702n 0 4703n {vdd} 4705n {vdd}
-+ 4706n 0 4802n 0 4803n {vdd} 4805n {vdd} 4806n 0 4902n 0
-+ 4903n {vdd} 4905n {vdd} 4906n 0 5002n 0 5003n {vdd} 5105n {vdd}
-+ 5106n 0
++ 0n {vdd} 105n {vdd} 106n 0 202n 0 203n {vdd}
++ 205n {vdd} 206n 0 302n 0 303n {vdd} 305n {vdd}
++ 306n 0 402n 0 403n {vdd} 405n {vdd} 406n 0
++ 502n 0 503n {vdd} 505n {vdd} 506n 0 602n 0
++ 603n {vdd} 605n {vdd} 606n 0 702n 0 703n {vdd}
++ 905n {vdd} 906n 0 1002n 0 1003n {vdd} 1305n {vdd}
++ 1306n 0 1402n 0 1403n {vdd} 1405n {vdd} 1406n 0
++ 1502n 0 1503n {vdd} 1505n {vdd} 1506n 0 1602n 0
++ 1603n {vdd} 1805n {vdd} 1806n 0 1902n 0 1903n {vdd}
++ 1905n {vdd} 1906n 0 2002n 0 2003n {vdd} 2105n {vdd}
++ 2106n 0 2202n 0 2203n {vdd} 2205n {vdd} 2206n 0
++ 2302n 0 2303n {vdd} 2305n {vdd} 2306n 0 2402n 0
++ 2403n {vdd} 2405n {vdd} 2406n 0 2502n 0 2503n {vdd}
++ 2505n {vdd} 2506n 0 2602n 0 2603n {vdd} 2605n {vdd}
++ 2606n 0 2702n 0 2703n {vdd} 2705n {vdd} 2706n 0
++ 2802n 0 2803n {vdd} 2805n {vdd} 2806n 0 2902n 0
++ 2903n {vdd} 2905n {vdd} 2906n 0 3002n 0 3003n {vdd}
++ 3105n {vdd} 3106n 0 3202n 0 3203n {vdd} 3505n {vdd}
++ 3506n 0 3602n 0 3603n {vdd} 3805n {vdd} 3806n 0
++ 3902n 0 3903n {vdd} 4105n {vdd} 4106n 0 4202n 0
++ 4203n {vdd} 4305n {vdd} 4306n 0 4402n 0 4403n {vdd}
++ 4405n {vdd} 4406n 0 4502n 0 4503n {vdd} 4805n {vdd}
++ 4806n 0 4902n 0 4903n {vdd} 4905n {vdd} 4906n 0
++ 5002n 0 5003n {vdd} 5105n {vdd} 5106n 0
 + )
 rcmp cmp_src cmp 1k
 
@@ -65,7 +70,7 @@ save v(xgate.sample) v(xclockgen.phase1_b) v(xclockgen.phase2_b) v(xgate.t1) v(x
 tran 0.1n 5230n
 
 * strength expected at each CLK rising edge: 0 skip, 1 A, 2 B, 3 A and B
-compose expected values 0 3 3 3 3 3 0 2 0 1 1 0 0 1 1 1 0 1 1 1 2 0 1 1 1 2 2 2 3 0 0 1 1 0 0 0 3 0 2 0 0 0 3 3 0 2 2 2 3 0 2
+compose expected values 0 3 3 3 3 3 0 0 2 0 0 0 1 1 1 0 0 1 1 0 1 1 1 2 2 2 3 3 3 0 3 0 0 0 0 0 0 2 0 0 0 0 3 3 0 0 0 1 1 0 1
 let cycles = length(expected)
 
 let supply = vecmax(v(clk))

@@ -120,33 +120,38 @@ T {wire estimate} -480 -30 0 0 0.15 0.15 {}
 N -500 -80 -500 -50 {lab=pump}
 C {lab_pin.sym} -500 10 0 1 {name=l50 lab=VSS}
 T {Run counter: a Johnson pair counts below decisions, terminal ends the run} -240 -320 0 0 0.3 0.3 {}
-T {Run length 3: terminal = NOR(g0_b, g1_b). For 2, take g0_b and g1 on xr1. For 4, take g0 and g1_b, with an inverter on g0_b for g0.} -240 -290 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 -210 0 0 {name=l51 lab=g0_b}
-N -280 -210 -240 -210 {lab=g0_b}
-C {lab_pin.sym} -280 -190 0 0 {name=l52 lab=g1_b}
-N -280 -190 -240 -190 {lab=g1_b}
-C {cells/logic/timing_nor2.sym} -200 -200 0 0 {name=xr1}
+T {g0 g1: 00 after an above or reset, 10 and 11 after one and two belows, 01 after the below that ends a run. terminal = g0 g1 pump: the third below in a row} -240 -290 0 0 0.15 0.15 {}
+C {lab_pin.sym} -280 -220 0 0 {name=l51 lab=g0_b}
+N -280 -220 -240 -220 {lab=g0_b}
+C {lab_pin.sym} -280 -200 0 0 {name=l52 lab=g1_b}
+N -280 -200 -240 -200 {lab=g1_b}
+C {lab_pin.sym} -280 -180 0 0 {name=l58 lab=pump_b}
+N -280 -180 -240 -180 {lab=pump_b}
+C {cells/logic/timing_nor3.sym} -200 -200 0 0 {name=xr1}
 C {lab_pin.sym} -200 -230 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} -200 -170 0 0 {name=l54 lab=VSS}
-N -160 -200 -120 -200 {lab=terminal}
-N -120 -200 -40 -200 {lab=terminal}
-N -120 -200 -120 -60 {lab=terminal}
-N -120 -60 -40 -60 {lab=terminal}
-C {lab_pin.sym} -120 -130 0 0 {name=l55 lab=terminal}
-C {lab_pin.sym} -80 -220 0 0 {name=l56 lab=pump_b}
-N -80 -220 -40 -220 {lab=pump_b}
-C {lab_pin.sym} -80 -80 0 0 {name=l57 lab=pump_b}
-N -80 -80 -40 -80 {lab=pump_b}
-C {lab_pin.sym} -280 -20 0 0 {name=l58 lab=g1_b}
+N -160 -200 -100 -200 {lab=terminal}
+N -100 -200 -100 -190 {lab=terminal}
+N -100 -190 -40 -190 {lab=terminal}
+C {lab_pin.sym} -120 -200 0 0 {name=l55 lab=terminal}
+C {lab_pin.sym} -80 -210 0 0 {name=l56 lab=pump_b}
+N -80 -210 -40 -210 {lab=pump_b}
+C {lab_pin.sym} -80 -70 0 0 {name=l57 lab=pump_b}
+N -80 -70 -40 -70 {lab=pump_b}
+C {lab_pin.sym} -280 -40 0 0 {name=l61 lab=g0_b}
+N -280 -40 -240 -40 {lab=g0_b}
+C {lab_pin.sym} -280 -20 0 0 {name=l76 lab=g1_b}
 N -280 -20 -240 -20 {lab=g1_b}
-C {cells/logic/timing_inverter.sym} -200 -20 0 0 {name=xr2}
+C {lab_pin.sym} -280 0 0 0 {name=l77 lab=pump_b}
+N -280 0 -240 0 {lab=pump_b}
+C {cells/logic/timing_nand3.sym} -200 -20 0 0 {name=xr2}
 C {lab_pin.sym} -200 -50 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} -200 10 0 0 {name=l60 lab=VSS}
-N -160 -20 -140 -20 {lab=g1}
-N -140 -20 -140 -180 {lab=g1}
-N -140 -180 -40 -180 {lab=g1}
-C {lab_pin.sym} -140 -100 0 0 {name=l61 lab=g1}
-C {cells/logic/timing_nor3.sym} 0 -200 0 0 {name=xr3}
+N -160 -20 -120 -20 {lab=no_down}
+C {lab_pin.sym} -120 -20 0 1 {name=l78 lab=no_down}
+T {no_down = pump + g0 + g1: a below, or an above after a below, keeps k;} -280 30 0 0 0.15 0.15 {}
+T {only a second above in a row steps it down} -280 45 0 0 0.15 0.15 {}
+C {cells/logic/timing_nor2.sym} 0 -200 0 0 {name=xr3}
 C {lab_pin.sym} 0 -230 0 0 {name=l62 lab=VDD}
 C {lab_pin.sym} 0 -170 0 0 {name=l63 lab=VSS}
 N 40 -200 100 -200 {lab=next_g0}
@@ -168,9 +173,9 @@ N 360 -190 380 -190 {lab=g0_b}
 C {lab_pin.sym} 380 -190 0 1 {name=lh5f lab=g0_b}
 C {lab_pin.sym} 240 -120 0 1 {name=lh5g lab=g0_b}
 N 240 -120 -60 -120 {lab=g0_b}
-N -60 -120 -60 -40 {lab=g0_b}
-N -60 -40 -40 -40 {lab=g0_b}
-C {cells/logic/timing_nor3.sym} 0 -60 0 0 {name=xr4}
+N -60 -120 -60 -50 {lab=g0_b}
+N -60 -50 -40 -50 {lab=g0_b}
+C {cells/logic/timing_nor2.sym} 0 -60 0 0 {name=xr4}
 C {lab_pin.sym} 0 -90 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 0 -30 0 0 {name=l70 lab=VSS}
 N 40 -60 100 -60 {lab=next_g1}
@@ -190,8 +195,8 @@ C {lab_pin.sym} 320 -80 0 0 {name=lh7d lab=VDD}
 C {lab_pin.sym} 320 -20 0 0 {name=lh7e lab=VSS}
 N 360 -50 380 -50 {lab=g1_b}
 C {lab_pin.sym} 380 -50 0 1 {name=lh7f lab=g1_b}
-T {Strength count: t1 (B or more) and t2 (A and B) hold k as a thermometer. A run that ends steps k up, an above steps it down, reset sets A and B} -1000 60 0 0 0.3 0.3 {}
-T {next_t1_b = !(reset + t2 + pump (terminal + t1))} -920 60 0 0 0.2 0.2 {}
+T {Strength count: t1 (B or more) and t2 (A and B) hold k as a thermometer. A run that ends steps k up, a second above in a row steps it down, reset sets A and B} -1000 60 0 0 0.3 0.3 {}
+T {next_t1_b = !(reset + t2 + no_down (terminal + t1))} -920 60 0 0 0.2 0.2 {}
 T {series PMOS 1.26 um, NMOS in series 0.84 um, for edges near a minimum gate} -920 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 160 0 0 {name=MK1P1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -880 160 0 1 {name=l76 lab=VDD}
@@ -215,12 +220,12 @@ C {sky130_fd_pr/nfet_01v8.sym} -480 700 0 0 {name=MK1N5 L=0.15 W=0.84 nf=1 mult=
 C {lab_pin.sym} -460 700 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} -920 160 0 0 {name=l86 lab=reset}
 C {lab_pin.sym} -920 260 0 0 {name=l87 lab=t2}
-C {lab_pin.sym} -920 380 0 0 {name=l88 lab=pump}
+C {lab_pin.sym} -920 380 0 0 {name=l88 lab=no_down}
 C {lab_pin.sym} -780 380 0 0 {name=l89 lab=terminal}
 C {lab_pin.sym} -780 470 0 0 {name=l90 lab=t1}
 C {lab_pin.sym} -920 600 0 0 {name=l91 lab=reset}
 C {lab_pin.sym} -780 600 0 0 {name=l92 lab=t2}
-C {lab_pin.sym} -640 600 0 0 {name=l93 lab=pump}
+C {lab_pin.sym} -640 600 0 0 {name=l93 lab=no_down}
 C {lab_pin.sym} -640 700 0 0 {name=l94 lab=terminal}
 C {lab_pin.sym} -500 700 0 0 {name=l95 lab=t1}
 C {lab_pin.sym} -880 130 0 1 {name=l96 lab=VDD}
@@ -267,7 +272,7 @@ C {lab_pin.sym} -120 560 0 0 {name=lh1e lab=VSS}
 N -80 530 -60 530 {lab=t1}
 C {lab_pin.sym} -60 530 0 1 {name=lh1f lab=t1}
 T {t1 and t2, g0_b and g1_b reach the logic through two slow inverters, so that each flop's D holds past the sample edge} -340 590 0 0 0.15 0.15 {}
-T {next_t2_b = !(reset + pump (t2 + terminal t1))} -20 120 0 0 0.2 0.2 {}
+T {next_t2_b = !(reset + no_down (t2 + terminal t1))} -20 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MK2P1 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 260 0 1 {name=l110 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 380 0 0 {name=MK2P2 L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -289,12 +294,12 @@ C {lab_pin.sym} 300 700 0 1 {name=l118 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 280 800 0 0 {name=MK2N5 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 800 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} -20 260 0 0 {name=l120 lab=reset}
-C {lab_pin.sym} -20 380 0 0 {name=l121 lab=pump}
+C {lab_pin.sym} -20 380 0 0 {name=l121 lab=no_down}
 C {lab_pin.sym} 120 380 0 0 {name=l122 lab=t2}
 C {lab_pin.sym} 120 480 0 0 {name=l123 lab=terminal}
 C {lab_pin.sym} 240 480 0 0 {name=l124 lab=t1}
 C {lab_pin.sym} -20 600 0 0 {name=l125 lab=reset}
-C {lab_pin.sym} 120 600 0 0 {name=l126 lab=pump}
+C {lab_pin.sym} 120 600 0 0 {name=l126 lab=no_down}
 C {lab_pin.sym} 120 700 0 0 {name=l127 lab=t2}
 C {lab_pin.sym} 260 700 0 0 {name=l128 lab=terminal}
 C {lab_pin.sym} 260 800 0 0 {name=l129 lab=t1}

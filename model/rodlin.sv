@@ -47,9 +47,11 @@ module rodlin_model #(
   real       tap_tau = 0.5e-6;
   real       offset = 0.0;
 
-  // Gate: strength 1 is A, 2 is B, 3 is A and B
+  // Gate: strength 1 is A, 2 is B, 3 is A and B; belows counts the run of
+  // below decisions, and after_above says that the last decision was above
   logic [1:0] strength;
   int         belows;
+  logic       after_above;
 
   real        tap_error;
   logic [4:0] last_code;
@@ -64,6 +66,7 @@ module rodlin_model #(
     pumping   = 2'b00;
     strength  = 2'd3;
     belows    = 0;
+    after_above = 1'b1;
     tap_error = 0.0;
     last_code = 5'd0;
   end
@@ -107,17 +110,21 @@ module rodlin_model #(
     $fclose(file);
   endtask
 
-  // Decide and gate at each rising edge
+  // Decide and gate at each rising edge: an above skips the cycle, and a
+  // second above in a row steps the strength down; a run of three belows
+  // steps it up
   always @(posedge clk) begin
     cmp = tap + offset > vref;
     if (!en || trim_mode) begin
-      pumping  = 2'b00;
-      strength = 2'd3;
-      belows   = 0;
+      pumping     = 2'b00;
+      strength    = 2'd3;
+      belows      = 0;
+      after_above = 1'b1;
     end else if (cmp) begin
       pumping = 2'b00;
-      if (strength > 2'd1) strength = strength - 2'd1;
-      belows = 0;
+      if (after_above && strength > 2'd1) strength = strength - 2'd1;
+      belows      = 0;
+      after_above = 1'b1;
     end else begin
       pumping = strength;
       belows++;
@@ -125,6 +132,7 @@ module rodlin_model #(
         if (strength < 2'd3) strength = strength + 2'd1;
         belows = 0;
       end
+      after_above = 1'b0;
     end
   end
 

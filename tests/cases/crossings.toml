@@ -18,6 +18,15 @@ temp = -20
 res = "low"
 cap = "low"
 
+# slow and hot at the lowest supply, with the passives of the ss corner
+[[corner]]
+name = "ss_085C_1v65"
+process = "ss"
+vdd = 1.65
+temp = 85
+res = "low"
+cap = "low"
+
 # fast and hot at the lowest supply
 [[corner]]
 name = "ff_085C_1v65"
