@@ -28,10 +28,13 @@ Start-up
 
 Regulation
    At each rising edge of CLK the comparator is strobed. A below decision
-   pumps the cycle at the present strength, and an above decision skips it
-   and steps the strength down (A and B, then B, then A). Three below
-   decisions in a row step the strength up. The loop settles on the smallest
-   strength that carries the divider's current at the corner.
+   pumps the cycle at the present strength, and an above decision skips it.
+   A second above decision in a row also steps the strength down (A and B,
+   then B, then A), and three below decisions in a row step it up. The loop
+   settles on a strength that carries the divider's current at the corner,
+   and steps down only when a pumped cycle lifts VOUT by more than a skipped
+   cycle lets it fall, so it does not drop to a branch that cannot carry the
+   load.
 
 Trim mode
    TRIM_MODE high stops both branches and leaves the comparator deciding
@@ -241,7 +244,7 @@ within -0.22 to +0.15 LSB on the schematic, whose fringe follows the corner.
 Device stress
 -------------
 
-``make stress`` (outside CI, on the circuits of commit 670390c) runs the
+``make stress`` (outside CI, on the circuits of commit 6f2e1c2) runs the
 start-up bench on the extracted macro at each corner and records, over the start-up and 6 us of regulation, the
 extremes of every MIM's voltage and of each device class. The table gives
 the worst of the three corners against the ranges where the kit's models
@@ -261,63 +264,63 @@ both polarities, and each diffusion is taken as the source in turn.
    * - cap_mim_m3_1, last ladder stage (na10, nb10)
      - across the plates (V)
      - 0 to 5.0
-     - -1.16 to 5.30
+     - -1.16 to 5.32
      - -0.99 to 5.20
      - -1.28 to 5.40
    * - cap_mim_m3_1, ninth ladder stage
      - across the plates (V)
      - 0 to 5.0
-     - -0.76 to 5.13
-     - -0.63 to 4.94
+     - -0.76 to 5.16
+     - -0.63 to 4.95
      - -0.96 to 5.33
    * - cap_mim_m3_1, divider C4 (VOUT to TAP)
      - across the plates (V)
      - 0 to 5.0
-     - -0.02 to 4.29
+     - -0.02 to 4.30
      - -0.01 to 4.27
      - 0.00 to 4.27
    * - nfet_g5v0d10v5 (transfer devices)
      - largest VDS, VGS (V)
      - 11.0, 5.5
-     - 1.92
      - 1.94
-     - 1.90
+     - 1.94
+     - 1.89
    * - nfet_g5v0d10v5
      - VBS (V)
      - 0 to -5.5
-     - -1.92 to +0.87
-     - -1.94 to +0.91
-     - -1.90 to +0.82
+     - -1.94 to +0.88
+     - -1.94 to +0.92
+     - -1.89 to +0.82
    * - nfet_01v8
      - largest VDS, VGS (V)
      - 1.95
      - 2.21, 2.30
-     - 2.06, 2.10
-     - 2.37, 2.53
+     - 2.06, 2.12
+     - 2.38, 2.53
    * - nfet_01v8
      - VBS (V)
      - -1.95 to +0.3
      - -2.31 to +0.44
-     - -2.06 to +0.45
+     - -2.06 to +0.48
      - -2.56 to +0.41
    * - pfet_01v8
      - largest VDS, VGS (V)
      - 1.95
-     - 2.31, 2.33
-     - 2.15, 2.10
-     - 2.65, 2.69
+     - 2.23, 2.31
+     - 2.14, 2.10
+     - 2.83, 2.89
    * - pfet_01v8
      - VBS (V)
      - -1.95 to +0.3
-     - -2.31 to +0.51
-     - -2.10 to +0.48
-     - -2.65 to +0.61
+     - -2.24 to +0.51
+     - -2.13 to +0.46
+     - -2.83 to +0.61
    * - res_xhigh_po (divider), res_high_po (gate, clock generator)
      - terminal to body (V)
      -
-     - -0.13 to 5.48
-     - -0.11 to 5.46
-     - -0.13 to 5.46
+     - -0.13 to 5.50
+     - -0.10 to 5.46
+     - -0.13 to 5.47
 
 The transfer devices run at VBS = +VD by their bulk tie: the p-well joins
 the drain, so the body-source junction is forward biased by the diode's
@@ -328,8 +331,9 @@ at VSS, so they pass the MIM's 5.0 V range by up to 0.4 V. The 1.8 V
 devices pass their 1.95 V range where an internal node swings beyond the
 rails. At ff_085C_1v95 the worst are in the comparator, whose preamplifier
 output a1n reaches 0.61 V above VDD while TAP is still low and whose latch
-node n2 falls 0.70 V below VSS, the clock generator's late2, which reaches
-2.37 V, and a node in one of the gate's flops, 0.41 V below VSS. In the
+node n2 falls 0.88 V below VSS, and in the gate's flops, where an NMOS of
+the EA flop sees 2.38 V from drain to source and a node of a run-counter
+flop falls 0.41 V below VSS. In the
 comparator's own bench, with TAP at VREF, a1n stays between 1.43 V and
 2.36 V. The worst device of
 each class and each MIM's extremes at every corner are in the run folder's

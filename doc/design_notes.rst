@@ -27,10 +27,10 @@ missed the ripple row at every corner. The macro now holds:
 * one non-overlap clock generator with a latch per branch that loads the
   branch enable only while both phases are low;
 * a gate with a strength count k (A, B, A and B) held from cycle to cycle: a
-  below decision pumps at strength k, an above decision skips and steps k
-  down, a run of three below decisions steps k up, and EN low or TRIM_MODE
-  high sets full strength; the count flops' outputs reach the next-state
-  logic through a hold delay;
+  below decision pumps at strength k, an above decision skips, a second
+  above decision in a row also steps k down, a run of three below decisions
+  steps k up, and EN low or TRIM_MODE high sets full strength; the count
+  flops' outputs reach the next-state logic through a hold delay;
 * a comparator with a static preamplifier in front of the StrongARM latch, so
   the strobe's kick stays off the tap and no grounded capacitor sits behind
   the tap tree;
@@ -348,9 +348,16 @@ Clock generator and gate
 ------------------------
 
 The timing bench drives gate and clockgen with a typed decision sequence and
-checks every cycle's strength against the table, with a 0.1 ns step.
+checks every cycle's strength against the table, with a 0.1 ns step. The
+sequence holds a single above decision at each strength, a second above
+stepping down to A and at A, runs of three belows stepping up from A and from
+B and at full strength, an above just after a run that stepped up, and an
+above just after EN and TRIM_MODE release the count. The gate's earlier rule,
+which stepped down on every above decision, gives a different strength in
+cycles 9 and 31 of that table.
 
-.. list-table:: Timing bench (schematic)
+.. list-table:: Timing bench, ``signoff sim`` with the clock generator
+   extracted and the gate on its schematic
    :header-rows: 1
 
    * - Figure
@@ -358,25 +365,25 @@ checks every cycle's strength against the table, with a 0.1 ns step.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - non-overlap (ns)
-     - 3.96 to 4.05
-     - 3.87 to 4.01
-     - 4.38 to 4.44
+     - 4.57 to 4.67
+     - 4.53 to 4.69
+     - 4.94 to 5.01
    * - PHI1 after CLK (ns)
-     - 14.44
-     - 13.65
-     - 17.35
+     - 16.09
+     - 15.56
+     - 18.88
    * - enable change to the start of PHI1 (ns)
-     - 5.10
-     - 3.89
-     - 7.22
+     - 6.75
+     - 5.81
+     - 8.73
    * - sample edge after STROBE (ns)
-     - 7.43
+     - 7.42
      - 7.25
      - 8.54
    * - STROBE after CLK (ns)
-     - 1.51
-     - 1.92
-     - 1.29
+     - 1.49
+     - 1.91
+     - 1.30
    * - strength table errors, short phases
      - 0, 0
      - 0, 0
@@ -389,10 +396,13 @@ until its dynamic stages have settled after the edge. The flops' outputs
 reach the next-state logic through two slow inverters each, so D changes
 3.1 ns after the sample edge at the earliest at ss_n20C_1v65, where it
 changed after 0.47 ns before (regulation runs with the gate's nodes saved,
-the second with a 0.2 ns step limit). Nothing on the decision's path was
-added, so the setup figures above are those of the timing bench run after
-the change, the same as before it. See ripple attempt 12 for what the short
-hold did.
+the second with a 0.2 ns step limit). See ripple attempt 12 for what the
+short hold did. The decision reaches the count flops through the pump
+inverter, then no_down (a NAND3 of pump_b, g0_b and g1_b) or terminal (a
+NOR3 of the same), then the next-state gate. The timing bench's below
+decisions arrive 6 ns after CLK, later than the comparator's 3.5 to 4.7 ns
+(STROBE plus its decision time), and every strength in its table is right
+at the three corners.
 
 Drawn clock generator
 ~~~~~~~~~~~~~~~~~~~~~
@@ -613,7 +623,8 @@ tt_027C_1v80, 19 and 12 at ss_n20C_1v65, 18 and 15 at ff_085C_1v95.
 At the crossings the MSB step took up to 24 cycles (ss_n20C_1v65 with high
 resistance and capacitance, see Crossings), so rodlin_ctrl holds each SAR
 trial for 24 cycles (HOLD_CYCLES), and the Icarus tests model a tap that is
-wrong for 24 cycles after every code change.
+wrong for 24 cycles after every code change. On the extracted divider
+the crossings now take up to 27 cycles (Crossings).
 
 Drawn divider
 ~~~~~~~~~~~~~
@@ -778,7 +789,11 @@ The code step bench (attempt 6) takes 18, 19 and 16 cycles for the MSB step
 and 12, 11 and 13 for the step to code 24 at tt_027C_1v80, ss_n20C_1v65 and
 ff_085C_1v95, within HOLD_CYCLES, both with the fringe added and on the
 schematic (17, 18 and 16 and 12, 10 and 14 on signoff's extraction alone).
-One divider step run at tt_027C_1v80 took 129 s of CPU on the extraction
+With the fringe at its cap_high value, as the extracted view now carries it
+(divider-fringe in signoff/pending), the same bench gives 22, 22 and 20
+cycles for the MSB step and 16, 11 and 17 for the step to code 24
+(``signoff sim`` at commit 6f2e1c2), two cycles inside HOLD_CYCLES at
+tt_027C_1v80, where the trim runs. One divider step run at tt_027C_1v80 took 129 s of CPU on the extraction
 with the fringe and 89 s on the schematic.
 
 Divider trim bracket
@@ -998,6 +1013,92 @@ Attempt 12 changes the circuit where attempt 9 changed the simulation: the
 race that the solver resolved wrongly was a short hold at the count flops,
 which the real circuit also depends on, and with the hold delay the coarse
 and the fine step agree.
+
+Slow transistors at 85 C and 1.65 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ripple row holds at every corner, and slow transistors at 85 C and
+1.65 V is a corner that the three sign-off corners leave out. There branch A
+alone pumps less than the divider draws. A report of a run with kit-cell
+drivers on every input (code 17, 1 ns step) gave 101.8 mV there over 8 to
+22 us. The row ripple_slow_hot of signoff/rodlin.toml holds that corner to the
+100 mV limit: benches/regulation_long.sp runs the regulation bench's stimulus
+and precharge (benches/regulation_stimulus.inc, shared by both) for 22 us at
+ss_n20C_1v65 with 85 C, and reads the window from 8 to 22 us, 140 cycles. Its
+cycle log shows the reported sequence:
+skip, A, A, A, B, B, B, A and B, skip, B, B, skip and again. The earlier gate
+stepped the strength down on every above decision, so a skip after B dropped
+the loop to A, which lost about 10 mV a cycle for the three cycles of the run
+that steps it up again, and the climb back through B ended in a packet of A
+and B.
+
+.. list-table:: regulation_long at ss_n20C_1v65 and 85 C (``signoff sim``,
+   extracted blocks)
+   :header-rows: 1
+
+   * - Gate rule, bench
+     - ripple_mv
+     - cycles skipped / A / B / A and B
+   * - every above steps down; the bench as committed (code 16, CLK
+       through 50 ohm with 1 ns edges, VREF through 10 kohm, VDD through
+       0.5 ohm)
+     - 90.1
+     - 26 / 38 / 62 / 13
+   * - the same, code 17 (the code that the 27 C trim chooses at ss and at
+       tt)
+     - 87.4
+     - 26 / 35 / 66 / 12
+   * - the same, code 16 with a 1 ns step limit
+     - 90.7
+     - 26 / 38 / 62 / 13
+   * - code 17 with a 1 ns step limit
+     - 87.8
+     - 26 / 34 / 67 / 12
+   * - code 17, 1 ns step, CLK with 0.5 ns edges, VREF through 5 kohm, VDD
+       through 1 ohm
+     - 87.9
+     - 26 / 34 / 67 / 12
+   * - kit cells driving the inputs (sky130_fd_sc_hd__clkbuf_4 on CLK,
+       buf_2 on EN, TRIM_MODE and CODE, buf_1 loading CMP), code 17, 1 ns
+       step, VREF through 5 kohm, VDD through 1 ohm
+     - 87.9
+     - 26 / 34 / 67 / 12
+   * - the same with code 16
+     - 89.9
+     - 26 / 37 / 63 / 1
+   * - the bench as committed over 50 us, window 8 to 50 us
+     - 90.4
+     - 78 / 117 / 185 / 39
+   * - kit cells, code 17, over 50 us, window 8 to 50 us
+     - 87.9
+     - 79 / 103 / 202 / 35
+   * - a second above in a row steps down (attempt 13); the bench as
+       committed
+     - 72.5
+     - 67 / 0 / 16 / 56
+   * - the same with kit cells, code 17
+     - 72.4
+     - 69 / 0 / 6 / 64
+
+On the earlier gate the gross steps were 16.0, 37.8 and 51.1 mV for A, B and
+A and B against a droop of 25.9 mV a skipped cycle, so a cycle of A lost
+9.9 mV, B gained 11.9 mV and A and B 25.1 mV, as the report found. None of
+the runs of this bench on the earlier gate reached 100 mV, so the bench shows
+the reported sequence but not the reported miss: its worst was 90.7 mV, and
+the reported 101.8 mV comes from a bench that differs from all of these in
+details not known here.
+
+Attempt 13 mends the cause, the step down to a branch that cannot carry the
+load. The gate steps the strength down only on the second above decision in
+a row (Clock generator and gate). A strength whose pumped cycle lifts VOUT by
+less than a skipped cycle lets it fall never gives two skips in a row, so the
+loop keeps it; only a strength that lifts VOUT by more than the droop steps
+down. At this corner B gains 11.9 mV against a 25.9 mV droop and is kept, and
+A and B, which gains up to 27 mV, steps down to B now and then. The loop no
+longer visits A, and the ripple falls to 72.5 mV. On the regulation bench the
+loop at tt_027C_1v80 still moves between A and B, at ff_085C_1v95 it stays on
+A, and at ss_n20C_1v65, where B only just carries the droop, it stays on A
+and B (Regulation). No other strength rule was tried.
 
 Start-up
 --------
@@ -1578,72 +1679,106 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench once at the crossings of
 the specification's ranges (tests/cases/crossings.toml): slow and cold at the
-highest supply (ss_n20C_1v95), fast and hot at the lowest
+highest supply (ss_n20C_1v95), slow and hot at the lowest (ss_085C_1v65,
+with the passives of the ss corner), fast and hot at the lowest
 (ff_085C_1v65), and the passives against the transistors
-(ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The rows of
-the timing, comparator, divider step, code step and trimrange benches come
-from one such run on the extracted core with the gate's hold delay (about 40
-minutes on 8 cores, shared with other runs; its CPU time was not measured).
-None of those benches holds the ladder. The ladder, regulation and start-up
-rows were run again on the 57-column ladder, one ``signoff sim
-tests/cases/crossings.toml BENCH --corner ... --samples 0`` each, the
-regulation at ff_085C_1v95_rc_low after the divider's nodeset below.
+(ss_n20C_1v65_rc_high, ff_085C_1v95_rc_low). It is outside CI. The table
+comes from one such run at commit 6f2e1c2, with every drawn block extracted
+and the gate's rule of attempt 13: 860 s of wall time and 63 CPU-minutes on
+the 8-core machine, beside a ``make stress`` run. It ended with exit status
+2, because two benches gave no figure at ss_n20C_1v95 (below).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench, figure
      - ss_n20C_1v95
+     - ss_085C_1v65
      - ff_085C_1v65
      - ss_n20C_1v65_rc_high
      - ff_085C_1v95_rc_low
-   * - timing: non-overlap (ns), sample after STROBE (ns), table errors
-     - 2.91, 5.57, 0
-     - 5.17, 9.65, 0
-     - 5.84, 11.01, 0
-     - 2.83, 5.41, 0
+   * - timing: non-overlap (ns), sample after STROBE (ns), table errors,
+       short phases
+     - 3.41, 5.57, 0, 0
+     - 4.13, 6.48, 0, 17
+     - 5.91, 9.64, 0, 0
+     - 6.67, 11.01, 0, 0
+     - 3.30, 5.41, 0, 0
    * - comparator: wrong decisions, resolve (ns)
-     - 0, 1.41
-     - 0, 1.69
-     - 0, 1.94
-     - 0, 1.35
+     - no figure
+     - 0, 3.52
+     - 0, 2.48
+     - 0, 2.87
+     - 0, 2.01
    * - divider step: worst error 20 ns after the step (LSB)
-     - -0.19 (code 31)
-     - +0.14 (code 31)
-     - +0.21 (code 31)
-     - -0.06 (code 15)
+     - no figure
+     - -0.26 (code 15)
+     - +0.22 (code 31)
+     - +0.18 (code 31)
+     - -0.21 (code 15)
    * - code step: cycles for the MSB step / for 16 to 24
-     - 14 / 12
-     - 21 / 15
-     - 24 / 15
-     - 13 / 11
+     - 17 / 15
+     - 17 / 13
+     - 23 / 17
+     - 27 / 14
+     - 15 / 14
    * - trimrange (nominal sample): code 0, code 31 (%)
-     - -11.90, +12.05
-     - -11.90, +12.05
-     - -11.90, +12.05
-     - -11.90, +12.05
+     - -10.96, +12.60
+     - -10.96, +12.60
+     - -12.29, +10.96
+     - -12.29, +10.96
+     - -10.96, +12.45
    * - ladder: step of A / B / A and B by the equation (mV)
      - 18.9 / 45.5 / 65.3
+     - 15.3 / 37.8 / 53.9
      - 26.9 / 59.5 / 87.2
      - 16.2 / 39.9 / 57.1
      - 27.1 / 60.3 / 88.2
    * - regulation: ripple_mv, idd_ua
-     - 86.3, 25.2
-     - 40.5, 23.3
-     - 55.9, 21.4
-     - 77.0, 29.0
+     - 63.3, 26.5
+     - 71.6, 25.3
+     - 63.4, 24.5
+     - 51.8, 22.0
+     - 78.3, 30.2
+   * - regulation: cycles skipped / A / B / A and B
+     - 25 / 0 / 34 / 0
+     - 29 / 0 / 3 / 27
+     - 24 / 26 / 9 / 0
+     - 30 / 0 / 29 / 0
+     - 26 / 13 / 20 / 0
    * - startup: rise_us, final_error_pct, energy_nj, node_min_v
-     - 8.85, -1.32, 0.769, -0.34
-     - 6.46, -1.12, 0.540, -0.27
-     - 9.36, -1.17, 0.649, -0.31
-     - 6.55, -1.10, 0.672, -0.32
+     - 9.16, -1.02, 0.829, -0.34
+     - 11.16, -0.89, 0.725, -0.28
+     - 6.66, -1.08, 0.571, -0.27
+     - 9.66, -1.03, 0.691, -0.31
+     - 6.85, -0.97, 0.730, -0.32
 
-On the a = -0.69 ladder the regulation bench missed the ripple row by 0.2 mV
-at ss_n20C_1v95 (100.2 mV): branch A alone (18.7 mV gross) could not carry
-the divider's 27.1 mV droop a cycle and B (43.8 mV) overshot it, so the loop
-repeated three B cycles, one cycle of A and B and two skips. On the
-57-column ladder the same crossing gives 86.3 mV, with A at 19.7 mV and B at
-46.5 mV, and the loop settles between A and B with 13 skips in 59 cycles.
+What this run found, beside the rows that hold:
+
+* At ss_n20C_1v95 the comparator and divider step benches stopped without a
+  figure: "operating point of the tap is not a divider ratio" and "operating
+  point of code 15 is not a divider ratio". Their own checks found the
+  extracted divider's string on a false operating point, as the regulation
+  bench once did at ff_085C_1v95_rc_low (below). Unlike the regulation
+  benches, these two carry no nodeset of the string. Neither is mended here.
+* At ss_085C_1v65 the timing bench flags 17 pumped phases, all in cycles of
+  A and B, whose PHI2 ends 1.0 to 1.3 ns after the clock edge at VDD/2,
+  beyond the check's 1 ns allowance between a branch's PHI2 and the common
+  phase. The phases do not overlap (4.13 ns), and every strength is right.
+* The MSB code step at ss_n20C_1v65_rc_high takes 27 cycles on the extracted
+  divider, more than the 24 that rodlin_ctrl holds a trial (HOLD_CYCLES), and
+  23 at ff_085C_1v65. The trim runs at 27 C and 1.8 V, not at these
+  crossings; the code step at the sign-off corners was not rerun on the
+  extracted divider.
+
+The ripple at ss_n20C_1v95 was 86.3 mV with the earlier gate rule, when the
+loop moved between A and B with 13 skips in 59 cycles; with the rule of
+attempt 13 the loop stays on B (63.3 mV). At ff_085C_1v65 it rose from
+40.5 mV to 63.4 mV, with 9 cycles of B where there were none. On the
+a = -0.69 ladder the regulation bench missed the ripple row by 0.2 mV at
+ss_n20C_1v95 (100.2 mV): branch A alone (18.7 mV gross) could not carry the
+divider's 27.1 mV droop a cycle and B (43.8 mV) overshot it, so the loop
+repeated three B cycles, one cycle of A and B and two skips.
 
 The first regulation run at ff_085C_1v95_rc_low on the new ladder gave no
 figure: its operating point put the divider's string at 0.15 V below u3 and
@@ -1651,20 +1786,10 @@ four tree nodes at 2.6 to 2.8 V, whose junctions pulled VDD to 2.03 V, so
 the comparator never decided and VOUT ran to 7.9 V. Outside signoff, without
 its ngspice compatibility mode (hsa), the same deck found the right point.
 The precharge now carries a nodeset of the string's nodes at their ratios of
-VOUT (benches/precharge.py), and the crossing regulates at 77.0 mV. The trimrange
-bench's nominal thresholds now read alike at all four crossings, within the
-bisection's 0.08 %. The trimrange bench at commit 1dc6072, before the
-extraction, gives the same -11.90 and +12.05 % at ff_085C_1v65, so the
--12.29 and +10.96 % of the earlier table at the 1.65 V crossings do not come
-from the present divider and bench.
-
-Every bench ran to its figures at every crossing. The MSB code step at
-ss_n20C_1v65_rc_high takes 24 cycles, as many as rodlin_ctrl holds a trial
-(HOLD_CYCLES): the tap is within 0.15 LSB 2.4 us after the code change, just
-before the strobe whose decision counts. The trim runs at 27 C and 1.8 V,
-where the three corners need 18 to 19 cycles. Before the divider's revision
-the step took 23 cycles there, and the divider step at ss_n20C_1v95 read
-code 31 0.70 LSB low 20 ns after the step.
+VOUT (benches/precharge.py), and the crossing regulated at 77.0 mV then
+(78.3 mV in the run above). In the run above the trimrange bench's nominal
+thresholds follow the resistor corner: -10.96 and +12.60 % (+12.45 % at
+ff_085C_1v95_rc_low) with low resistance, and -12.29 and +10.96 % with high.
 
 Simulation time
 ---------------
@@ -1883,6 +2008,18 @@ follow.
    * - Failure
      - Cause
      - Fix
+   * - At slow transistors, 85 C and 1.65 V the loop dropped from B to A,
+       which cannot carry the divider there, and climbed back through B to a
+       packet of A and B: 90.1 mV of ripple over 140 cycles of
+       regulation_long, and 101.8 mV in a reported run with kit-cell
+       drivers, against the 100 mV row.
+     - The gate stepped the strength down on every above decision, so the
+       skip that B needs at a corner where it pumps more than the load
+       dropped the loop to A. The ripple row ran only at the three sign-off
+       corners and the crossings left this one out.
+     - Only the second above decision in a row steps the strength down
+       (attempt 13): 72.5 mV. The row ripple_slow_hot holds the corner in
+       CI, and the crossings include ss_085C_1v65.
    * - A ladder of 50 columns stopped the start-up bench at
        ss_n20C_1v65 with no figure at all, which signoff counts as a crash
        rather than a miss.
@@ -1924,8 +2061,9 @@ follow.
        string and tree on a false solution (tap at 0.04 V, tree nodes at
        2.6 to 2.8 V), whose junctions pulled VDD to 2.03 V.
      - The precharge sets a nodeset on every node of the string at its
-       ratio of VOUT, from the divider's design; the crossing regulates at
-       77.0 mV.
+       ratio of VOUT, from the divider's design; the crossing then
+       regulated at 77.0 mV (78.3 mV in the crossings run of commit
+       6f2e1c2).
    * - The regulation bench's first run of its settling check stopped with
        'RHS invalid' at every vector of the window.
      - ``linearize`` makes a new current plot, and the vectors of the

@@ -10,7 +10,8 @@ clean-clone CI run and the capacitance-distribution paper against the design,
 and added rows 26 to 35. Rows 36 and 37 come from the runs that resized the
 ladder for its slope. A fourth review read the plan for the rest of the
 analog drawn and the electrode variant, with the landed macro's CI run, and
-added rows 38 to 44. Each row gives the failing case, its severity, the
+added rows 38 to 44. Row 45 comes from a reported run at slow transistors,
+85 C and 1.65 V. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. A run marked *not yet run* has
 not been made on the current circuit.
 
@@ -229,10 +230,10 @@ not been made on the current circuit.
      - risks trimmed_accuracy
      - The trial length comes from the code-step bench (0.15 LSB or less),
        and rodlin_ctrl's HOLD_CYCLES follows it.
-     - code-step bench at the three corners: 18, 19 and 18 cycles for the
-       MSB step at tt_027C_1v80, ss_n20C_1v65 and ff_085C_1v95, and up to 24
-       at the crossings (cold, at 1.65 V, where no trim runs); HOLD_CYCLES is
-       24
+     - code-step bench on the extracted divider (signoff sim at commit
+       6f2e1c2): 22, 22 and 20 cycles for the MSB step at tt_027C_1v80,
+       ss_n20C_1v65 and ff_085C_1v95, and up to 27 at the crossings (make
+       crossings, at 1.65 V, where no trim runs); HOLD_CYCLES is 24
    * - 22
      - One long upper resistor lumps about 78 fF of poly capacitance at the
        top of the trim section, so a 43 mV step read 10 mV low at ff.
@@ -408,8 +409,8 @@ not been made on the current circuit.
      - blocks ripple at that crossing
      - The precharge sets a nodeset on the string's nodes at their ratios
        of VOUT.
-     - regulation at ff_085C_1v95_rc_low (signoff sim of
-       tests/cases/crossings.toml): 77.0 mV
+     - regulation at ff_085C_1v95_rc_low (make crossings at commit
+       6f2e1c2): 78.3 mV
    * - 38
      - The electrode variant's 390-unit ladder cannot hold its ripple: the
        load and divider take 150 fC a cycle, A gives 112 fC and B 263 fC, so
@@ -478,6 +479,13 @@ not been made on the current circuit.
        device class over start-up and regulation at the three corners, and
        the datasheet lists them against the kit's model ranges. The last
        two ladder MIMs reach 5.40 V, the 1.8 V devices see transient
-       excursions up to 2.69 V, and the transfer devices 0.9 V of forward
+       excursions up to 2.89 V, and the transfer devices 0.9 V of forward
        VBS; the design is not changed for them.
      - make stress at the three corners (datasheet, Device stress)
+   * - 45
+     - At ss, 85 C, 1.65 V stepping down on every above dropped the loop
+       to A, which cannot carry the divider; ripple reached 90 mV (101.8
+       reported).
+     - blocks ripple
+     - A second above in a row steps down.
+     - ripple_slow_hot (CI)

@@ -2,7 +2,7 @@
 
 Rodlin is a trimmed 5.5 V bias generator hard macro for a capacitive MEMS microphone, on SKY130. A ten-stage Dickson ladder pumps the 1.65 to 1.95 V supply up to the sensor bias. Its cap_mim_m3_1 pumping capacitors follow a linear distribution, largest at the first stage, with the slope that gives the least total capacitance at this load (a = -0.28), and its transfer devices are diode-connected nfet_g5v0d10v5, each in its own isolated p-well in deep n-well. A StrongARM comparator with a static preamplifier compares a trimmed tap of a res_xhigh_po divider with the 1.2 V reference once per 10 MHz clock cycle, and its decision gates the pump clock (pulse-skip regulation). A SystemVerilog successive-approximation state machine finds the tap code in production trim.
 
-The ladder is built as two unequal branches from one 13 fF MIM unit: branch A holds one third of every capacitor and branch B two thirds, 171 units in all. cells/ladder_units.txt holds every stage's unit count, and the schematic generator, the layout script and the benches' precharge all read it. The gate holds a strength count (A, B, or both): a below decision pumps at that strength, an above decision skips the cycle and steps the count down, and a run of three below decisions steps it up. EN rising sets full strength, so both branches pump during the rise, while in regulation the loop settles on the smallest strength that carries the load at the corner.
+The ladder is built as two unequal branches from one 13 fF MIM unit: branch A holds one third of every capacitor and branch B two thirds, 171 units in all. cells/ladder_units.txt holds every stage's unit count, and the schematic generator, the layout script and the benches' precharge all read it. The gate holds a strength count (A, B, or both): a below decision pumps at that strength, an above decision skips the cycle, a second above decision in a row also steps the count down, and a run of three below decisions steps it up. EN rising sets full strength, so both branches pump during the rise. In regulation the loop settles on a strength that carries the load at the corner, and steps down only when a pumped cycle lifts VOUT by more than a skipped cycle lets it fall.
 
 ```
                 CLK (10 MHz)                                          VREF (1.2 V)
