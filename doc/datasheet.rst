@@ -131,7 +131,7 @@ runs at the corner. The rows and their limits are the specification's. The
 corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
 capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
 capacitance). Figures marked *CI* come from ``signoff run`` in the
-clean-clone CI run of commit 670390c, whose tables the README reproduces.
+clean-clone CI run of commit 759413c, whose tables the README reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -150,31 +150,38 @@ clean-clone CI run of commit 670390c, whose tables the README reproduces.
      - extracted, CI
    * - settled VOUT at code 16 against 5.5 V (%)
      - ±2
-     - -1.02
-     - -1.21
-     - -1.18
+     - -1.01
+     - -1.11
+     - -1.09
      - extracted, CI
    * - start-up energy from VDD, EN to 5.39 V (nJ)
      - 4 (tt)
-     - 0.674
+     - 0.673
      - 1.041
-     - 0.608
+     - 0.609
      - extracted, CI (the row at tt, the start-up bench's figure at ss and ff)
    * - ripple once settled (mV peak to peak)
      - 100
-     - 62.9
-     - 52.8
-     - 53.5
+     - 64.7
+     - 53.1
+     - 52.3
      - extracted, CI
+   * - ripple at ss transistors, 85 C and 1.65 V, 140 cycles (mV peak to
+       peak)
+     - 100
+     -
+     - 72.5
+     -
+     - extracted, CI (regulation_long, passives of the ss corner)
    * - supply current in regulation (uA)
      - 50 (tt)
-     - 24.7
-     - 26.5
+     - 24.3
+     - 27.3
      - 29.5
      - extracted, CI (the row at tt, the regulation bench's figure at ss and ff)
    * - mean VOUT after one trim at 27 C, -20 C to 85 C (%)
      - ±1.5
-     - -0.58 to -0.20 over all nine points
+     - -0.31 to -0.13 over all nine points
      -
      -
      - extracted, CI
@@ -393,7 +400,7 @@ Waveforms
 
 The plots are drawn by ``make plots`` (doc/plots.py) from the waveforms that
 the start-up and regulation benches write into their run folders, here from
-the sign-off run of the clean-clone CI run of commit 670390c (extracted).
+the sign-off run of the clean-clone CI run of commit 759413c (extracted).
 
 .. image:: startup.png
    :alt: VOUT from EN at the three corners
@@ -460,7 +467,7 @@ schematics. With every block but the gate extracted, the rise there is
 
 Every analog block but the gate is drawn, and each drawn block's area is
 the figure of signoff's LVS run of its own configuration in the CI run of
-commit 670390c:
+commit 759413c:
 
 .. list-table::
    :header-rows: 1

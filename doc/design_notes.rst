@@ -890,48 +890,52 @@ below.
      - ss_n20C_1v65
      - ff_085C_1v95
    * - ripple_mv
-     - 66.6
-     - 55.2
-     - 54.5
+     - 64.7
+     - 53.1
+     - 52.3
    * - mean VOUT (V)
-     - 5.441
-     - 5.431
-     - 5.448
+     - 5.442
+     - 5.437
+     - 5.447
    * - idd_ua
-     - 23.1
-     - 24.7
-     - 27.4
+     - 24.3
+     - 27.3
+     - 29.5
    * - window_drift_mv (last 2 us less first 2 us)
-     - -0.35
-     - -2.37
-     - -3.46
+     - -1.05
+     - +0.13
+     - +3.99
    * - droop_mv (skipped cycle)
-     - 22.8
-     - 27.1
-     - 19.6
+     - 21.9
+     - 25.9
+     - 18.9
    * - cycles skipped / A / B / A and B (of 59)
-     - 15 / 33 / 11 / 0
-     - 8 / 0 / 26 / 25
-     - 31 / 28 / 0 / 0
+     - 25 / 15 / 19 / 0
+     - 15 / 0 / 0 / 44
+     - 30 / 29 / 0 / 0
    * - gross step A / B / A and B (mV)
-     - 22.9 / 50.8 / none
-     - none / 27.3 / 36.6
-     - 40.5 / none / none
+     - 21.8 / 49.5 / none
+     - none / none / 35.4
+     - 38.9 / none / none
    * - the plan's equation on the ladder bench, A / B / A and B (mV)
      - 22.4 / 51.7 / 75.0
      - 9.0 / 25.8 / 35.8
      - 40.7 / 87.2 / 128.8
 
-Run: the sign-off run of the clean-clone CI run of commit f42b280, extracted
-core on the 57-column ladder. The measured steps lie within 6 % of the
-equation where a strength pumped five cycles or more. The loop settles on A
-with some B at tt_027C_1v80, on A at ff_085C_1v95, and between B and full
-strength at ss_n20C_1v65, where B carries about the divider's droop and A
-less. Against the a = -0.69 ladder (51.3, 60.0 and 47.4 mV in the CI run of
-commit ef92f4a) the ripple rose at tt_027C_1v80, where B's step grew from
-48.2 to 50.8 mV, and at ff_085C_1v95, where A's grew from 39.7 to 40.5 mV,
-and fell at ss_n20C_1v65. Every window's drift is well inside its largest
-step, so no window failed the settling check.
+Run: the sign-off run of the clean-clone CI run of commit 759413c, every
+drawn block extracted, with the gate's rule of attempt 13 (a second above in
+a row steps down). The equation's row comes from the ladder bench on the
+same 57-column ladder at commit f42b280; neither the ladder nor its drivers
+have changed since. The measured steps lie within 5 % of the equation where
+a strength pumped five cycles or more. The loop moves between A and B at tt_027C_1v80,
+stays on A at ff_085C_1v95, and stays on A and B at ss_n20C_1v65, where B
+alone only just carries the droop and A and B lifts VOUT by less than a
+skipped cycle lets it fall. The same CI run gave 72.5 mV at ss_n20C_1v65
+with 85 C over 140 cycles (regulation_long: 67 skipped, 16 B and 56 A and B
+cycles, gross steps 38.1 and 53.3 mV, droop 26.0 mV, idd 24.7 uA). With the
+earlier rule, which stepped down on every above decision, the CI run of
+commit 670390c gave 62.9, 52.8 and 53.5 mV. Every window's drift is well
+inside its largest step, so no window failed the settling check.
 
 Ripple attempts
 ~~~~~~~~~~~~~~~
@@ -1007,7 +1011,12 @@ On the extracted core with its tub junctions the ripple row was run again:
        inverters each (Clock generator and gate), so D holds 3.1 ns past the
        edge
      - 51.3 / 60.0 / 47.3: met, with no cycle of A at ss_n20C_1v65
-       (``signoff sim``; the CI figures are under Regulation)
+       (``signoff sim``)
+   * - 13
+     - Only a second above decision in a row steps the strength down (see
+       Slow transistors at 85 C and 1.65 V)
+     - 64.7 / 53.1 / 52.3: met (CI of commit 759413c, under Regulation),
+       and 72.5 mV at ss_n20C_1v65 with 85 C
 
 Attempt 12 changes the circuit where attempt 9 changed the simulation: the
 race that the solver resolved wrongly was a short hold at the count flops,
@@ -1019,13 +1028,13 @@ Slow transistors at 85 C and 1.65 V
 
 The ripple row holds at every corner, and slow transistors at 85 C and
 1.65 V is a corner that the three sign-off corners leave out. There branch A
-alone pumps less than the divider draws. A report of a run with kit-cell
-drivers on every input (code 17, 1 ns step) gave 101.8 mV there over 8 to
-22 us. The row ripple_slow_hot of signoff/rodlin.toml holds that corner to the
+alone pumps less than the divider draws. A run outside the project's
+benches, with kit-cell drivers on every input (code 17, 1 ns step), gave
+101.8 mV there over 8 to 22 us. The row ripple_slow_hot of signoff/rodlin.toml holds that corner to the
 100 mV limit: benches/regulation_long.sp runs the regulation bench's stimulus
 and precharge (benches/regulation_stimulus.inc, shared by both) for 22 us at
 ss_n20C_1v65 with 85 C, and reads the window from 8 to 22 us, 140 cycles. Its
-cycle log shows the reported sequence:
+cycle log shows the sequence that that run found:
 skip, A, A, A, B, B, B, A and B, skip, B, B, skip and again. The earlier gate
 stepped the strength down on every above decision, so a skip after B dropped
 the loop to A, which lost about 10 mV a cycle for the three cycles of the run
@@ -1082,10 +1091,10 @@ and B.
 
 On the earlier gate the gross steps were 16.0, 37.8 and 51.1 mV for A, B and
 A and B against a droop of 25.9 mV a skipped cycle, so a cycle of A lost
-9.9 mV, B gained 11.9 mV and A and B 25.1 mV, as the report found. None of
+9.9 mV, B gained 11.9 mV and A and B 25.1 mV, as in the outside run. None of
 the runs of this bench on the earlier gate reached 100 mV, so the bench shows
-the reported sequence but not the reported miss: its worst was 90.7 mV, and
-the reported 101.8 mV comes from a bench that differs from all of these in
+the sequence but not the miss: its worst was 90.7 mV, and the outside
+run's 101.8 mV comes from a bench that differs from all of these in
 details not known here.
 
 Attempt 13 mends the cause, the step down to a branch that cannot carry the
@@ -1110,7 +1119,7 @@ does not end the rise, because the tap can lead VOUT while VOUT rises fast
 (Drawn divider, attempt 7). A run that has not crossed by 21 us after EN
 ends there and prints its length as the rise time, a lower bound that
 already fails the row, with the mean of its last 4 us as the settled error.
-Run: the sign-off run of the clean-clone CI run of commit 670390c, every
+Run: the sign-off run of the clean-clone CI run of commit 759413c, every
 drawn block extracted, the core with its tub junctions and the divider with
 its fringe (each run folder's cells.spice holds both project extractions),
 with the truncation-error tolerance of 2.
@@ -1127,16 +1136,16 @@ with the truncation-error tolerance of 2.
      - 18.06
      - 4.66
    * - final_error_pct (code 16, untrimmed)
-     - -1.02
-     - -1.21
-     - -1.18
+     - -1.01
+     - -1.11
+     - -1.09
    * - energy_nj (EN to the crossing)
-     - 0.674
+     - 0.673
      - 1.041
-     - 0.608
+     - 0.609
    * - node_min_v (lowest pump node)
      - -0.313
-     - -0.312
+     - -0.313
      - -0.294
 
 With the core alone extracted and the other blocks on their schematics
@@ -1454,7 +1463,7 @@ ss_n20C_1v65 and ff_085C_1v95, then runs the model alone: its start-up and
 1,020 cycles of regulation after 60 cycles of settling, in windows of 60
 cycles like the regulation bench's.
 
-.. list-table:: Model sweeps (model, parameters from block runs on the extracted core)
+.. list-table:: Model sweeps (model, parameters from block runs on the extracted blocks)
    :header-rows: 1
 
    * - Corner
@@ -1464,86 +1473,88 @@ cycles like the regulation bench's.
      - mean VOUT (V)
      - skipped cycles
    * - tt_n20C_1v65
-     - 10.80
-     - 0.677
-     - 56.7 / 56.4 / 58.5
-     - 5.430
-     - 40 %
+     - 11.20
+     - 0.739
+     - 42.2 / 42.1 / 42.2
+     - 5.454
+     - 50 %
    * - tt_027C_1v65
-     - 9.48
-     - 0.627
-     - 49.8 / 47.4 / 53.6
-     - 5.436
-     - 22 %
+     - 10.01
+     - 0.691
+     - 32.9 / 30.6 / 36.5
+     - 5.452
+     - 40 %
    * - tt_085C_1v65
-     - 8.07
-     - 0.572
-     - 48.3 / 47.3 / 48.8
-     - 5.441
-     - 20 %
+     - 8.30
+     - 0.626
+     - 42.5 / 42.4 / 42.8
+     - 5.454
+     - 49 %
    * - tt_n20C_1v8
-     - 7.99
-     - 0.638
-     - 45.5 / 44.1 / 50.1
-     - 5.441
-     - 19 %
+     - 8.31
+     - 0.698
+     - 42.2 / 42.2 / 42.2
+     - 5.454
+     - 51 %
    * - tt_027C_1v8
-     - 7.28
-     - 0.607
-     - 46.4 / 45.8 / 48.5
-     - 5.443
-     - 22 %
+     - 7.59
+     - 0.663
+     - 45.9 / 45.2 / 46.4
+     - 5.453
+     - 11 %
    * - tt_085C_1v8
-     - 6.59
-     - 0.583
-     - 47.0 / 47.0 / 47.1
-     - 5.444
+     - 6.76
+     - 0.635
+     - 51.9 / 51.4 / 52.5
+     - 5.453
      - 31 %
    * - tt_n20C_1v95
-     - 6.48
-     - 0.639
-     - 42.4 / 42.4 / 42.5
-     - 5.444
+     - 6.71
+     - 0.702
+     - 51.2 / 51.2 / 51.2
+     - 5.453
      - 29 %
    * - tt_027C_1v95
-     - 6.02
-     - 0.610
-     - 57.8 / 57.5 / 59.1
-     - 5.447
-     - 31 %
+     - 6.20
+     - 0.667
+     - 56.3 / 56.3 / 56.3
+     - 5.454
+     - 39 %
    * - tt_085C_1v95
-     - 5.45
-     - 0.585
-     - 30.8 / 29.3 / 31.8
-     - 5.443
-     - 29 %
+     - 5.71
+     - 0.651
+     - 48.5 / 48.5 / 48.6
+     - 5.453
+     - 33 %
    * - ss_n20C_1v65
-     - 17.75
-     - 0.940
-     - 33.9 / 33.8 / 33.9
-     - 5.434
-     - 13 %
+     - 18.69
+     - 1.055
+     - 31.5 / 31.5 / 31.7
+     - 5.447
+     - 25 %
    * - ff_085C_1v95
-     - 4.46
-     - 0.590
-     - 23.6 / 20.0 / 39.1
-     - 5.444
-     - 45 %
+     - 4.61
+     - 0.641
+     - 19.4 / 19.0 / 21.0
+     - 5.442
+     - 0 %
 
-Run: ``make model-sweeps`` on the extracted core of the 57-column ladder
-(1,020 regulated cycles a corner, about 2 minutes on 8 cores; its CPU time
-was not measured). Over supply and temperature at tt the start-up energy
-stays between 0.57 and 0.68 nJ, highest when cold, and the rise runs from
-5.45 us (1.95 V, 85 C) to 10.8 us (1.65 V, -20 C). The ripple windows
+Run: ``make model-sweeps`` at commit 759413c, with the model's parameters
+from block runs on the extracted blocks and its gate on the rule of attempt
+13 (1,020 regulated cycles a corner, 196 s of wall time and 17.5
+CPU-minutes on 8 cores). Over supply and temperature at tt the start-up
+energy stays between 0.63 and 0.74 nJ, highest when cold, and the rise runs
+from 5.71 us (1.95 V, 85 C) to 11.2 us (1.65 V, -20 C). The ripple windows
 barely differ at most points because the model has no noise and settles on
-a repeating pattern; at ff_085C_1v95 the pattern shifts between windows (20
-to 39 mV). On the a = -0.69 ladder the same sweeps gave 0.59 to 0.70 nJ and
-5.5 to 11.3 us.
+a repeating pattern. On the extracted core with the other blocks on their
+schematics and the earlier gate rule, the same sweeps gave 0.57 to 0.68 nJ,
+5.45 to 10.8 us and 30.8 to 57.8 mV of mean ripple at tt; on the
+a = -0.69 ladder 0.59 to 0.70 nJ and 5.5 to 11.3 us.
 
 The model's ripple comes from average branch currents, so it lacks the
 charge bursts of each transfer and the loop's own patterns, and it is no
 estimate of the regulation bench's figure (see Regulation). Its regulated
-level at code 16 (5.43 to 5.45 V) lies near the regulation bench's.
+level at code 16 (5.44 to 5.45 V) lies near the regulation bench's.
 
 SAR bench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1944,11 +1955,24 @@ alone, the clean-clone run of commit 670390c (empty HOME) was green, all
 five configurations SIGNOFF PASS, in 27.7 minutes and 137.3 CPU-minutes
 (rodlin's spec check 17.9 minutes, its faults 7.6 minutes), against 22.4
 minutes and 131.9 CPU-minutes for the run of commit 8b63daf with the core
-alone drawn. {SECOND_RUN}
+alone drawn. A second clean-clone run, of commit 8211ce6 (documents only),
+stopped when the machine restarted after its four block configurations had
+passed, and was not repeated.
 
-Time of each bench in the CI run of commit 670390c, from its run folders.
-Each run is one ngspice thread, so its wall time under the CI's load is
-about its CPU time, a little high because eight runs share the machine.
+With the gate's rule of attempt 13 and the ripple_slow_hot row, the
+clean-clone run of commit 759413c (empty HOME) was green, all five
+configurations SIGNOFF PASS, in 20.4 minutes and 115.4 CPU-minutes
+(rodlin's spec check 14.5 minutes, its faults 4.2 minutes). Its new bench,
+regulation_long at one point, took 4.9 minutes, so the drop against the run
+of commit 670390c is this machine's spread between runs rather than a
+saving.
+
+Time of each bench in the CI run of commit 759413c, from its run folders
+(from the folder's netlist to its last file written). Each run is one
+ngspice thread, so its wall time under the CI's load is about its CPU time,
+a little high because eight runs share the machine. The times of the run
+of commit 670390c, measured the same way, follow in brackets where they
+were recorded.
 
 .. list-table::
    :header-rows: 1
@@ -1958,34 +1982,36 @@ about its CPU time, a little high because eight runs share the machine.
      - Time
    * - startup
      - three corners, to the crossing and 6 us more
-     - 19.8 min, ss_n20C_1v65 9.8 min of it
+     - 15.9 min, ss_n20C_1v65 7.8 min of it (19.8 and 9.8 min)
    * - accuracy
      - nine points, trim then 6.6 us of regulation
-     - 30.4 min, 2.4 to 3.8 min a point (51.2 min with the gate
-       strobing the trims, run of commit f42b280)
+     - 24.4 min, 2.2 to 3.1 min a point (30.4 min)
    * - regulation
-     - three corners
-     - 8.7 min
+     - three corners, 8 us
+     - 7.6 min (8.7 min)
+   * - regulation_long
+     - ss_n20C_1v65 at 85 C, 22 us
+     - 4.9 min (not run then)
    * - trimrange
      - 90 mismatch samples
-     - 31.6 min, at most 36 s a sample (37.2 min with five-cycle trials)
+     - 28.0 min, at most 26 s a sample (31.6 min)
    * - model
      - three corners, the transistor start-up beside the block runs
-     - 11.8 min of wall time, ss_n20C_1v65 6.6 min
+     - 9.9 min of wall time, ss_n20C_1v65 4.8 min (11.8 and 6.6 min)
    * - sar, flow, twin
      - one run each
-     - 1.4, 1.7 and 0.4 min
+     - 1.2, 1.8 and 0.5 min
    * - faults
      - reversed code bus (start-up at tt_027C_1v80), branch-B phases
        (regulation, three corners), divider select (with its layout and
        extraction rebuilt) and logic faults
-     - 7.6 min of wall time in all
+     - 4.2 min of wall time in all (7.6 min)
    * - divider (signoff/divider.toml)
      - 90 mismatch samples, and the layout checks
-     - 4.9 min of samples, about 5 s each
+     - 4.0 min of samples, about 3 s each
    * - comparator, clockgen, core
-     - three corners each, and the layout checks
-     - 1.4, 0.5 and 1.4 min
+     - three corners each
+     - 1.1, 0.4 and 1.1 min of runs
 
 Outside CI, ``signoff sim`` took 54 s for the divider step bench at one
 corner, 65 to 76 s for the timing bench and about 85 s for the ladder
@@ -1994,7 +2020,10 @@ cores shared with other runs and ``make model-sweeps`` about 7 minutes,
 both before KLU. On the 57-column ladder ``make startup-tubs`` took
 1415 s of CPU for its three corners, and the sizing attempts of Slope and
 size 6 to 7 minutes of one thread each, all on a machine shared with other
-runs.
+runs. At commit 6f2e1c2 ``make crossings`` (five crossings) took 860 s of
+wall time and 63 CPU-minutes, ``make stress`` 498 s and 18 CPU-minutes, and
+one regulation_long run on the earlier gate rule 283 s of one thread on a
+lightly loaded machine.
 
 Design failures
 ---------------
@@ -2011,8 +2040,8 @@ follow.
    * - At slow transistors, 85 C and 1.65 V the loop dropped from B to A,
        which cannot carry the divider there, and climbed back through B to a
        packet of A and B: 90.1 mV of ripple over 140 cycles of
-       regulation_long, and 101.8 mV in a reported run with kit-cell
-       drivers, against the 100 mV row.
+       regulation_long, and 101.8 mV in a run outside the project's
+       benches with kit-cell drivers, against the 100 mV row.
      - The gate stepped the strength down on every above decision, so the
        skip that B needs at a corner where it pumps more than the load
        dropped the loop to A. The ripple row ran only at the three sign-off

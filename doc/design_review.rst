@@ -10,8 +10,8 @@ clean-clone CI run and the capacitance-distribution paper against the design,
 and added rows 26 to 35. Rows 36 and 37 come from the runs that resized the
 ladder for its slope. A fourth review read the plan for the rest of the
 analog drawn and the electrode variant, with the landed macro's CI run, and
-added rows 38 to 44. Row 45 comes from a reported run at slow transistors,
-85 C and 1.65 V. Each row gives the failing case, its severity, the
+added rows 38 to 44. Row 45 comes from a run outside the project's benches
+at slow transistors, 85 C and 1.65 V. Each row gives the failing case, its severity, the
 fix or the reason for none, and the run that covers it. A run marked *not yet run* has
 not been made on the current circuit.
 
@@ -425,10 +425,12 @@ not been made on the current circuit.
        103.5 mV of ripple at ss_n20C_1v65 with the mic macro's steps,
        against 57.4 mV today.
      - blocks ripple at ss
-     - The gate's rule stays. Any change to it must keep the mic macro's
-       regulation at ss_n20C_1v65 and at the slow crossing.
-     - regulation bench at every corner (CI of commit 670390c: 62.9,
-       52.8 and 53.5 mV); the rule is unchanged
+     - That rule is not taken. Any change to the gate's rule must keep the
+       mic macro's regulation at ss_n20C_1v65 and at the slow crossing; the
+       one change made since (row 45) keeps both.
+     - regulation bench at every corner (CI of commit 759413c: 64.7,
+       53.1 and 52.3 mV) and at ss_n20C_1v95 (make crossings at commit
+       6f2e1c2: 63.3 mV)
    * - 40
      - Block rows far from the macro's needs: a 50 ns comparator limit
        passes a comparator that resolves after the gate samples (5.41 to
@@ -484,8 +486,8 @@ not been made on the current circuit.
      - make stress at the three corners (datasheet, Device stress)
    * - 45
      - At ss, 85 C, 1.65 V stepping down on every above dropped the loop
-       to A, which cannot carry the divider; ripple reached 90 mV (101.8
-       reported).
+       to A, which cannot carry the divider: 90 mV ripple, 101.8 in
+       another bench.
      - blocks ripple
-     - A second above in a row steps down.
+     - Only a second above steps down.
      - ripple_slow_hot (CI)

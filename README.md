@@ -26,17 +26,17 @@ Every analog block but the gate is drawn in Magic by a short script of its own i
 
 ## Results
 
-The tables below were written by `signoff run` in a clean-clone CI run of commit 670390c (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
+The tables below were written by `signoff run` in a clean-clone CI run of commit 759413c (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The last row holds the ripple row at slow transistors, 85 C and 1.65 V over 140 cycles (benches/regulation_long.sp), a corner that the three sign-off corners leave out. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 18.058 | us | ss_n20C_1v65 | 4.6604 | 18.058 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0163 | % | tt_027C_1v80 | -1.0163 | -1.0163 | met on the schematic |
-| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.2122 | % | ss_n20C_1v65 | -1.2122 | -1.0163 | met on the schematic |
-| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.5782 | % | ss_n20C_1v65 temp=85 | -0.5782 | -0.2038 | met on the schematic |
-| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 62.891 | mV | tt_027C_1v80 | 52.78 | 62.891 | met on the schematic |
-| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.6735 | nJ | tt_027C_1v80 | 0.6735 | 0.6735 | met on the schematic |
-| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 24.699 | uA | tt_027C_1v80 | 24.699 | 24.699 | met on the schematic |
+| EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 20 | 18.058 | us | ss_n20C_1v65 | 4.6605 | 18.058 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.0064 | % | tt_027C_1v80 | -1.0064 | -1.0064 | met on the schematic |
+| settled VOUT against 5.5 V after start-up, whole circuit on transistors | at least -2, at most 2 | -1.1147 | % | ss_n20C_1v65 | -1.1147 | -1.0064 | met on the schematic |
+| mean VOUT in regulation against 5.5 V, after one trim at 27 C and 1.8 V (transistors) | at least -1.5, at most 1.5 | -0.3084 | % | ss_n20C_1v65 temp=-20 | -0.3084 | -0.128 | met on the schematic |
+| VOUT peak to peak once regulation has settled, CL 2 pF (extracted) | at most 100 | 64.729 | mV | tt_027C_1v80 | 52.337 | 64.729 | met on the schematic |
+| VDD energy from EN to the end of the rise, drivers included (extracted) | at most 4 | 0.67335 | nJ | tt_027C_1v80 | 0.67335 | 0.67335 | met on the schematic |
+| mean VDD current in regulation, divider and comparator included (transistors) | at most 50 | 24.329 | uA | tt_027C_1v80 | 24.329 | 24.329 | met on the schematic |
 | untrimmed regulation threshold at code 0 against 5.5 V, every mismatch sample (transistors) | at most -8 | -10.961 | % | ss_n20C_1v65 sample 3 | -12.914 | -10.961 | met |
 | untrimmed regulation threshold at code 31 against 5.5 V, every mismatch sample (transistors) | at least 8 | 10.336 | % | ff_085C_1v95 sample 4 | 10.336 | 13.617 | met |
 | self-check failures of the SAR bench, forced targets across the trim range (model) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
@@ -45,9 +45,10 @@ The tables below were written by `signoff run` in a clean-clone CI run of commit
 | worst setup or hold slack of the routed logic at the slow corner, 5% derate | at least 0 | 0.446 | ns | tt_027C_1v80 | 0.446 | 0.446 | met |
 | worst setup or hold slack of the routed logic at the fast corner, 5% derate | at least 0 | 0.1641 | ns | tt_027C_1v80 | 0.1641 | 0.1641 | met |
 | detailed-routing violations of the logic | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met |
-| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 3.501 | % | ss_n20C_1v65 | -2.146 | 3.501 | met on the schematic |
+| rise time of the SystemVerilog model, with parameters from block simulations at the corner, against the transistors | at least -10, at most 10 | 3.501 | % | ss_n20C_1v65 | -2.145 | 3.501 | met on the schematic |
 | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.0139 |  | tt_027C_1v80 | 1.0139 | 1.0139 | missed on the schematic (stretch) |
 | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.7564 | us | tt_027C_1v80 | 7.7564 | 7.7564 | met on the schematic (stretch) |
+| VOUT peak to peak from 8 to 22 us of regulation at slow transistors, 85 C and 1.65 V, CL 2 pF (extracted) | at most 100 | 72.485 | mV | ss_n20C_1v65 temp=85 | 72.485 | 72.485 | met on the schematic |
 
 Each drawn block alone, from `signoff run signoff/core.toml`, `divider.toml`, `comparator.toml` and `clockgen.toml` in the same CI run (each extracted, with DRC, LVS and its LEF passed; the core's planted layout fault was caught):
 
