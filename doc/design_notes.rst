@@ -402,7 +402,12 @@ inverter, then no_down (a NAND3 of pump_b, g0_b and g1_b) or terminal (a
 NOR3 of the same), then the next-state gate. The timing bench's below
 decisions arrive 6 ns after CLK, later than the comparator's 3.5 to 4.7 ns
 (STROBE plus its decision time), and every strength in its table is right
-at the three corners.
+at the three corners. The row gate_strength_table of signoff/rodlin.toml
+holds the table errors to zero at the three corners in CI, and the planted
+fault tests/faults/gate_single_above_step.patch, which gives the next-state
+gates the decision in place of no_down (the earlier rule), must fail it:
+``signoff sim`` of the patched gate at tt_027C_1v80 gave 2 table errors,
+in cycles 9 and 31.
 
 Drawn clock generator
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1832,8 +1837,10 @@ planted faults 4.7 minutes (they rerun the start-up at tt_027C_1v80 and the
 Icarus bench); in the second, 19.8 and 6.4 minutes. The second run leaves
 only 3 minutes of the 30-minute budget, and the start-up at ss_n20C_1v65 is
 the longest single run on the critical path. signoff run does not run the ladder,
-divider step, code step, timing and comparator benches, because no row uses
-them; their figures here come from ``signoff sim`` runs.
+divider step, code step and comparator benches, because no row uses them,
+and has run the timing bench only since the gate_strength_table row took
+its table errors; the other benches' figures here come from ``signoff sim``
+runs.
 
 With the model, twin and the trim bench around the model added, a
 clean-clone run of commit 767c4e9 took 37.4 minutes and 192.4 CPU-minutes
@@ -2048,7 +2055,8 @@ follow.
        corners and the crossings left this one out.
      - Only the second above decision in a row steps the strength down
        (attempt 13): 72.5 mV. The row ripple_slow_hot holds the corner in
-       CI, and the crossings include ss_085C_1v65.
+       CI, gate_strength_table holds the rule with its planted fault, and
+       the crossings include ss_085C_1v65.
    * - A ladder of 50 columns stopped the start-up bench at
        ss_n20C_1v65 with no figure at all, which signoff counts as a crash
        rather than a miss.

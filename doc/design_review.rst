@@ -490,4 +490,4 @@ not been made on the current circuit.
        another bench.
      - blocks ripple
      - Only a second above steps down.
-     - ripple_slow_hot (CI)
+     - ripple_slow_hot, gate_strength_table (CI)
