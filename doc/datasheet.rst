@@ -131,7 +131,8 @@ runs at the corner. The rows and their limits are the specification's. The
 corners are tt_027C_1v80, ss_n20C_1v65 (slow, cold, low supply, low MIM
 capacitance) and ff_085C_1v95 (fast, hot, high supply, high MIM
 capacitance). Figures marked *CI* come from ``signoff run`` in the
-clean-clone CI run of commit 759413c, whose tables the README reproduces.
+clean-clone CI run of commit 759413c; the run of commit eec237c, whose
+tables the README reproduces, gave the same figures.
 
 .. list-table::
    :header-rows: 1

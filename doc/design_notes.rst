@@ -1972,7 +1972,11 @@ configurations SIGNOFF PASS, in 20.4 minutes and 115.4 CPU-minutes
 (rodlin's spec check 14.5 minutes, its faults 4.2 minutes). Its new bench,
 regulation_long at one point, took 4.9 minutes, so the drop against the run
 of commit 670390c is this machine's spread between runs rather than a
-saving.
+saving. The run of commit eec237c, which adds the gate_strength_table row
+(the timing bench at the three corners, 3.7 minutes) and its planted fault,
+was green in 24.3 minutes and 129.7 CPU-minutes (rodlin's spec check
+16.0 minutes, its five faults 6.5 minutes), with the same 214 values as the
+run of commit 759413c and no table error at any corner.
 
 Time of each bench in the CI run of commit 759413c, from its run folders
 (from the folder's netlist to its last file written). Each run is one
@@ -1999,6 +2003,9 @@ were recorded.
    * - regulation_long
      - ss_n20C_1v65 at 85 C, 22 us
      - 4.9 min (not run then)
+   * - timing (run of commit eec237c)
+     - three corners, 5.2 us at a 0.1 ns step
+     - 3.7 min (not run then)
    * - trimrange
      - 90 mismatch samples
      - 28.0 min, at most 26 s a sample (31.6 min)
@@ -2012,7 +2019,8 @@ were recorded.
      - reversed code bus (start-up at tt_027C_1v80), branch-B phases
        (regulation, three corners), divider select (with its layout and
        extraction rebuilt) and logic faults
-     - 4.2 min of wall time in all (7.6 min)
+     - 4.2 min of wall time in all (7.6 min); 6.5 min in the run of
+       commit eec237c with the gate fault (timing, three corners) added
    * - divider (signoff/divider.toml)
      - 90 mismatch samples, and the layout checks
      - 4.0 min of samples, about 3 s each

@@ -26,7 +26,7 @@ Every analog block but the gate is drawn in Magic by a short script of its own i
 
 ## Results
 
-The tables below were written by `signoff run` in a clean-clone CI run of commit 759413c (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All four planted faults were caught. The last row holds the ripple row at slow transistors, 85 C and 1.65 V over 140 cycles (benches/regulation_long.sp), a corner that the three sign-off corners leave out. The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
+The tables below were written by `signoff run` in a clean-clone CI run of commit eec237c (`.ci/run`, build/signoff/NAME/spec/table.md), in which every configuration ended in SIGNOFF PASS. The macro's transistor figures come from the core, divider, comparator and clock generator as extracted, the core with each tub's sidewall junction and the divider with its resistor bodies' fringe added by `make extracted`, and the gate on transistors from its schematic with junction areas and estimated wire loads. Signoff writes "on the schematic" beside a row whenever any block of its run is a schematic, here the gate. Two of those additions are approximations that signoff's extracted netlist forces, and signoff/pending says why (tub-sidewall, divider-fringe). The rows marked (model) run the logic around the real-number model, whose tap ratios that run read from the divider on transistors at tt_027C_1v80, and model_agreement compares the model's start-up with the transistors' at each corner. All five planted faults were caught. The row on 140 cycles holds the ripple row at slow transistors, 85 C and 1.65 V (benches/regulation_long.sp), a corner that the three sign-off corners leave out, and the last row holds the gate's strength rule in the timing bench (benches/timing.sp). The regulated 1 uA-load variant for electrode biasing, the specification's roadmap item, is not built yet, and signoff/pending lists it (electrode-variant). The CTOT row is a stretch row and gates nothing: the design notes give its three attempts against eq. (18) of the capacitance-distribution paper.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,6 +49,7 @@ The tables below were written by `signoff run` in a clean-clone CI run of commit
 | CTOT against a uniform-distribution twin with equal rise time (schematic) | at most 0.7 | 1.0139 |  | tt_027C_1v80 | 1.0139 | 1.0139 | missed on the schematic (stretch) |
 | EN rising to VOUT within 2% of the 5.5 V target, CL 2 pF (extracted) | at most 10 | 7.7564 | us | tt_027C_1v80 | 7.7564 | 7.7564 | met on the schematic (stretch) |
 | VOUT peak to peak from 8 to 22 us of regulation at slow transistors, 85 C and 1.65 V, CL 2 pF (extracted) | at most 100 | 72.485 | mV | ss_n20C_1v65 temp=85 | 72.485 | 72.485 | met on the schematic |
+| cycles whose branch phases differ from the strength rule for a typed decision sequence, gate and clock generator (transistors) | at most 0 | 0 |  | tt_027C_1v80 | 0 | 0 | met on the schematic |
 
 Each drawn block alone, from `signoff run signoff/core.toml`, `divider.toml`, `comparator.toml` and `clockgen.toml` in the same CI run (each extracted, with DRC, LVS and its LEF passed; the core's planted layout fault was caught):
 
