@@ -612,8 +612,9 @@ the charge of the path's nodes is drawn from the taps like that of every
 other tree node.
 
 The upper MIMs slow the string's own settling to a time constant of about
-1 us, so the MSB code step now takes 18 to 19 cycles at the three corners
-(14 to 17 before), still within HOLD_CYCLES, and runs from zero must start the
+1 us, so the MSB code step took 18 to 19 cycles at the three corners on the
+schematic (14 to 17 before; 22, 22 and 20 on the extracted divider, see
+Drawn divider), still within HOLD_CYCLES, and runs from zero must start the
 supply and the select lines at their levels (see Design failures). They add
 1240 um2 of MIM to the divider.
 
@@ -1976,7 +1977,9 @@ saving. The run of commit eec237c, which adds the gate_strength_table row
 (the timing bench at the three corners, 3.7 minutes) and its planted fault,
 was green in 24.3 minutes and 129.7 CPU-minutes (rodlin's spec check
 16.0 minutes, its five faults 6.5 minutes), with the same 214 values as the
-run of commit 759413c and no table error at any corner.
+run of commit 759413c and no table error at any corner. The run of commit
+800eb79, which changed only documents, gave the same values in 22.4 minutes
+and 121.8 CPU-minutes (spec check 15.0 minutes, faults 5.6 minutes).
 
 Time of each bench in the CI run of commit 759413c, from its run folders
 (from the folder's netlist to its last file written). Each run is one

@@ -183,9 +183,9 @@ not been made on the current circuit.
      - blocks trimmed_accuracy
      - The fast tap, and trials as long as the code-step bench shows that
        the tap needs.
-     - code-step bench (18 to 19 cycles at the three corners, 24 at the
-       slowest crossing, HOLD_CYCLES 24) and accuracy bench at nine points
-       (design notes, Trim)
+     - code-step bench (22, 22 and 20 cycles at the three corners on the
+       extracted divider, up to 27 at the crossings at 1.65 V, HOLD_CYCLES
+       24) and accuracy bench at nine points (design notes, Trim)
    * - 17
      - CI took 73 minutes and 458 CPU-minutes on 8 cores, more than 120
        minutes on a 2-core machine.
@@ -423,7 +423,7 @@ not been made on the current circuit.
    * - 39
      - A gate rule that steps down and pumps on an above decision gives
        103.5 mV of ripple at ss_n20C_1v65 with the mic macro's steps,
-       against 57.4 mV today.
+       against 57.4 mV with the rule then in use.
      - blocks ripple at ss
      - That rule is not taken. Any change to the gate's rule must keep the
        mic macro's regulation at ss_n20C_1v65 and at the slow crossing; the

@@ -116,7 +116,7 @@ The script prints the run folder of every curve. It needs matplotlib, which `mak
 1. Start the pump once with EN and let it regulate at the fused code (or code 16 on a blank part).
 2. Raise TRIM_MODE and rodlin_ctrl's trim_mode. The pump stops and the comparator keeps deciding.
 3. Force 5.5 V on VOUT and wait at least 10 us after the pad has settled (the divider settles with about 1 us).
-4. Raise trim_start. rodlin_ctrl holds each trial code for 24 clock cycles (the code-step bench needs 18 to 19 for the MSB step at the three corners and 24 at the slowest crossing) and keeps a bit when CMP is 1. trim_done rises about 13 us later.
+4. Raise trim_start. rodlin_ctrl holds each trial code for 24 clock cycles (on the extracted divider the code-step bench needs 22, 22 and 20 for the MSB step at the three corners and up to 27 at the crossings at 1.65 V, where no trim runs) and keeps a bit when CMP is 1. trim_done rises about 13 us later.
 5. Read code[4:0], fuse it, and lower TRIM_MODE.
 
 ## Files
