@@ -6,28 +6,13 @@ Rodlin in long regulation
 
 .control
 set num_threads=1
-save v(vout) i(vsupply) v(xdut.ea) v(xdut.eb)
-tran 5n 22u
-let t_stop = time[length(time) - 1]
-if t_stop < 22u - 1n
-  echo "regulation_long: the run ended at $&t_stop s"
-  quit 1
-end
 
-* settled window of 8 to 22 us, 140 clock cycles: 8 us lets the loop leave
-* the precharge's pattern, and 140 cycles hold the loop's rarer sequences
-let window_start = 8u
-let window_end = 22u
-meas tran vout_max max v(vout) from=window_start to=window_end
-meas tran vout_min min v(vout) from=window_start to=window_end
-meas tran vout_mean avg v(vout) from=window_start to=window_end
-meas tran isupply avg i(vsupply) from=window_start to=window_end
-let ripple_mv = (vout_max - vout_min) * 1e3
-let idd_ua = -isupply * 1e6
-echo "ripple_mv = $&ripple_mv"
-echo "idd_ua = $&idd_ua"
-echo "vout_mean_v = $&vout_mean"
-
-.include benches/window_steps.inc
+* 22 us from the precharge, settled window of 8 to 22 us, 140 clock cycles:
+* 8 us lets the loop leave the precharge's pattern, and 140 cycles hold the
+* loop's rarer sequences
+set run_end = 22u
+set window_start = 8u
+set window_end = 22u
+.include benches/regulation_window.inc
 .endc
 .end

@@ -1036,11 +1036,15 @@ The ripple row holds at every corner, and slow transistors at 85 C and
 1.65 V is a corner that the three sign-off corners leave out. There branch A
 alone pumps less than the divider draws. A run outside the project's
 benches, with kit-cell drivers on every input (code 17, 1 ns step), gave
-101.8 mV there over 8 to 22 us. The row ripple_slow_hot of signoff/rodlin.toml holds that corner to the
-100 mV limit: benches/regulation_long.sp runs the regulation bench's stimulus
-and precharge (benches/regulation_stimulus.inc, shared by both) for 22 us at
-ss_n20C_1v65 with 85 C, and reads the window from 8 to 22 us, 140 cycles. Its
-cycle log shows the sequence that that run found:
+101.8 mV there over 8 to 22 us. The row ripple_slow_hot of
+signoff/rodlin.toml holds that corner to the 100 mV limit:
+benches/regulation_long.sp is the regulation bench run for 22 us at
+ss_n20C_1v65 with 85 C, with the window from 8 to 22 us, 140 cycles. Both
+decks share their stimulus and precharge (benches/regulation_stimulus.inc)
+and their run, window figures and cycle log (benches/regulation_window.inc),
+and differ only in the run's length and the window; the regulation bench
+gave the same figures after the split (64.729 mV and 24.3293 uA at
+tt_027C_1v80). Its cycle log shows the sequence that that run found:
 skip, A, A, A, B, B, B, A and B, skip, B, B, skip and again. The earlier gate
 stepped the strength down on every above decision, so a skip after B dropped
 the loop to A, which lost about 10 mV a cycle for the three cycles of the run
@@ -2055,6 +2059,14 @@ follow.
    * - Failure
      - Cause
      - Fix
+   * - In the crossings run of commit 6f2e1c2 the comparator and divider
+       step benches stopped at ss_n20C_1v95 without a figure ("operating
+       point of the tap is not a divider ratio").
+     - The extracted divider's string settled on a false operating point,
+       which those benches' own checks caught; unlike the regulation
+       benches they set no nodeset on the string.
+     - Not mended: both benches run outside CI and no row uses them
+       (Crossings).
    * - At slow transistors, 85 C and 1.65 V the loop dropped from B to A,
        which cannot carry the divider there, and climbed back through B to a
        packet of A and B: 90.1 mV of ripple over 140 cycles of
